@@ -1,0 +1,189 @@
+Design review
+=============
+
+The architecture of ogee-switch was read against the requirements and worked
+through with concrete cases, each followed step by step until it failed. In the
+first round (rows 1 to 10) the reviewers ran ngspice on the kit's models and one
+OpenROAD floorplan, while the cases of the second round (rows 11 to 13) came from
+reading the architecture and the specification alone, without simulation.
+
+Every fix of the first round is part of the architecture of ogee-switch. The
+fixes of the second round are rules that the project adopts for the parts not
+built yet. The status column tells you whether the test or run that covers a row
+exists in this landing, or which part of release 1 brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 16 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - With the domain rated at 1 µA, even the weakest legal lvt device
+       (0.42/20) keeps dream at 0.84 of VDD at tt, above its 0.30 to 0.60
+       band. The domain leaks about six times more at ss (100 °C), so one
+       device size moves the rail between 0.4 and 0.8 of VDD across corners,
+       which is wider than any band.
+     - high
+     - The rated domain leaks 10 µA at tt. Bands and gaps are set for each
+       corner from a sweep of single and stacked devices, and a weaker device
+       is a series stack.
+     - Spec rows of every mode bench at tt and ss
+     - Not built yet (mode study and mode benches)
+   * - 2
+     - With an odd number of logic rows, OpenROAD places the top switch row in
+       MX. Its VPWR edge and KAPWR nwell then abut the nwell of a logic row on
+       VPWR, which shorts KAPWR to VPWR and bypasses the headers.
+     - high
+     - The switch row is the top row, in R0, over an even number of logic
+       rows. The block flow stops on any other orientation.
+     - Orientation check of the block flow, and LVS of the routed block in
+       ``signoff run``
+     - Not built yet (routed block)
+   * - 3
+     - The default gmin of ngspice (1 pS) adds 1.8 pA to every off switch
+       device. ``header_x4`` then reads 3.9 pA where 2.1 pA is real, and the
+       snore overhead reads 1.96 instead of 1.06.
+     - high
+     - Every ngspice deck sets ``gmin=1e-15`` and ``abstol=1e-15``, and so do
+       the ``[spice]`` options of signoff, which the locked limits carry. Each
+       leakage figure is run again at ten times that gmin and fails if it moves
+       by more than 1 %.
+     - A pytest of the rerun on one leakage figure, and the snore rows
+     - Not built yet (characterisation for the pytest, mode benches for the
+       snore rows)
+   * - 4
+     - ngspice applies ``m`` on a subcircuit instance to the kit's devices only
+       when another instance of the same device also carries ``m``. A
+       proportionality check therefore passed a load 158 times too small. A
+       load two levels deep stopped ngspice, a flat load of 10,000 devices took
+       minutes for each operating point, and ``m`` gives every copy the same
+       mismatch sample.
+     - high
+     - The load is one unit block of extracted cells, scaled by a
+       current-controlled current source. Each bench prints the leakage of the
+       domain at VDD and fails when it lies more than 5 % from the rating.
+       Monte Carlo loads put ``m`` and ``mult`` on the leaf devices.
+     - The leakage line of each bench, and a pytest that compares the mirrored
+       load with a ``mult``-scaled one at one point
+     - Not built yet (mode benches). The Monte Carlo load is not built yet
+       (Monte Carlo).
+   * - 5
+     - Measured against a single ``header_x4`` (28 µm of hvt, 2 pA at tt), the
+       snore overhead leaves only 0.5 pA for all mode devices, and
+       ``mmhead_4m`` and ``mmhead_2r`` read 1.45 to 1.84.
+     - high
+     - The overhead is measured on the switches of the rated domain, which
+       are the mmhead cell and twelve ``header_x4``. With the off currents
+       found in the first round, the mode devices then add about 5 to 17 %.
+     - ``*_snore_overhead`` rows
+     - Not built yet (mode benches)
+   * - 6
+     - A gap of 0.05 near the top of the rail corresponds to a leakage ratio
+       of only 1.14. A design can meet every band and gap and still fail the
+       1.5 leakage ratio rows.
+     - medium
+     - Bands and gaps are taken from the swept data of current against rail
+       voltage, and both sets of rows agree at tt and at ss.
+     - ``*_gap`` and ``*_leak_ratio`` rows
+     - Not built yet (mode study and mode benches)
+   * - 7
+     - Rated at 1.6 mA, ``header_x16`` puts up to 3.3 mA/µm on the 0.48 µm
+       VPWR rail, above the kit's 2.8 mA/µm. A KAPWR line one track wide
+       carries as much.
+     - medium
+     - A unit of drive is rated 0.075 mA (1.2 mA for ``header_x16``). KAPWR is
+       at least 0.6 µm wide, cut counts follow the rated current, straps land
+       over every ``header_x16``, and each datasheet states the rating. The
+       rule table holds the electromigration limits (2.8 mA/µm on met1 and
+       met2, 0.36 mA per mcon, 0.29 mA per via). In this landing the KAPWR
+       track is 0.8 µm wide, from y = 2.32 µm to 3.12 µm in the 4.08 µm row.
+     - A geometry test of rated current against rail and KAPWR widths and cut
+       counts, and the ``*_drop`` rows
+     - The geometry test exists for ``header_x4`` and ``mmhead_2m``. The
+       ``*_drop`` rows are not built yet (switch benches), and ``header_x16``
+       is not built yet (release 1b).
+   * - 8
+     - Equation (7) gives a time constant, but it was to be compared with the
+       time to reach 95 % of VDD. This builds in an error of 1.8 to 2.5 times,
+       which would hide a real factor of 2.
+     - medium
+     - Equation (7) is compared with the time to cover 63 % of the step.
+       Starts whose drop exceeds VDD − V\ :sub:`THC` are flagged.
+     - A pytest of equation (7) against a transient at one point, and the
+       wake-up report
+     - Not built yet (mode study)
+   * - 9
+     - With dream at 0.42/20, the S member of its triplet (0.42/21 or 0.40/20)
+       falls beyond the last lvt model bin. ngspice stops, and the trimmed and
+       order rows fail on a clean cell.
+     - medium
+     - The triplet factor is a = 10. Every nominal mode device keeps W/L of at
+       least (0.42/20.2)/(1 − a/100), and weaker modes use stacks.
+     - A pytest that simulates every triplet member, and the ``*_order_*``
+       rows
+     - Not built yet (release 1b, ``mmhead_2r``)
+   * - 10
+     - A ``plain_header`` patch in the shared device list changes schematic and
+       layout together, and LVS passes. A supply-track check phrased on pfet
+       sources fails every clean header, because the drain of a header is
+       VPWR.
+     - medium
+     - The patch edits the drawing code only. The supply-track check holds
+       KAPWR's met2 track and the n-taps on KAPWR in every always-on cell, and
+       no device terminal on VPWR in ``aobuf_4``.
+     - The ``plain_header`` and ``aobuf_rail`` faults in every
+       ``signoff run``, and the tests of the check on clean cells
+     - Exists
+   * - 11
+     - The rated domain of ``footer_x4`` is not defined. A mirror of the
+       header's domain would put the load's substrate (VNB) on VGNDV, which
+       silicon cannot do because the p-substrate is common and must sit on
+       true ground. In snore VGNDV rises towards VDD, and the load's nfet
+       junctions leak to ground, bypassing the footer. The equivalent header
+       case in the probe of the architecture of ogee-switch (wells on KAPWR)
+       left the rail at 1.21 V, or 0.67 of VDD, against the footer's snore
+       limit of 0.20. The ``header_x4`` cells of the domain cannot switch
+       ground either.
+     - high
+     - The footer's rated domain is thirteen ``footer_x4``, twelve of them
+       with their mode devices off. The load has VPWR and VPB on KAPWR, VGND
+       on VGNDV and VNB on true ground. Snore is probed with this load before
+       the footer is designed.
+     - The snore probe with this load, then the ``footer_x4_snore``,
+       ``_dream`` and ``_sleep`` rows
+     - Not built yet (``footer_x4``)
+   * - 12
+     - Mode and trim pins must be driven by always-on cells or block ports,
+       but no rule covers the input of ``aobuf_4``. If A of an ``aobuf_4``
+       comes from ``tiehi``, or from a SLEEP buffer fed by a gated ``inv_1``,
+       the input is lost when VPWR falls in sleep, and the dream device or the
+       main header turns on again.
+     - high
+     - Every control net (SLEEP, mode and trim) must trace back through
+       ``aobuf_4`` cells to a block port or to a source powered from KAPWR.
+       The block flow fails on any other net, and the user guide states the
+       rule.
+     - The control-net trace of the block flow
+     - Not built yet (routed block)
+   * - 13
+     - The strap rule names only ``header_x16``, but one mmhead and twelve
+       ``header_x4`` in a row carry 13 × 0.3 = 3.9 mA. With one strap in the
+       middle, each side carries about 1.95 mA. This is 145 % of the 1.34 mA
+       limit of the 0.48 µm VPWR rail and 116 % of the 1.68 mA limit of a
+       0.6 µm KAPWR track.
+     - medium
+     - VPWR and KAPWR straps are placed by the summed rating of all switches
+       between them. The block flow checks the sum, and the user guide gives
+       you the same rule. Note that the KAPWR track of this landing is 0.8 µm
+       wide (2.24 mA).
+     - The strap-current check of the block flow
+     - Not built yet (routed block)
+
+Nothing was simulated for rows 11 to 13. Each case follows from the architecture
+of ogee-switch as it was written, and each fix applies to the part named in its
+status.

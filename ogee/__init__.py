@@ -1,0 +1,1 @@
+"""ogee-switch: SKY130 power-gating cells."""
