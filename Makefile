@@ -1,0 +1,43 @@
+# ogee-switch build
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/ogee.toml
+CELLS := inv_1 tap header_x4 mmhead_2m aobuf_4
+TIMED := sh tools/timed.sh
+
+.PHONY: all setup cells extract signoff test pytest check-supply views clean
+
+all: cells
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(TIMED) setup sh -c '$(PYTHON) -m venv $(VENV) && $(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt'
+	touch $@
+
+cells: setup
+	$(TIMED) cells $(PY) -m ogee.build --out build $(CELLS)
+
+extract: cells
+	$(TIMED) extract signoff extract $(CONFIG)
+
+check-supply: cells
+	$(PY) -m ogee.checks.supply_track build/gds
+
+signoff: extract
+	$(TIMED) signoff signoff run $(CONFIG)
+
+pytest: setup
+	$(TIMED) pytest $(PY) -m pytest -v tests
+
+test: signoff pytest
+
+# copy the rebuilt views over the committed ones
+views: cells
+	mkdir -p lef cdl
+	cp build/lef/*.lef lef/
+	cp build/cdl/*.cdl cdl/
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+# ogee-switch
+
+ogee-switch is a SKY130 standard-cell library for power gating.
+A Python generator draws every cell with gdstk from one rule table (`ogee/rules.py`) and writes its GDS, LEF and CDL.
+The central cell is the multi-mode header of A Robust and Reconfigurable Multi-Mode Power Gating Architecture (section III): an hvt main switch connects the always-on supply KAPWR to the switched rail VPWR, and small lvt mode devices park VPWR at intermediate levels during short idle periods.
+
+## Getting started
+
+On a machine with the tools listed below, two commands cover everything:
+
+```
+make          # builds the library: GDS, LEF and CDL of every cell, in build/
+make test     # builds, extracts, runs signoff run signoff/ogee.toml, then pytest
+```
+
+Both start with `make setup`, which makes `.venv` with the pinned packages of `requirements.txt`.
+CI runs `bash .ci/run`, which calls `make test`, prints the time of each stage and then prints `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Magic, netgen, KLayout | DRC, LVS and extraction, called by `signoff` |
+| ngspice | simulation, called by `signoff` |
+| Python 3.11 | the generator and the project's own checks |
+| gdstk, numpy, scipy, jinja2, pytest, klayout | Python packages, pinned in `requirements.txt` |
+
+The `klayout` Python package reads the built GDS for the supply-track check.
+Every package named by the library's requirements is served, so none is replaced.
+
+`signoff run` prints `SIGNOFF OPEN` while every failing item stands in `signoff/pending` with its reason.
+That is not a sign-off, and no release is cut while the list holds a row.
+
+## Cells
+
+Cells are named `ogee__<cell>`.
+This landing holds release 1a's five central cells.
+
+| Cell | Function | Devices | Pins | Row | Size (µm) |
+|---|---|---|---|---|---|
+| `ogee__inv_1` | Y = !A | nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15 | A, Y | logic | 1.38 × 4.08 |
+| `ogee__tap` | ties nwell to VPWR and substrate to VGND | | | logic | 0.46 × 4.08 |
+| `ogee__header_x4` | KAPWR to VPWR while SLEEP is low, rated 0.3 mA | pfet_01v8_hvt, 16 × 1.91/0.15 | SLEEP, KAPWR | switch | 8.28 × 4.08 |
+| `ogee__mmhead_2m` | the header_x4 switch plus dream (MODE0B) and sleep (MODE1B) mode devices | pfet_01v8_hvt, pfet_01v8_lvt 0.42/18 and 0.42/2 | SLEEP, MODE0B, MODE1B, KAPWR | switch | 29.90 × 4.08 |
+| `ogee__aobuf_4` | X = A, powered from KAPWR | nfet_01v8, pfet_01v8_hvt | A, X, KAPWR | switch | 4.14 × 4.08 |
+
+The mode pins are active low.
+With SLEEP high, MODE0B low selects dream, MODE1B low selects sleep, and both high give snore.
+The mode device sizes stand until the mode study sets them.
+
+Release 1b adds `buf_2`, `tiehi`, `tielo`, `fill_1`, `fill_2`, `fill_4`, `header_x1`, `header_x16`, `mmhead_4m`, `mmhead_2r` and `footer_x4`.
+Liberty, Verilog, the switch benches and the routed block are not built yet, and `signoff/pending` lists each with its reason.
+
+## Template
+
+| Item | Value |
+|---|---|
+| Row | 4.08 µm, 12 met1 tracks at 0.34 µm |
+| Site | `ogee_site`, 0.46 µm × 4.08 µm, CLASS CORE, SYMMETRY Y (`lef/ogee_site.lef`) |
+| Rails | met1, 0.48 µm, VGND centred on y = 0 and VPWR on y = 4.08 µm, li1 and mcons beneath |
+| Signal pins | li1, centred on x = 0.23 µm + 0.46 µm·k |
+| KAPWR | met2 track from y = 2.32 µm to 3.12 µm over the full width, in every always-on cell |
+| nwell | from y = 1.62 µm, 0.19 µm past the top and side edges |
+| Implants | nsdm up to y = 1.225 µm, psdm from y = 1.665 µm, cut out around taps |
+| hvtp, lvtn | over their devices only, at least 0.19 µm inside the side and top edges |
+| Taps | logic cells carry none; a logic row needs an `ogee__tap` at least every 28 µm |
+
+Logic rows tie their nwell to VPWR through `ogee__tap`, so it follows the switched rail down in sleep.
+Always-on cells sit in the switch row and tie their own nwell to KAPWR and their substrate to VGND, so a switch row needs no tap.
+A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
+Mode, trim and SLEEP pins must be driven by `aobuf_4` cells or block ports, and an `aobuf_4` input must itself trace back to a port or an always-on source, never to a cell in a logic row.
+
+## Checks of the project's own
+
+| Command | What it holds |
+|---|---|
+| `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
+| `make pytest` | the rule table, the generator's input errors, the supply-track check and the electromigration budget of the switch cells |
+
+The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
+A drawn value under a kit minimum, or a device size outside the kit's models, stops the generator with a message naming the rule, and nothing is written.
+
+## Views
+
+| Folder | Contents |
+|---|---|
+| `lef/` | one LEF per cell and the site, written from the drawn shapes |
+| `cdl/` | one CDL per cell, written from `ogee/circuits.py` |
+
+The committed views must equal the rebuilt ones, which `signoff run` holds.
+After a change to a cell, run `make views` and commit the result.
