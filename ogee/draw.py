@@ -5,10 +5,9 @@ import math
 import gdstk
 
 from ogee import layers
-from ogee.rules import KIT, TEMPLATE, RuleError, require_min, snap
+from ogee.rules import EPS, KIT, TEMPLATE, RuleError, require_min, snap
 
 T = TEMPLATE
-EPS = 1e-9
 
 
 class Canvas:

@@ -1,6 +1,7 @@
 """Rule table and cell template."""
 
 GRID = 0.005
+EPS = 1e-9   # tolerance of float comparisons, far under the grid
 
 
 class RuleError(ValueError):
@@ -143,7 +144,7 @@ def rule(name):
 def require_min(name, value, what):
     """Refuse a value under the minimum that a kit rule sets."""
     least = rule(name)
-    if value < least - 1e-9:
+    if value < least - EPS:
         raise RuleError(f"{what} is {value:.3f} um, under the {least:.3f} um of rule {name}")
     return value
 
@@ -153,11 +154,11 @@ def require_device(model, w, l):
     if model not in DEVICES:
         raise RuleError(f"unknown device model {model!r}")
     limits = DEVICES[model]
-    if w < limits["w_min"] - 1e-9:
+    if w < limits["w_min"] - EPS:
         raise RuleError(f"{model} W = {w:.3f} um is under the model's least W of {limits['w_min']} um")
-    if l < limits["l_min"] - 1e-9:
+    if l < limits["l_min"] - EPS:
         raise RuleError(f"{model} L = {l:.3f} um is under the model's least L of {limits['l_min']} um")
-    if l > limits["l_max"] + 1e-9:
+    if l > limits["l_max"] + EPS:
         raise RuleError(f"{model} L = {l:.3f} um is over the model's greatest L of {limits['l_max']} um")
 
 
@@ -181,38 +182,41 @@ def check_template():
             faults.append(message)
 
     height = t["row_height"]
-    need(abs(height - t["track_pitch"] * t["tracks"]) < 1e-9, "row height is not tracks x pitch")
-    need(t["nwell_y"] - t["ndiff_y"][1] >= r["difftap.9"] - 1e-9, "nwell too near n-diffusion (difftap.9)")
-    need(t["pdiff_y"][0] - t["nwell_y"] >= r["difftap.8"] - 1e-9, "nwell does not enclose p-diffusion (difftap.8)")
-    need(t["ntap_y"][0] - t["nwell_y"] >= r["difftap.10"] - 1e-9, "nwell does not enclose n-tap (difftap.10)")
-    need(t["nwell_y"] - t["ptap_y"][1] >= r["difftap.11"] - 1e-9, "p-tap too near nwell (difftap.11)")
-    need(t["nsdm_top"] - t["ndiff_y"][1] >= r["nsd.5a"] - 1e-9, "n-implant does not enclose n-diffusion (nsd.5a)")
-    need(t["pdiff_y"][0] - t["psdm_bottom"] >= r["nsd.5a"] - 1e-9, "p-implant does not enclose p-diffusion (psd.5a)")
+    need(abs(height - t["track_pitch"] * t["tracks"]) < EPS, "row height is not tracks x pitch")
+    need(t["nwell_y"] - t["ndiff_y"][1] >= r["difftap.9"] - EPS, "nwell too near n-diffusion (difftap.9)")
+    need(t["pdiff_y"][0] - t["nwell_y"] >= r["difftap.8"] - EPS, "nwell does not enclose p-diffusion (difftap.8)")
+    need(t["ntap_y"][0] - t["nwell_y"] >= r["difftap.10"] - EPS, "nwell does not enclose n-tap (difftap.10)")
+    need(t["nwell_y"] - t["ptap_y"][1] >= r["difftap.11"] - EPS, "p-tap too near nwell (difftap.11)")
+    need(t["nsdm_top"] - t["ndiff_y"][1] >= r["nsd.5a"] - EPS, "n-implant does not enclose n-diffusion (nsd.5a)")
+    need(t["pdiff_y"][0] - t["psdm_bottom"] >= r["nsd.5a"] - EPS, "p-implant does not enclose p-diffusion (psd.5a)")
     need(t["psdm_bottom"] >= t["nsdm_top"], "implant bands overlap")
-    need(t["pc_y"][0] - t["ndiff_y"][1] >= r["licon.14"] - 1e-9, "poly contact too near n-diffusion (licon.14)")
-    need(t["pdiff_y"][0] - t["pc_y"][1] >= r["licon.9"] - 1e-9, "poly contact too near p-diffusion (licon.9)")
-    need(t["pc_y"][1] - t["pc_y"][0] >= r["licon.1"] - 1e-9, "poly contact under size (licon.1)")
-    need(t["pc_y"][0] - t["npc_y"][0] >= r["licon.15"] - 1e-9, "npc does not enclose poly contact (licon.15)")
-    need(t["npc_y"][1] - t["pc_y"][1] >= r["licon.15"] - 1e-9, "npc does not enclose poly contact (licon.15)")
-    need(t["pc_y"][0] - t["poly_bar_y"][0] >= r["licon.8a"] - 1e-9, "poly bar does not enclose contact (licon.8a)")
-    need(t["poly_bar_y"][1] - t["pc_y"][1] >= r["licon.8a"] - 1e-9, "poly bar does not enclose contact (licon.8a)")
-    need(t["pdiff_y"][0] - t["poly_bar_y"][1] >= r["poly.4"] - 1e-9, "poly bar too near p-diffusion (poly.4)")
-    need(t["poly_bar_y"][0] - t["ptap_y"][1] >= r["poly.5"] - 1e-9, "poly bar too near p-tap (poly.5)")
-    need(t["band_li_y"][1] - t["band_li_y"][0] >= r["li.1"] - 1e-9, "band li under width (li.1)")
-    need(t["ptap_y"][0] - t["well_overhang"] >= r["nsd.5a"] - 1e-9, "p-tap implant patch too short (psd.5a)")
-    need(2 * t["well_overhang"] >= r["nsd.1"] - 1e-9, "implant strip under the rail is under width (nsd.1)")
-    need(2 * t["diff_edge"] >= r["difftap.3"] - 1e-9, "diffusion edge margin under half of difftap.3")
-    need(2 * t["poly_edge"] >= r["poly.2"] - 1e-9, "poly edge margin under half of poly.2")
-    need(2 * t["gate_edge"] >= r["lvtn.9"] - 1e-9, "gate edge margin under half of lvtn.9")
-    need(2 * t["vt_edge"] >= r["hvtp.2"] - 1e-9, "threshold implant margin under half of hvtp.2")
-    need(2 * t["li_edge"] >= r["li.3"] - 1e-9, "li margin under half of li.3")
-    need(2 * t["met_edge"] >= r["m1.2"] - 1e-9, "metal margin under half of m1.2")
-    need(height - t["vt_edge"] - t["pdiff_y"][1] >= r["hvtp.3"] - 1e-9, "threshold implant does not enclose the gate (hvtp.3)")
-    need(t["pdiff_y"][0] - t["nwell_y"] >= r["lvtn.4b"] - 1e-9, "threshold implant does not enclose the gate (lvtn.4b)")
-    need(t["kapwr_y"][1] - t["kapwr_y"][0] >= 0.6 - 1e-9, "KAPWR track narrower than 0.6 um")
-    need(t["kapwr_y"][0] - t["rail_width"] / 2 >= r["m2.2"], "KAPWR track too near the VGND rail")
-    need(height - t["rail_width"] / 2 - t["kapwr_y"][1] >= r["m2.2"], "KAPWR track too near the VPWR rail")
-    need(2 * t["nwell_y"] >= r["nwell.2a"] - 1e-9, "rows facing across VGND bring nwells too close (nwell.2a)")
+    need(t["pc_y"][0] - t["ndiff_y"][1] >= r["licon.14"] - EPS, "poly contact too near n-diffusion (licon.14)")
+    need(t["pdiff_y"][0] - t["pc_y"][1] >= r["licon.9"] - EPS, "poly contact too near p-diffusion (licon.9)")
+    need(t["pc_y"][1] - t["pc_y"][0] >= r["licon.1"] - EPS, "poly contact under size (licon.1)")
+    need(t["pc_y"][0] - t["npc_y"][0] >= r["licon.15"] - EPS, "npc does not enclose poly contact (licon.15)")
+    need(t["npc_y"][1] - t["pc_y"][1] >= r["licon.15"] - EPS, "npc does not enclose poly contact (licon.15)")
+    need(t["pc_y"][0] - t["poly_bar_y"][0] >= r["licon.8a"] - EPS, "poly bar does not enclose contact (licon.8a)")
+    need(t["poly_bar_y"][1] - t["pc_y"][1] >= r["licon.8a"] - EPS, "poly bar does not enclose contact (licon.8a)")
+    need(t["pdiff_y"][0] - t["poly_bar_y"][1] >= r["poly.4"] - EPS, "poly bar too near p-diffusion (poly.4)")
+    need(t["poly_bar_y"][0] - t["ptap_y"][1] >= r["poly.5"] - EPS, "poly bar too near p-tap (poly.5)")
+    need(t["band_li_y"][1] - t["band_li_y"][0] >= r["li.1"] - EPS, "band li under width (li.1)")
+    need(t["ptap_y"][0] - t["well_overhang"] >= r["nsd.5a"] - EPS, "p-tap implant patch too short (psd.5a)")
+    need(2 * t["well_overhang"] >= r["nsd.1"] - EPS, "implant strip under the rail is under width (nsd.1)")
+    need(2 * t["diff_edge"] >= r["difftap.3"] - EPS, "diffusion edge margin under half of difftap.3")
+    need(2 * t["poly_edge"] >= r["poly.2"] - EPS, "poly edge margin under half of poly.2")
+    need(2 * t["gate_edge"] >= r["lvtn.9"] - EPS, "gate edge margin under half of lvtn.9")
+    need(2 * t["vt_edge"] >= r["hvtp.2"] - EPS, "threshold implant margin under half of hvtp.2")
+    need(2 * t["li_edge"] >= r["li.3"] - EPS, "li margin under half of li.3")
+    need(2 * t["met_edge"] >= r["m1.2"] - EPS, "metal margin under half of m1.2")
+    need(height - t["vt_edge"] - t["pdiff_y"][1] >= r["hvtp.3"] - EPS, "threshold implant does not enclose the gate (hvtp.3)")
+    need(t["pdiff_y"][0] - t["nwell_y"] >= r["lvtn.4b"] - EPS, "threshold implant does not enclose the gate (lvtn.4b)")
+    need(t["kapwr_y"][1] - t["kapwr_y"][0] >= 0.6 - EPS, "KAPWR track narrower than 0.6 um")
+    via_overhang = r["via.5a"] - r["m2.4"]
+    need(t["kapwr_y"][0] - via_overhang - t["rail_width"] / 2 >= r["m1.2"] - EPS,
+         "KAPWR via pads too near the VGND rail (m1.2)")
+    need(height - t["rail_width"] / 2 - t["kapwr_y"][1] - via_overhang >= r["m1.2"] - EPS,
+         "KAPWR via pads too near the VPWR rail (m1.2)")
+    need(2 * t["nwell_y"] >= r["nwell.2a"] - EPS, "rows facing across VGND bring nwells too close (nwell.2a)")
     need(t["tap_pitch_max"] / 2 <= t["latchup_um"], "tap pitch leaves diffusion past the latch-up distance")
     for key, value in t.items():
         values = value if isinstance(value, tuple) else (value,)

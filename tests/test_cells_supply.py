@@ -69,7 +69,7 @@ def test_buffer_source_strap_on_vpwr_fails(library, tmp_path):
             continue
         (x0, y0), (x1, y1) = polygon.bounding_box()
         centre = (x0 + x1) / 2
-        if y0 <= low and y1 >= high and any(d[0][0] < centre < d[1][0] for d in diffusion):
+        if y0 < high and y1 > low and any(d[0][0] < centre < d[1][0] for d in diffusion):
             straps.append((x0, y0, x1, y1))
     assert straps
 

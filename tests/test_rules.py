@@ -3,12 +3,12 @@
 import ast
 import os
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from ogee import build, circuits, rules
-from ogee.circuits import Circuit, Device
+from ogee import build, circuits
 from ogee.cells import logic
 from ogee.rules import GRID, KIT, TEMPLATE, RuleError, check_template, require_device, require_min
 
@@ -18,13 +18,15 @@ T = TEMPLATE
 # template relation: (name, key, index, limit, side, text that the fault must hold)
 # side "least" means the value may not go under the limit, "most" that it may not go over it.
 RELATIONS = [
-    ("row height", "row_height", None, lambda: T["track_pitch"] * T["tracks"], "most", "row height is not tracks x pitch"),
+    ("row height", "row_height", None, lambda: T["track_pitch"] * T["tracks"], "most",
+     "row height is not tracks x pitch"),
     ("difftap.9", "nwell_y", None, lambda: T["ndiff_y"][1] + KIT["difftap.9"], "least", "(difftap.9)"),
     ("difftap.8", "pdiff_y", 0, lambda: T["nwell_y"] + KIT["difftap.8"], "least", "(difftap.8)"),
     ("difftap.10", "ntap_y", 0, lambda: T["nwell_y"] + KIT["difftap.10"], "least", "(difftap.10)"),
     ("difftap.11", "ptap_y", 1, lambda: T["nwell_y"] - KIT["difftap.11"], "most", "(difftap.11)"),
     ("nsd.5a", "nsdm_top", None, lambda: T["ndiff_y"][1] + KIT["nsd.5a"], "least", "(nsd.5a)"),
-    ("psd.5a", "psdm_bottom", None, lambda: T["pdiff_y"][0] - KIT["nsd.5a"], "most", "p-implant does not enclose p-diffusion (psd.5a)"),
+    ("psd.5a", "psdm_bottom", None, lambda: T["pdiff_y"][0] - KIT["nsd.5a"], "most",
+     "p-implant does not enclose p-diffusion (psd.5a)"),
     ("implant bands", "psdm_bottom", None, lambda: T["nsdm_top"], "least", "implant bands overlap"),
     ("licon.14", "pc_y", 0, lambda: T["ndiff_y"][1] + KIT["licon.14"], "least", "(licon.14)"),
     ("licon.9", "pc_y", 1, lambda: T["pdiff_y"][0] - KIT["licon.9"], "most", "(licon.9)"),
@@ -36,7 +38,8 @@ RELATIONS = [
     ("poly.4", "poly_bar_y", 1, lambda: T["pdiff_y"][0] - KIT["poly.4"], "most", "(poly.4)"),
     ("poly.5", "poly_bar_y", 0, lambda: T["ptap_y"][1] + KIT["poly.5"], "least", "(poly.5)"),
     ("li.1", "band_li_y", 1, lambda: T["band_li_y"][0] + KIT["li.1"], "least", "(li.1)"),
-    ("p-tap patch", "ptap_y", 0, lambda: T["well_overhang"] + KIT["nsd.5a"], "least", "p-tap implant patch too short (psd.5a)"),
+    ("p-tap patch", "ptap_y", 0, lambda: T["well_overhang"] + KIT["nsd.5a"], "least",
+     "p-tap implant patch too short (psd.5a)"),
     ("nsd.1", "well_overhang", None, lambda: KIT["nsd.1"] / 2, "least", "(nsd.1)"),
     ("difftap.3", "diff_edge", None, lambda: KIT["difftap.3"] / 2, "least", "difftap.3"),
     ("poly.2", "poly_edge", None, lambda: KIT["poly.2"] / 2, "least", "poly.2"),
@@ -47,8 +50,12 @@ RELATIONS = [
     ("hvtp.3", "pdiff_y", 1, lambda: T["row_height"] - T["vt_edge"] - KIT["hvtp.3"], "most", "(hvtp.3)"),
     ("lvtn.4b", "nwell_y", None, lambda: T["pdiff_y"][0] - KIT["lvtn.4b"], "most", "(lvtn.4b)"),
     ("KAPWR width", "kapwr_y", 1, lambda: T["kapwr_y"][0] + 0.6, "least", "KAPWR track narrower than 0.6 um"),
-    ("m2.2 to VGND", "kapwr_y", 0, lambda: T["rail_width"] / 2 + KIT["m2.2"], "least", "KAPWR track too near the VGND rail"),
-    ("m2.2 to VPWR", "kapwr_y", 1, lambda: T["row_height"] - T["rail_width"] / 2 - KIT["m2.2"], "most", "KAPWR track too near the VPWR rail"),
+    ("m1.2 to VGND", "kapwr_y", 0,
+     lambda: T["rail_width"] / 2 + KIT["m1.2"] + KIT["via.5a"] - KIT["m2.4"], "least",
+     "KAPWR via pads too near the VGND rail (m1.2)"),
+    ("m1.2 to VPWR", "kapwr_y", 1,
+     lambda: T["row_height"] - T["rail_width"] / 2 - KIT["m1.2"] - KIT["via.5a"] + KIT["m2.4"], "most",
+     "KAPWR via pads too near the VPWR rail (m1.2)"),
     ("nwell.2a", "nwell_y", None, lambda: KIT["nwell.2a"] / 2, "least", "(nwell.2a)"),
     ("latch-up", "tap_pitch_max", None, lambda: 2 * T["latchup_um"], "most", "latch-up distance"),
 ]
@@ -136,9 +143,7 @@ def test_unknown_model_refused():
 
 def short_gate_inverter():
     circuit = circuits.inv_1()
-    nfet = circuit.device("MN")
-    circuit.devices = [Device(nfet.name, nfet.model, nfet.drain, nfet.gate, nfet.source, nfet.body, nfet.w, 0.14),
-                       circuit.device("MP")]
+    circuit.devices = [replace(circuit.device("MN"), l=0.14), circuit.device("MP")]
     return circuit
 
 

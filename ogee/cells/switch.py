@@ -6,7 +6,7 @@ from ogee import layers
 from ogee.cells.stack import (column_pitch, contact_reach, finger_row, gate_drop, kapwr_strap, kapwr_track,
                               li_strip, to_rail_li, vpwr_strap)
 from ogee.draw import Canvas, nearest_track, ntap_column, poly_contact, ptap_column, template, vt_region
-from ogee.rules import KIT, TEMPLATE, RuleError, snap
+from ogee.rules import EPS, KIT, TEMPLATE, RuleError, snap
 
 T = TEMPLATE
 
@@ -18,7 +18,7 @@ def first_column():
 
 
 def sites_for(right_edge):
-    return math.ceil(snap(right_edge) / T["site_width"] - 1e-9)
+    return math.ceil(snap(right_edge) / T["site_width"] - EPS)
 
 
 def kapwr_ntap(cv):
@@ -39,7 +39,7 @@ def main_switch(cv, device, x_first):
         raise RuleError(f"{cv.name}: the main switch needs an even number of fingers, not {device.fingers}")
     y0 = T["pdiff_y"][0]
     y1 = y0 + device.w
-    if y1 > T["pdiff_y"][1] + 1e-9:
+    if y1 > T["pdiff_y"][1] + EPS:
         raise RuleError(f"{cv.name}: finger width {device.w} um exceeds the p-diffusion window")
     columns = finger_row(cv, x_first, device.fingers, device.l, y0, y1)
     pitch = column_pitch(device.l)

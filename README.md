@@ -70,6 +70,7 @@ Logic rows tie their nwell to VPWR through `ogee__tap`, so it follows the switch
 Always-on cells sit in the switch row and tie their own nwell to KAPWR and their substrate to VGND, so a switch row needs no tap.
 A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
 Mode, trim and SLEEP pins must be driven by `aobuf_4` cells or block ports, and an `aobuf_4` input must itself trace back to a port or an always-on source, never to a cell in a logic row.
+Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track).
 
 ## Checks of the project's own
 
