@@ -6,17 +6,14 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ogee import layers
+from ogee import circuits, layers
 from ogee.rules import TEMPLATE
 
 PREFIX = "ogee__"
 
 # always-on cell -> whether it has a switched output on VPWR
-ALWAYS_ON = {
-    "header_x4": True,
-    "mmhead_2m": True,
-    "aobuf_4": False,
-}
+ALWAYS_ON = {name: part.switched_output
+             for name, part in ((name, circuits.circuit(name)) for name in circuits.CELLS) if part.always_on}
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
