@@ -191,7 +191,10 @@ def test_every_vertex_on_grid(name):
 
 def magic_statements():
     """Return the deck's statements, with backslash continuations joined."""
-    deck = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's Magic deck cannot be read")
+    deck = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
     if not deck.is_file():
         pytest.fail(f"no Magic deck at {deck}; set PDK_ROOT to the kit's root")
     statements = []
