@@ -183,7 +183,20 @@ exists in this landing, or which part of release 1 brings it.
        wide (2.24 mA).
      - The strap-current check of the block flow
      - Not built yet (routed block)
+   * - 14
+     - The first drawing of ``header_x4`` and ``mmhead_2m`` ran hvtp up to
+       the top edge. Flipped rows that share VPWR then put two hvtp regions of
+       different widths edge to edge, and the notch between them broke
+       hvtp.2 (0.38 µm). The abutment check of ``signoff run`` found it.
+     - medium
+     - hvtp and lvtn stop 0.19 µm (half of hvtp.2) inside the side and top
+       edges, and the p-diffusion window ends at y = 3.71 µm, so that hvtp.3
+       (0.18 µm around the gate) still holds.
+     - The abutment check of ``signoff run``, and the template check in the
+       rule table's tests
+     - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
-status.
+status. Row 14 came from the abutment check of ``signoff run`` while the first
+cells were drawn.
