@@ -1,8 +1,7 @@
 """Always-on buffer."""
 
 from ogee import layers
-from ogee.cells.stack import (column_pitch, contact_reach, gate_rise, kapwr_strap, kapwr_track, li_strip,
-                              to_rail_li)
+from ogee.cells.stack import column_pitch, contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li
 from ogee.cells.switch import first_column, kapwr_ntap, sites_for
 from ogee.draw import Canvas, gate, nearest_track, poly_contact, ptap_column, template, vt_region
 from ogee.rules import KIT, TEMPLATE, snap

@@ -33,11 +33,6 @@ def gate_drop(cv, x_centre, length, y_diff):
     cv.rect(layers.POLY, x_centre - length / 2, T["poly_bar_y"][0], x_centre + length / 2, y_diff - KIT["poly.8"])
 
 
-def gate_rise(cv, x_centre, length, y_diff):
-    """Run a vertical gate up from n-diffusion to the contact band."""
-    cv.rect(layers.POLY, x_centre - length / 2, y_diff + KIT["poly.8"], x_centre + length / 2, T["poly_bar_y"][1])
-
-
 def li_strip(cv, x, y0, y1):
     """Contact a diffusion column and return its li1 strip."""
     strip = diff_contacts(cv, x, y0, y1)
