@@ -73,21 +73,27 @@ def main_switch(cv, device, x_first):
     return columns, right, counts
 
 
-def header(circuit):
-    main = circuit.device("MMAIN")
-    x_first = first_column()
-    pitch = column_pitch(main.l)
-    right = x_first + main.fingers * pitch + contact_reach()
-    cv = Canvas(circuit.full_name, sites_for(right + KIT["hvtp.3"] + T["vt_edge"]))
+def main_right_edge(main):
+    """Right edge of the main switch's diffusion."""
+    return first_column() + main.fingers * column_pitch(main.l) + contact_reach()
 
-    tap_counts = kapwr_ntap(cv)
-    _, _, counts = main_switch(cv, main, x_first)
+
+def switch_cell(circuit, right_edge, modes=(), x_mode=0):
+    """Draw a header: main switch, any mode devices, body ties and the KAPWR track."""
+    cv = Canvas(circuit.full_name, sites_for(right_edge))
+    cv.tap_counts = kapwr_ntap(cv)
+    _, _, cv.counts = main_switch(cv, circuit.device("MMAIN"), first_column())
+    if modes:
+        mode_row(cv, modes, x_mode)
     substrate_ptap(cv, T["diff_edge"], cv.width - T["diff_edge"])
     kapwr_track(cv)
     template(cv)
-    cv.counts = counts
-    cv.tap_counts = tap_counts
     return cv
+
+
+def header(circuit):
+    right = main_right_edge(circuit.device("MMAIN"))
+    return switch_cell(circuit, right + KIT["hvtp.3"] + T["vt_edge"])
 
 
 def mode_row(cv, devices, x_left):
@@ -141,23 +147,10 @@ def mode_pin(cv, net, x):
 
 
 def mmhead_2m(circuit):
-    main = circuit.device("MMAIN")
     modes = [circuit.device("MDREAM"), circuit.device("MSLEEP")]
-    x_first = first_column()
-    pitch = column_pitch(main.l)
-    main_right = x_first + main.fingers * pitch + contact_reach()
 
     # mode devices clear of the hvt region by hvtp and lvtn spacing
+    main_right = main_right_edge(circuit.device("MMAIN"))
     x_mode = snap(main_right + KIT["hvtp.3"] + KIT["hvtp.2"] + KIT["lvtn.4b"])
     length = contact_reach() * 2 + 4 * (KIT["licon.1"] / 2 + KIT["licon.11"]) + sum(d.l for d in modes)
-    cv = Canvas(circuit.full_name, sites_for(x_mode + length + KIT["lvtn.4b"] + T["vt_edge"]))
-
-    tap_counts = kapwr_ntap(cv)
-    _, _, counts = main_switch(cv, main, x_first)
-    mode_row(cv, modes, x_mode)
-    substrate_ptap(cv, T["diff_edge"], cv.width - T["diff_edge"])
-    kapwr_track(cv)
-    template(cv)
-    cv.counts = counts
-    cv.tap_counts = tap_counts
-    return cv
+    return switch_cell(circuit, x_mode + length + KIT["lvtn.4b"] + T["vt_edge"], modes, x_mode)
