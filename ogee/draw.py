@@ -79,27 +79,27 @@ def diff_contacts(cv, x, y0, y1, enclosure=None):
     return (snap(x - size / 2), snap(cuts[0] - KIT["li.5"]), snap(x + size / 2), snap(cuts[-1] + size + KIT["li.5"]))
 
 
-def mcon_column(cv, x, y0, y1):
-    """Place mcons in a column over li1 [y0, y1]; return the met1 strap."""
-    size = KIT["ct.1"]
-    cuts = cut_row(y0, y1, size, KIT["ct.2"])
+def cut_column(cv, layer, rules, x, y0, y1):
+    """Place square cuts in a column within [y0, y1]; return the enclosing pad and the count.
+
+    rules names the cut size, cut spacing, side enclosure and end enclosure, in that order.
+    """
+    size, space, side, end = (KIT[name] for name in rules)
+    cuts = cut_row(y0, y1, size, space)
     for bottom in cuts:
-        cv.rect(layers.MCON, x - size / 2, bottom, x + size / 2, bottom + size)
-    side = KIT["m1.4"]
-    end = KIT["m1.5"]
-    return (snap(x - size / 2 - side), snap(cuts[0] - end), snap(x + size / 2 + side), snap(cuts[-1] + size + end)), len(cuts)
+        cv.rect(layer, x - size / 2, bottom, x + size / 2, bottom + size)
+    pad = (snap(x - size / 2 - side), snap(cuts[0] - end), snap(x + size / 2 + side), snap(cuts[-1] + size + end))
+    return pad, len(cuts)
+
+
+def mcon_column(cv, x, y0, y1):
+    """Place mcons over li1 [y0, y1]; return the met1 strap and the count."""
+    return cut_column(cv, layers.MCON, ("ct.1", "ct.2", "m1.4", "m1.5"), x, y0, y1)
 
 
 def via_column(cv, x, y0, y1):
-    """Place vias in a column within [y0, y1]; return the met1 and met2 pads and the count."""
-    size = KIT["via.1a"]
-    cuts = cut_row(y0, y1, size, KIT["via.2"])
-    for bottom in cuts:
-        cv.rect(layers.VIA, x - size / 2, bottom, x + size / 2, bottom + size)
-    side = KIT["via.4a"]
-    end = KIT["via.5a"]
-    pad = (snap(x - size / 2 - side), snap(cuts[0] - end), snap(x + size / 2 + side), snap(cuts[-1] + size + end))
-    return pad, len(cuts)
+    """Place vias within [y0, y1]; return the met1 pad and the count."""
+    return cut_column(cv, layers.VIA, ("via.1a", "via.2", "via.4a", "via.5a"), x, y0, y1)
 
 
 def rail_mcons(cv, y_centre):
