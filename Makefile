@@ -6,9 +6,9 @@ CONFIG := signoff/ogee.toml
 CELLS := inv_1 tap header_x4 mmhead_2m aobuf_4
 TIMED := sh tools/timed.sh
 
-.PHONY: all setup cells extract signoff test pytest check-supply views clean
+.PHONY: all setup cells extract lib verilog signoff test pytest check-supply views clean
 
-all: cells
+all: verilog
 
 setup: $(VENV)/.done
 
@@ -22,22 +22,30 @@ cells: setup
 extract: cells
 	$(TIMED) extract signoff extract $(CONFIG)
 
+lib: extract
+	$(TIMED) lib $(PY) -m ogee.char.run --out build $(CELLS)
+
+verilog: lib
+	$(TIMED) verilog $(PY) -m ogee.views.verilog --lib build/lib/ogee_tt.lib --out build/verilog
+
 check-supply: cells
 	$(PY) -m ogee.checks.supply_track build/gds
 
-signoff: extract
+signoff: verilog
 	$(TIMED) signoff signoff run $(CONFIG)
 
-pytest: setup
+pytest: verilog
 	$(TIMED) pytest $(PY) -m pytest -v tests
 
 test: signoff pytest
 
 # copy the rebuilt views over the committed ones
-views: cells
-	mkdir -p lef cdl
+views: verilog
+	mkdir -p lef cdl lib verilog
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build

@@ -1,0 +1,5 @@
+kind = "cells"
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 25

@@ -1,0 +1,14 @@
+/* Test case: pin A is closed twice. */
+library ("garbled") {
+    time_unit : "1ns";
+    cell ("ogee__inv_1") {
+        pin ("A") {
+            direction : "input";
+        }
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+        }
+    }
+}

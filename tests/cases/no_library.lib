@@ -1,0 +1,1 @@
+/* Test case: a comment and no library group. */

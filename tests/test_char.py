@@ -1,0 +1,201 @@
+"""Characteriser tests."""
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ogee import circuits
+from ogee.char import corners as grid
+from ogee.char import decks, run
+from ogee.char.readers import ReadError, figures
+from ogee.char.results import FigureError, Leakage, capacitance, leakage_extremes, leakage_figure
+from ogee.views import liberty
+
+CASES = Path(__file__).parent / "cases" / "char"
+TT = grid.Corner("tt", "tt", 1.8, 25)
+
+
+def read(name):
+    return figures((CASES / name).read_text(), name)
+
+
+def test_clean_output_read():
+    values = read("clean.out")
+    print("read", values)
+    assert values["leak.0.g0.VPWR"] == -1e-10
+
+
+@pytest.mark.parametrize("name, message", [
+    ("error_line.out", "printed"),
+    ("garbled_value.out", "no number"),
+    ("twice.out", "printed twice"),
+    ("truncated.out", "stopped before its last line"),
+    ("bad_line.out", "cannot read"),
+    ("nan.out", "is nan"),
+])
+def test_bad_output_fails(name, message):
+    print("reading", name)
+    with pytest.raises(ReadError, match=message):
+        read(name)
+
+
+def test_missing_figure_fails():
+    values = {"leak.0.g0.VPWR": -1e-10, "done": 1}
+    with pytest.raises(ReadError, match="no figure leak.0.g1.VPWR"):
+        leakage_figure(values, "leak.0", {"VPWR": 1.8}, 1.8, "case")
+
+
+def guard_values(base, guard):
+    return {"leak.0.g0.VPWR": -base, "leak.0.g1.VPWR": -guard}
+
+
+def test_gmin_guard_just_inside_passes():
+    nw, bound = leakage_figure(guard_values(1e-10, 1e-10 * 1.0099), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+    print("inside:", nw, bound)
+    assert nw == pytest.approx(0.18) and not bound
+
+
+@pytest.mark.parametrize("factor", [1.0101, 0.9899])
+def test_gmin_guard_just_past_fails_either_way(factor):
+    print("guard factor", factor)
+    with pytest.raises(FigureError, match="at ten times gmin"):
+        leakage_figure(guard_values(1e-10, 1e-10 * factor), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+
+
+def test_state_under_resolution_given_as_bound():
+    nw, bound = leakage_figure(guard_values(2e-15, 1e-15), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+    print("bound:", nw, bound)
+    assert bound and nw == pytest.approx(grid.RESOLUTION_A * 1.8 * 1e9)
+
+
+def test_state_crossing_resolution_is_guarded():
+    # one run above the floor takes the figure out of the bound, so the guard must judge it
+    with pytest.raises(FigureError, match="at ten times gmin"):
+        leakage_figure(guard_values(5e-15, 2e-14), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+
+
+def test_supply_at_zero_volts_adds_no_power():
+    values = {"leak.1.g0.KAPWR": -2e-11, "leak.1.g0.VPWR": 2e-11, "leak.1.g1.KAPWR": -2e-11, "leak.1.g1.VPWR": 2e-11}
+    nw, _ = leakage_figure(values, "leak.1", {"KAPWR": 1.8, "VPWR": 0}, 1.8, "case")
+    print("off state:", nw)
+    assert nw == pytest.approx(0.036)
+
+
+def test_negative_leakage_fails():
+    with pytest.raises(FigureError, match="not drawn from the supplies"):
+        leakage_figure(guard_values(-1e-10, -1e-10), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.002), (0.002, 0.5)])
+def test_leakage_extremes_either_order(order):
+    states = [Leakage("A", order[0]), Leakage("!A", order[1])]
+    worst, least = leakage_extremes(states)
+    print("order", order, "worst", worst, "least", least)
+    assert worst.nw == 0.5 and least.nw == 0.002
+
+
+def test_leakage_extremes_of_nothing_fails():
+    with pytest.raises(FigureError):
+        leakage_extremes([])
+
+
+@pytest.mark.parametrize("rise, fall", [(1e-15, 1e-15), (-1e-15, -1e-15)])
+def test_pin_charge_of_wrong_sign_fails(rise, fall):
+    values = {"p.qin_rise": rise, "p.qin_fall": fall}
+    with pytest.raises(FigureError, match="wrong sign"):
+        capacitance(values, "p", 1.8, "case")
+
+
+def test_deck_sets_options_and_one_thread():
+    text, plan = decks.deck(circuits.circuit("inv_1"), TT, "cell.spice", "models.lib")
+    print(text[:400])
+    assert ".options gmin=1e-15 abstol=1e-15" in text
+    assert "set num_threads=1" in text
+    assert len(plan["arcs"][0].points) == 49
+    assert plan["arcs"][0].positive is False
+
+
+def test_switch_deck_holds_rail_low_only_when_every_device_is_off():
+    _, plan = decks.deck(circuits.circuit("mmhead_2m"), TT, "cell.spice", "models.lib")
+    low = [state["key"] for state in plan["states"] if state["volts"]["VPWR"] == 0]
+    print("rail held at 0 V in states", low)
+    assert low == ["111"]
+
+
+def test_aobuf_arc_is_positive_and_scaled_by_drive():
+    _, plan = decks.deck(circuits.circuit("aobuf_4"), TT, "cell.spice", "models.lib")
+    loads = [point.load for point in plan["arcs"][0].points[:7]]
+    print("aobuf_4 loads", loads)
+    assert plan["arcs"][0].positive is True
+    assert loads[-1] == pytest.approx(4 * grid.UNIT_LOADS_PF[-1] * 1e-12)
+
+
+def test_function_that_never_toggles_fails():
+    circuit = circuits.circuit("inv_1")
+    circuit.function = "A | !A"
+    with pytest.raises(decks.DeckError, match="never changes the output"):
+        decks.deck(circuit, TT, "cell.spice", "models.lib")
+
+
+def test_corners_from_the_locked_limits():
+    names = [corner.name for corner in grid.corners()]
+    print("corners", names)
+    assert names == ["tt", "ss"]
+    assert grid.corner("ss").vdd == 1.6
+
+
+@pytest.mark.parametrize("name, message", [("no_vdd.toml", "lacks or garbles"), ("garbled.toml", "garbled.toml"),
+                                           ("missing.toml", "no such file")])
+def test_bad_corner_table_fails(name, message):
+    with pytest.raises(grid.CornerError, match=message):
+        grid.corners(CASES / name)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(grid.CornerError, match="no corner named"):
+        grid.corner("nokit")
+
+
+def test_models_of_a_missing_kit_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(grid.CornerError, match="no such model library"):
+        grid.models()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(grid.CornerError, match="PDK_ROOT is not set"):
+        grid.models()
+
+
+def test_area_needs_a_size_line(tmp_path):
+    shutil.copy(CASES / "no_size.lef", tmp_path / "ogee__inv_1.lef")
+    with pytest.raises(liberty.LibertyWriteError, match="no SIZE line"):
+        liberty.area("ogee__inv_1", tmp_path)
+    with pytest.raises(liberty.LibertyWriteError, match="no LEF"):
+        liberty.area("ogee__tap", tmp_path)
+
+
+def test_cell_without_figures_writes_nothing(tmp_path):
+    with pytest.raises(liberty.LibertyWriteError, match="has no figures"):
+        liberty.library_text(["inv_1"], TT, {}, "build/lef")
+
+
+def test_missing_netlist_writes_no_liberty(tmp_path, capsys):
+    status = run.main(["inv_1", "--corners", "tt", "--extracted", str(tmp_path / "none"), "--out", str(tmp_path)])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "no extracted netlist" in message
+    assert not (tmp_path / "lib").exists()
+
+
+def test_failing_ngspice_run_writes_no_liberty(tmp_path, capsys):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be found")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    shutil.copy(CASES / "broken_cell.spice", extracted / "ogee__inv_1.spice")
+    status = run.main(["inv_1", "--corners", "tt", "--extracted", str(extracted), "--out", str(tmp_path)])
+    message = capsys.readouterr().err
+    print(message)
+    assert status == 1 and "no Liberty was written" in message
+    assert not (tmp_path / "lib").exists()
