@@ -11,7 +11,7 @@ from ogee.char import corners as grid
 from ogee.char import decks, run
 from ogee.char.readers import ReadError, figures
 from ogee.char.results import FigureError, Leakage, capacitance, leakage_extremes, leakage_figure
-from ogee.views import liberty
+from ogee.views import liberty, libread
 
 CASES = Path(__file__).parent / "cases" / "char"
 TT = grid.Corner("tt", "tt", 1.8, 25)
@@ -199,3 +199,39 @@ def test_failing_ngspice_run_writes_no_liberty(tmp_path, capsys):
     print(message)
     assert status == 1 and "no Liberty was written" in message
     assert not (tmp_path / "lib").exists()
+
+
+def liberty_states(cell):
+    library = libread.read_liberty("build/lib/ogee_tt.lib")
+    found = libread.find_cell(library, cell)
+    states = [Leakage(group.require("when"), float(group.require("value"))) for group in found.groups("leakage_power")]
+    return found, states
+
+
+@pytest.mark.parametrize("cell", ["ogee__inv_1", "ogee__aobuf_4"])
+def test_liberty_worst_and_least_states_either_order(cell):
+    found, states = liberty_states(cell)
+    values = sorted(state.nw for state in states)
+    print(cell, [(state.when, state.nw) for state in states])
+    assert len(states) == 2 and values[0] < values[1]
+    for order in (states, states[::-1]):
+        worst, least = leakage_extremes(order)
+        assert (worst.nw, least.nw) == (values[1], values[0])
+    assert float(found.require("cell_leakage_power")) == pytest.approx(values[1])
+
+
+def test_gmin_guard_on_a_real_run(tmp_path):
+    circuit = circuits.circuit("header_x4")
+    netlist = Path("build/extracted/ogee__header_x4.spice")
+    result = run.run_one(circuit, TT, netlist, tmp_path, grid.models())
+    states = {state.when: state for state in result.leakage}
+    print("header_x4 at tt:", states)
+    assert not states["SLEEP"].bound and states["SLEEP"].nw > 100 * grid.RESOLUTION_A * 1.8 * 1e9
+    assert states["!SLEEP"].bound
+
+    # read both gmin runs of the off state back from the log, as the guard did
+    values = figures((tmp_path / "char.log").read_text())
+    base = -values["leak.1.g0.KAPWR"]
+    guard = -values["leak.1.g1.KAPWR"]
+    print(f"off current {base:.4e} A at gmin {grid.LEAK_GMIN:g}, {guard:.4e} A at ten times")
+    assert abs(guard - base) / base < grid.GMIN_GUARD_LIMIT

@@ -49,7 +49,7 @@ def characterise(cells, corner_list, extracted, out, workers):
         for name in cells:
             circuit = circuits.circuit(name)
             netlist = Path(extracted) / f"{circuit.full_name}.spice"
-            if circuits_without_devices(circuit):
+            if not circuit.devices:
                 continue
             if not netlist.is_file():
                 raise RunError(f"{netlist}: no extracted netlist; run signoff extract first")
@@ -66,10 +66,6 @@ def characterise(cells, corner_list, extracted, out, workers):
             print(f"char: {circuit.full_name} at {corner.name}: {figures.points} points "
                   f"({count}/{len(jobs)} runs, {time.time() - started:.0f} s)", flush=True)
     return measured
-
-
-def circuits_without_devices(circuit):
-    return not circuit.devices
 
 
 def main(argv=None):
