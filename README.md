@@ -2,6 +2,7 @@
 
 ogee-switch is a SKY130 standard-cell library for power gating.
 A Python generator draws every cell with gdstk from one rule table (`ogee/rules.py`) and writes its GDS, LEF and CDL.
+The cells are then characterised with ngspice on the netlists that `signoff extract` writes, which gives their Liberty and Verilog views.
 The central cell is the multi-mode header of A Robust and Reconfigurable Multi-Mode Power Gating Architecture (section III): an hvt main switch connects the always-on supply KAPWR to the switched rail VPWR, and small lvt mode devices park VPWR at intermediate levels during short idle periods.
 
 ## Getting started
@@ -9,8 +10,8 @@ The central cell is the multi-mode header of A Robust and Reconfigurable Multi-M
 On a machine with the tools listed below, two commands cover everything:
 
 ```
-make          # builds the library: GDS, LEF and CDL of every cell, in build/
-make test     # builds, extracts, runs signoff run signoff/ogee.toml, then pytest
+make          # builds the library: GDS, LEF, CDL, Liberty at tt and ss, and Verilog, in build/
+make test     # builds, runs signoff run signoff/ogee.toml, then pytest
 ```
 
 Both start with `make setup`, which makes `.venv` with the pinned packages of `requirements.txt`.
@@ -22,8 +23,10 @@ CI runs `bash .ci/run`, which calls `make test`, prints the time of each stage a
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 | Magic, netgen, KLayout | DRC, LVS and extraction, called by `signoff` |
-| ngspice | simulation, called by `signoff` |
-| Python 3.11 | the generator and the project's own checks |
+| ngspice | the characterisation, and simulation called by `signoff` |
+| OpenSTA, Yosys | read the Liberty files, called by `signoff` |
+| Icarus Verilog | compiles and simulates the Verilog models in pytest |
+| Python 3.11 | the generator, the characteriser and the project's own checks |
 | gdstk, numpy, scipy, jinja2, pytest, klayout | Python packages, pinned in `requirements.txt` |
 
 The `klayout` Python package reads the built GDS for the supply-track check.
@@ -50,7 +53,7 @@ With SLEEP high, MODE0B low selects dream, MODE1B low selects sleep, and both hi
 The mode device sizes stand until the mode study sets them.
 
 Release 1b adds `buf_2`, `tiehi`, `tielo`, `fill_1`, `fill_2`, `fill_4`, `header_x1`, `header_x16`, `mmhead_4m`, `mmhead_2r` and `footer_x4`.
-Liberty, Verilog, the switch benches and the routed block are not built yet, and `signoff/pending` lists each with its reason.
+The mode benches of `mmhead_2m` and the routed block are not built yet, and `signoff/pending` lists each with its reason.
 
 ## Template
 
@@ -72,12 +75,57 @@ A switch row must face logic rows across its VGND rail only, because the two kin
 Mode, trim and SLEEP pins must be driven by `aobuf_4` cells or block ports, and an `aobuf_4` input must itself trace back to a port or an always-on source, never to a cell in a logic row.
 Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track).
 
+## Characterisation
+
+`make lib` runs one ngspice process for each cell and corner, with every point of that cell in one `.control` block, in its own folder under `build/char/CORNER/CELL/`.
+As many run at once as the machine has cores, each with `set num_threads=1`.
+The decks are jinja2 templates in `ogee/char/templates/`, and they read `build/extracted/CELL.spice` with the kit's models from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+The corners are those of the locked limits.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt | tt | 1.80 V | 25 °C |
+| ss | ss | 1.60 V | 100 °C |
+
+Every deck sets `gmin=1e-15` and `abstol=1e-15`.
+The figures are defined as follows.
+
+| Figure | Definition |
+|---|---|
+| Delay | input at 50 % to output at 50 %, with a straight input ramp whose 20 to 80 % time is the table's slew |
+| Slew | output from 20 % to 80 % |
+| Index grid | the kit's seven input slews (0.01 ns to 1.5 ns), and the kit's seven `inv_1` loads (0.0005 pF to 0.181 pF) times the cell's drive |
+| Pin capacitance | charge from the input's source over one edge and its settling, over VDD, at the third slew (0.0531 ns) and the least load |
+| Internal energy | energy from the supply pins over the edge's window, less leakage, and less the load's C·VDD² on the edge that charges it |
+| Leakage | power from the supply pins at DC, for every input state; `cell_leakage_power` is the greatest state |
+| Switch leakage | as leakage, with VPWR held at 0 V when every device of the cell is off, and at KAPWR's level in every other state |
+| Switch pin energy | energy from KAPWR and VPWR (held at KAPWR's level) over a gate edge; the driver's own charge is left to the pin capacitance |
+
+Leakage operating points run at `gmin=1e-17` and again at ten times that, and a move of more than 1 % stops the characteriser, which then writes no Liberty.
+A state whose supply current stays under 1e-14 A in both runs is at ngspice's floating-point floor in these cells, so Liberty gives it as that bound (1.8e-5 nW at tt) and not as a reading.
+This is the case for the on and mode states of the switch cells, whose devices then have no voltage across them.
+
+`make verilog` writes `build/verilog/ogee__CELL.v` from the tt Liberty.
+Each specify delay is the table's value at the third slew and the third load (index 2 of 0 to 6), and power pins sit under `USE_POWER_PINS`.
+A switch cell drives VPWR from KAPWR while SLEEP is low and leaves it at z in snore.
+In `mmhead_2m` a mode state drives VPWR to x, because the rail is parked between the rails.
+
+The switch cells carry `switch_cell_type : coarse_grain`, VPWR as an `internal_power` pg_pin with `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, and `switch_pin : true` on SLEEP and the mode pins.
+signoff replaces their logic and arcs checks with the benches in `benches/`, so their Liberty figures are compared in pytest instead (`tests/test_compare.py`).
+
+| Bench figure (`signoff sim signoff/ogee.toml BENCH --corner CORNER`) | tt | ss | Limit |
+|---|---|---|---|
+| `header_x4` drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
+| `header_x4` rated over off current | 1.48e7 | 1.53e7 | ≥ 1e5 |
+| `mmhead_2m` main switch drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
+
 ## Checks of the project's own
 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
-| `make pytest` | the rule table, the generator's input errors, the supply-track check and the electromigration budget of the switch cells |
+| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty reader and the Verilog models |
+| `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
 
 The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
 A drawn value under a kit minimum, or a device size outside the kit's models, stops the generator with a message naming the rule, and nothing is written.
@@ -88,6 +136,8 @@ A drawn value under a kit minimum, or a device size outside the kit's models, st
 |---|---|
 | `lef/` | one LEF per cell and the site, written from the drawn shapes |
 | `cdl/` | one CDL per cell, written from `ogee/circuits.py` |
+| `lib/` | `ogee_tt.lib` and `ogee_ss.lib`, written by `ogee.char.run` |
+| `verilog/` | one model per cell, written by `ogee.views.verilog` from the tt Liberty |
 
 The committed views must equal the rebuilt ones, which `signoff run` holds.
 After a change to a cell, run `make views` and commit the result.
