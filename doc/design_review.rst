@@ -54,8 +54,9 @@ exists in this landing, or which part of release 1 brings it.
        leakage figure is run again at ten times that gmin and fails if it moves
        by more than 1 %.
      - A pytest of the rerun on one leakage figure, and the snore rows
-     - Not built yet (characterisation for the pytest, mode benches for the
-       snore rows)
+     - The rerun guards every leakage figure of ``make lib`` (see row 15),
+       and ``test_gmin_guard_on_a_real_run`` runs it on ``header_x4``. The
+       snore rows are not built yet (mode benches).
    * - 4
      - ngspice applies ``m`` on a subcircuit instance to the kit's devices only
        when another instance of the same device also carries ``m``. A
@@ -195,8 +196,103 @@ exists in this landing, or which part of release 1 brings it.
      - The abutment check of ``signoff run``, and the template check in the
        rule table's tests
      - Exists
+   * - 15
+     - The leakage guard of row 3, run at gmin 1e-15 and 1e-14, failed the
+       off state of ``header_x4`` at tt: 20.32 pA moved by 1.3 %, which is
+       16 drain junctions at 1.8 V across the added 9e-15 S. Run at 1e-16 and
+       1e-15, it failed the A-low state of ``inv_1`` (114 fA moved by 1.4 %).
+     - medium
+     - Leakage operating points run at gmin 1e-17, and the guard's second run
+       at 1e-16. Transients and the runs of ``signoff`` stay at 1e-15, where
+       the off state of ``header_x4`` reads 0.13 % higher.
+     - The guard in every ``make lib`` run, and
+       ``test_gmin_guard_on_a_real_run``
+     - Exists
+   * - 16
+     - In its on state (SLEEP low, VPWR at the level of KAPWR) ``header_x4``
+       reads 1.1e-15 to 1.9e-15 A from KAPWR. The reading jumps by a few
+       percent between runs at any gmin from 1e-17 to 1e-14 and any abstol
+       down to 1e-20, and the source currents do not sum to zero at that
+       level, so it is floating-point residue. The 1 % guard cannot decide
+       such a figure.
+     - low
+     - A state whose supply current stays under 1e-14 A in both runs is
+       written as that bound (1.8e-5 nW at tt). If either run reads more, the
+       guard judges the state.
+     - ``test_state_under_resolution_given_as_bound`` and
+       ``test_state_crossing_resolution_is_guarded``
+     - Exists
+   * - 17
+     - Rows 3 and 5 take the off current of ``header_x4`` as about 2 pA at
+       tt. The drawn cell, 16 fingers of 1.91 µm, leaks 20.3 pA at tt and
+       19.7 pA at ss. A single device 30.56 µm wide gives 2.12 pA at tt,
+       because the model places it in another width bin than a 1.91 µm
+       finger. The snore overhead budget of row 5 rests on the smaller figure.
+     - medium
+     - None in this landing. The mode study must take the off current of the
+       domain's switches from the extracted cells (the SLEEP state of the
+       Liberty, or ``off_current_a`` of the ``header_x4`` bench) and work the
+       overhead out again.
+     - The ``off_current_a`` line of the ``header_x4`` bench, then the
+       ``*_snore_overhead`` rows
+     - Open (mode study)
+   * - 18
+     - A mode state of ``mmhead_2m`` is measured with VPWR at the level of
+       KAPWR, so the off main switch sees no drain voltage and the state is
+       written as a bound near 3e-5 nW. At ss the dream rail lies at 0.04 to
+       0.25 of VDD, and a schematic stand-in with its rail held at 0.15 of VDD
+       leaked 63 pA against 69 pA in snore. Liberty then rates dream about
+       4,000 times below snore at ss.
+     - medium
+     - None in this landing, because the settled rail of each mode comes with
+       the mode benches. Each mode state will then be measured with VPWR at
+       that rail, less the channel current of the conducting mode devices.
+     - ``test_dream_state_leakage_near_snore_at_ss``, a listed miss
+     - Open (mode benches)
+   * - 19
+     - The first wording of the switch leakage rule named VPWR. A footer
+       switches VGNDV, which the rule then leaves unheld. It settles at 0 V,
+       the off nfets see no drain voltage, and the snore state is written as
+       a bound, 360 times under a stand-in's 3.6 pA at tt.
+     - medium
+     - The rule holds the switched rail (the main switch's drain) at the far
+       rail when every device is off, and at the level of the supply it
+       switches otherwise. A main switch that does not run between two supply
+       ports stops the deck.
+     - ``test_footer_rail_is_held_at_the_far_rail_only_in_snore`` and
+       ``test_switch_between_non_supply_ports_fails``
+     - Exists (``footer_x4`` itself is not built yet)
+   * - 20
+     - A stand-in ``header_x16`` (64 fingers) in its on state reads
+       1.79e-14 A from KAPWR at both gmin values. That is over the 1e-14 A
+       floor and passes the guard, yet it is residue, because VPWR's source
+       supplies current too and nothing sinks either. Residue does not move
+       with gmin, so the guard cannot find it.
+     - low
+     - The floor is ten times the operating point's residue (the sum of all
+       its source currents) where that is over 1e-14 A, and the bound written
+       is that floor. A negative reading over the floor stops the
+       characteriser.
+     - ``test_residue_raises_the_floor`` and
+       ``test_reading_just_over_the_residue_floor_is_kept``
+     - Exists (``header_x16`` itself is not built yet)
+   * - 21
+     - ``cell_leakage_power`` is the greatest state of a cell, while the kit
+       gives the mean of its states. Set beside the kit's ``inv_1``
+       (0.0053 nW, the mean of 0.0105 and 0.0002 nW), a datasheet would be
+       about twice off on convention alone.
+     - low
+     - The greatest state stays, because it is the bound a power budget
+       needs. Each datasheet compares it with the kit's greatest
+       ``leakage_power`` state, not with the kit's ``cell_leakage_power``.
+     - The datasheets
+     - Not built yet (datasheets)
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
 status. Row 14 came from the abutment check of ``signoff run`` while the first
-cells were drawn.
+cells were drawn. Rows 15 to 17 came from ngspice runs on the extracted cells
+while the central cells were characterised. Rows 18 to 21 came from the review of
+the changed characterisation method (rows 15 and 16, the switch leakage rule and
+the worst-state ``cell_leakage_power``), which ran ngspice on schematic stand-ins
+of the cells.

@@ -41,18 +41,24 @@ def test_bad_output_fails(name, message):
         read(name)
 
 
+LABELS = ["VPWR", "VGND"]
+
+
+def guard_values(base, guard, residue=0.0):
+    """Return two runs of one state whose VPWR draws base, then guard, and VGND returns it less residue."""
+    return {"leak.0.g0.VPWR": -base, "leak.0.g0.VGND": base - residue,
+            "leak.0.g1.VPWR": -guard, "leak.0.g1.VGND": guard - residue}
+
+
 def test_missing_figure_fails():
-    values = {"leak.0.g0.VPWR": -1e-10, "done": 1}
-    with pytest.raises(ReadError, match="no figure leak.0.g1.VPWR"):
-        leakage_figure(values, "leak.0", {"VPWR": 1.8}, 1.8, "case")
-
-
-def guard_values(base, guard):
-    return {"leak.0.g0.VPWR": -base, "leak.0.g1.VPWR": -guard}
+    values = guard_values(1e-10, 1e-10)
+    del values["leak.0.g1.VGND"]
+    with pytest.raises(ReadError, match="no figure leak.0.g1.VGND"):
+        leakage_figure(values, "leak.0", {"VPWR": 1.8}, LABELS, "case")
 
 
 def test_gmin_guard_just_inside_passes():
-    nw, bound = leakage_figure(guard_values(1e-10, 1e-10 * 1.0099), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+    nw, bound = leakage_figure(guard_values(1e-10, 1e-10 * 1.0099), "leak.0", {"VPWR": 1.8}, LABELS, "case")
     print("inside:", nw, bound)
     assert nw == pytest.approx(0.18) and not bound
 
@@ -61,11 +67,11 @@ def test_gmin_guard_just_inside_passes():
 def test_gmin_guard_just_past_fails_either_way(factor):
     print("guard factor", factor)
     with pytest.raises(FigureError, match="at ten times gmin"):
-        leakage_figure(guard_values(1e-10, 1e-10 * factor), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+        leakage_figure(guard_values(1e-10, 1e-10 * factor), "leak.0", {"VPWR": 1.8}, LABELS, "case")
 
 
 def test_state_under_resolution_given_as_bound():
-    nw, bound = leakage_figure(guard_values(2e-15, 1e-15), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+    nw, bound = leakage_figure(guard_values(2e-15, 1e-15), "leak.0", {"VPWR": 1.8}, LABELS, "case")
     print("bound:", nw, bound)
     assert bound and nw == pytest.approx(grid.RESOLUTION_A * 1.8 * 1e9)
 
@@ -73,19 +79,34 @@ def test_state_under_resolution_given_as_bound():
 def test_state_crossing_resolution_is_guarded():
     # one run above the floor takes the figure out of the bound, so the guard must judge it
     with pytest.raises(FigureError, match="at ten times gmin"):
-        leakage_figure(guard_values(5e-15, 2e-14), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+        leakage_figure(guard_values(5e-15, 2e-14), "leak.0", {"VPWR": 1.8}, LABELS, "case")
+
+
+def test_residue_raises_the_floor():
+    # 1.8e-14 A that nothing sinks is residue, as in a 64-finger header in its on state
+    nw, bound = leakage_figure(guard_values(1.8e-14, 1.8e-14, residue=1.7e-14), "leak.0", {"VPWR": 1.8}, LABELS,
+                               "case")
+    print("residue bound:", nw, bound)
+    assert bound and nw == pytest.approx(10 * 1.7e-14 * 1.8 * 1e9)
+
+
+def test_reading_just_over_the_residue_floor_is_kept():
+    nw, bound = leakage_figure(guard_values(1.01e-13, 1.01e-13, residue=1e-14), "leak.0", {"VPWR": 1.8}, LABELS,
+                               "case")
+    print("kept:", nw, bound)
+    assert not bound and nw == pytest.approx(1.01e-13 * 1.8 * 1e9)
 
 
 def test_supply_at_zero_volts_adds_no_power():
     values = {"leak.1.g0.KAPWR": -2e-11, "leak.1.g0.VPWR": 2e-11, "leak.1.g1.KAPWR": -2e-11, "leak.1.g1.VPWR": 2e-11}
-    nw, _ = leakage_figure(values, "leak.1", {"KAPWR": 1.8, "VPWR": 0}, 1.8, "case")
+    nw, _ = leakage_figure(values, "leak.1", {"KAPWR": 1.8, "VPWR": 0}, ["KAPWR", "VPWR"], "case")
     print("off state:", nw)
     assert nw == pytest.approx(0.036)
 
 
 def test_negative_leakage_fails():
     with pytest.raises(FigureError, match="not drawn from the supplies"):
-        leakage_figure(guard_values(-1e-10, -1e-10), "leak.0", {"VPWR": 1.8}, 1.8, "case")
+        leakage_figure(guard_values(-1e-10, -1e-10), "leak.0", {"VPWR": 1.8}, LABELS, "case")
 
 
 @pytest.mark.parametrize("order", [(0.5, 0.002), (0.002, 0.5)])
@@ -122,6 +143,32 @@ def test_switch_deck_holds_rail_low_only_when_every_device_is_off():
     low = [state["key"] for state in plan["states"] if state["volts"]["VPWR"] == 0]
     print("rail held at 0 V in states", low)
     assert low == ["111"]
+    assert plan["probes"] == ["KAPWR", "VGND", "VPWR", "in_MODE0B", "in_MODE1B", "in_SLEEP"]
+
+
+def footer():
+    """Return a footer-shaped circuit: an nfet main switch from VGNDV to VGND and one nfet mode device."""
+    return circuits.Circuit("footer_x4", [("KAPWR", "INOUT", "POWER"), ("MODE0", "INPUT", "SIGNAL"),
+                                          ("SLEEPB", "INPUT", "SIGNAL"), ("VGND", "INOUT", "GROUND"),
+                                          ("VGNDV", "INOUT", "GROUND")], [
+        circuits.Device("MMAIN", "nfet_01v8", "VGNDV", "SLEEPB", "VGND", "VGND", 1.0, 0.15, 16),
+        circuits.Device("MDREAM", "nfet_01v8_lvt", "VGNDV", "MODE0", "VGND", "VGND", 0.42, 5.0),
+    ], row="switch", always_on=True, switched_output=True)
+
+
+def test_footer_rail_is_held_at_the_far_rail_only_in_snore():
+    text, plan = decks.deck(footer(), TT, "cell.spice", "models.lib")
+    levels = {state["key"]: state["volts"]["VGNDV"] for state in plan["states"]}
+    print("VGNDV by state (MODE0, SLEEPB):", levels)
+    assert levels == {"00": 1.8, "01": 0, "10": 0, "11": 0}
+    assert "alter vs_vgndv dc = 1.8" in text
+
+
+def test_switch_between_non_supply_ports_fails():
+    circuit = footer()
+    circuit.devices[0] = circuits.Device("MMAIN", "nfet_01v8", "X", "SLEEPB", "VGND", "VGND", 1.0, 0.15, 16)
+    with pytest.raises(decks.DeckError, match="between two supply ports"):
+        decks.deck(circuit, TT, "cell.spice", "models.lib")
 
 
 def test_aobuf_arc_is_positive_and_scaled_by_drive():
@@ -235,3 +282,18 @@ def test_gmin_guard_on_a_real_run(tmp_path):
     guard = -values["leak.1.g1.KAPWR"]
     print(f"off current {base:.4e} A at gmin {grid.LEAK_GMIN:g}, {guard:.4e} A at ten times")
     assert abs(guard - base) / base < grid.GMIN_GUARD_LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, design review row 18: mode states are measured with VPWR at "
+                                       "KAPWR's level until the mode benches give each mode's settled rail")
+def test_dream_state_leakage_near_snore_at_ss():
+    # At ss the dream band is 0.04 to 0.25 of VDD, where the off main switch leaks nearly as in snore
+    # (63 pA against 69 pA for a schematic stand-in with its rail held at 0.15 of VDD), so a figure
+    # ten times below snore is wrong.
+    library = libread.read_liberty("build/lib/ogee_ss.lib")
+    cell = libread.find_cell(library, "ogee__mmhead_2m")
+    states = {group.require("when"): float(group.require("value")) for group in cell.groups("leakage_power")}
+    snore = states["MODE0B&MODE1B&SLEEP"]
+    dream = states["!MODE0B&MODE1B&SLEEP"]
+    print(f"ss: snore {snore:.4g} nW, dream {dream:.4g} nW")
+    assert dream >= 0.1 * snore

@@ -32,8 +32,11 @@ GMIN_GUARD_LIMIT = 0.01
 LEAK_GMIN = 1e-17
 
 # Currents under this are at ngspice's floating-point floor in these cells (about 1e-15 A was seen
-# in header_x4's on state), so such a state is given as this bound rather than as a reading.
+# in header_x4's on state), so such a state is given as this bound rather than as a reading. The
+# floor rises to RESIDUE_FACTOR times an operating point's residue, the sum of its source currents,
+# because a wide switch can leave a residue above 1e-14 A.
 RESOLUTION_A = 1e-14
+RESIDUE_FACTOR = 10
 
 
 class CornerError(ValueError):

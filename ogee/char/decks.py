@@ -166,6 +166,22 @@ def gate_edges(circuit, vdd):
     return edges
 
 
+def switched_rail(circuit, vdd):
+    """Return a switch cell's switched rail, the level its supply holds it at, and the far rail's level."""
+    main = circuit.devices[0]
+    kinds = {name: kind for name, _, kind in circuit.ports}
+    if kinds.get(main.drain) not in ("POWER", "GROUND") or kinds.get(main.source) not in ("POWER", "GROUND"):
+        raise DeckError(f"{circuit.name}: the main switch must run between two supply ports, "
+                        f"not {main.source} and {main.drain}")
+    held = vdd if kinds[main.source] == "POWER" else 0
+    return main.drain, held, vdd - held
+
+
+def probes(sources, inputs):
+    """Return (label, source) for every source of a deck, whose currents must sum to zero."""
+    return [(pin, f"vs_{pin.lower()}") for pin, _ in sources] + [(f"in_{pin}", f"vi_{pin.lower()}") for pin in inputs]
+
+
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
@@ -185,21 +201,25 @@ def deck(circuit, corner, netlist, models):
                    abstol=grid.ABSTOL, ports=ports, supplies=supplies, leak_gmins=leak_gmins())
 
     if is_switch(circuit):
-        rail = next(name for name, _, kind in circuit.ports if name == "VPWR")
+        rail, held, far = switched_rail(circuit, vdd)
         sources = [(name, vdd if kind == "POWER" else 0) for name, _, kind in circuit.ports
                    if kind in ("POWER", "GROUND")]
+        inputs = pins(circuit, "INPUT")
         states = []
         for values, conducting in switch_states(circuit):
-            volts = vdd if conducting else 0
-            sets = hold_inputs(values, vdd) + [f"alter vs_{rail.lower()} dc = {volts}"]
-            volts_of = {pin: (volts if pin == rail else vdd) for pin in supplies}
-            states.append(dict(key=state_key(values), values=values, sets=sets, volts=volts_of))
+            level = held if conducting else far
+            sets = hold_inputs(values, vdd) + [f"alter vs_{rail.lower()} dc = {level}"]
+            volts = {pin: vdd for pin in supplies}
+            volts[rail] = level
+            states.append(dict(key=state_key(values), values=values, sets=sets, volts=volts))
         edges = gate_edges(circuit, vdd)
         for edge in edges:
-            edge.sets.append(f"alter vs_{rail.lower()} dc = {vdd}")
+            edge.sets.append(f"alter vs_{rail.lower()} dc = {held}")
         text = environment().get_template("switch.sp.j2").render(
-            sources=sources, inputs=pins(circuit, "INPUT"), states=states, gate_edges=edges, **context)
-        return text, dict(kind="switch", states=states, edges=edges, supplies=supplies)
+            sources=sources, inputs=inputs, states=states, gate_edges=edges,
+            probes=probes(sources, inputs), **context)
+        return text, dict(kind="switch", states=states, edges=edges, supplies=supplies,
+                          probes=[label for label, _ in probes(sources, inputs)])
 
     if not supplies:
         raise DeckError(f"{circuit.name}: no supply pin, so nothing to characterise")
@@ -210,5 +230,7 @@ def deck(circuit, corner, netlist, models):
               for values in input_states(inputs)]
     arcs = logic_arcs(circuit, vdd, cell)
     text = environment().get_template("logic.sp.j2").render(
-        sources=sources, inputs=inputs, outputs=pins(circuit, "OUTPUT"), states=states, arcs=arcs, **context)
-    return text, dict(kind="logic", states=states, arcs=arcs, supplies=supplies)
+        sources=sources, inputs=inputs, outputs=pins(circuit, "OUTPUT"), states=states, arcs=arcs,
+        probes=probes(sources, inputs), **context)
+    return text, dict(kind="logic", states=states, arcs=arcs, supplies=supplies,
+                      probes=[label for label, _ in probes(sources, inputs)])

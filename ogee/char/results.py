@@ -38,14 +38,21 @@ def leakage_extremes(states):
     return worst, least
 
 
-def leakage_figure(values, key, volts, vdd, source):
-    """Return the leakage power of one state (nW), after the gmin guard; volts gives each supply's level."""
+def leakage_figure(values, key, volts, labels, source):
+    """Return the leakage power of one state (nW) and whether it is a bound, after the gmin guard.
+
+    volts gives the level of each supply pin in the state, and labels names every source of the deck,
+    whose currents sum to the operating point's residue.
+    """
     powers = []
+    floor = grid.RESOLUTION_A
     for run in range(2):
-        powers.append(sum(-level * need(values, f"{key}.g{run}.{pin}", source) for pin, level in volts.items()))
-    floor = grid.RESOLUTION_A * vdd
-    if all(abs(power) < floor for power in powers):
-        return floor * 1e9, True
+        currents = {label: need(values, f"{key}.g{run}.{label}", source) for label in labels}
+        floor = max(floor, grid.RESIDUE_FACTOR * abs(sum(currents.values())))
+        powers.append(sum(-level * currents[pin] for pin, level in volts.items()))
+    level = max(volts.values())
+    if all(abs(power) < floor * level for power in powers):
+        return floor * level * 1e9, True
     base, guard = powers
     move = abs(guard - base) / abs(base)
     if move > grid.GMIN_GUARD_LIMIT:
@@ -86,7 +93,7 @@ def measure(circuit, corner, plan, text, source):
 
     # leakage by state
     for state in plan["states"]:
-        nw, bound = leakage_figure(values, f"leak.{state['key']}", state["volts"], vdd, source)
+        nw, bound = leakage_figure(values, f"leak.{state['key']}", state["volts"], plan["probes"], source)
         result.leakage.append(Leakage(decks.when(state["values"]), nw, bound))
 
     if plan["kind"] == "switch":

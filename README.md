@@ -98,12 +98,15 @@ The figures are defined as follows.
 | Pin capacitance | charge from the input's source over one edge and its settling, over VDD, at the third slew (0.0531 ns) and the least load |
 | Internal energy | energy from the supply pins over the edge's window, less leakage, and less the load's C·VDD² on the edge that charges it |
 | Leakage | power from the supply pins at DC, for every input state; `cell_leakage_power` is the greatest state |
-| Switch leakage | as leakage, with VPWR held at 0 V when every device of the cell is off, and at KAPWR's level in every other state |
-| Switch pin energy | energy from KAPWR and VPWR (held at KAPWR's level) over a gate edge; the driver's own charge is left to the pin capacitance |
+| Switch leakage | as leakage, with the switched rail held at the far rail (VPWR at 0 V) when every device of the cell is off, and at the level of the supply it switches (KAPWR's) in every other state |
+| Switch pin energy | energy from the supply pins over a gate edge, the switched rail held at the level of the supply it switches; the driver's own charge is left to the pin capacitance |
 
 Leakage operating points run at `gmin=1e-17` and again at ten times that, and a move of more than 1 % stops the characteriser, which then writes no Liberty.
-A state whose supply current stays under 1e-14 A in both runs is at ngspice's floating-point floor in these cells, so Liberty gives it as that bound (1.8e-5 nW at tt) and not as a reading.
+A state whose supply current stays under a floor in both runs is given in Liberty as that bound times VDD, not as a reading.
+The floor is 1e-14 A, or ten times the operating point's residue (the sum of all its source currents) where that is larger, because ngspice leaves about 1e-15 A of floating-point residue in these cells.
 This is the case for the on and mode states of the switch cells, whose devices then have no voltage across them.
+Note that a mode state's figure is therefore the cell's leakage with the rail at KAPWR's level, not at the level the mode parks it at, which at ss reads far below the cell's real leakage (design review, row 18).
+The mode benches will give each mode's settled rail, and the mode states will then be measured there.
 
 `make verilog` writes `build/verilog/ogee__CELL.v` from the tt Liberty.
 Each specify delay is the table's value at the third slew and the third load (index 2 of 0 to 6), and power pins sit under `USE_POWER_PINS`.
