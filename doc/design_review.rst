@@ -204,7 +204,7 @@ exists in this landing, or which part of release 1 brings it.
      - medium
      - Leakage operating points run at gmin 1e-17, and the guard's second run
        at 1e-16. Transients and the runs of ``signoff`` stay at 1e-15, where
-       the off state of ``header_x4`` reads 0.13 % higher.
+       the off state of ``header_x4`` reads 0.14 % higher.
      - The guard in every ``make lib`` run, and
        ``test_gmin_guard_on_a_real_run``
      - Exists

@@ -319,3 +319,26 @@ def test_leakage_floor_limit():
     assert compare.matches(0.99 * LEAKAGE_FLOOR_NW, 0.0, LEAKAGE_TOLERANCE, LEAKAGE_FLOOR_NW)
     assert not compare.matches(1.01 * LEAKAGE_FLOOR_NW, 0.0, LEAKAGE_TOLERANCE, LEAKAGE_FLOOR_NW)
     assert compare.matches(-0.99 * LEAKAGE_FLOOR_NW, 1e-6, LEAKAGE_TOLERANCE, LEAKAGE_FLOOR_NW)
+
+
+# energy per gate edge
+
+def test_sleep_edge_energy_against_gate_charge():
+    # A rising SLEEP edge pushes the gate's channel and overlap charge into KAPWR and VPWR, and a
+    # falling one draws it back, so each edge takes about -C_gate * VDD^2 and +C_gate * VDD^2 from them.
+    vdd = 1.8
+    wiring = compare.wiring_capacitance(compare.extracted("header_x4"), "SLEEP") * 1e12
+    hand = (compare.hand_pin_capacitance("header_x4", "SLEEP") - wiring) * vdd ** 2
+    pin = libread.find_pin(libread.find_cell(compare.library("tt"), "ogee__header_x4"), "SLEEP")
+    groups = pin.groups("internal_power")
+    assert len(groups) == 1
+    rise = libread.read_table(groups[0], "rise_power").values[0][2]
+    fall = libread.read_table(groups[0], "fall_power").values[0][2]
+    print(f"SLEEP edge energy at 0.0531 ns: rise {rise:.4f} pJ, fall {fall:.4f} pJ, hand -/+{hand:.4f} pJ")
+
+    # check the sense of each edge, then its size against the band
+    assert rise < 0 < fall
+    for value in (-rise, fall):
+        ratio, inside = capacitance_ratio(value, hand)
+        print(f"ratio {ratio:.3f}, band {CAPACITANCE_BAND}")
+        assert inside

@@ -128,7 +128,7 @@ signoff replaces their logic and arcs checks with the benches in `benches/`, so 
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
 | `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty reader and the Verilog models |
-| `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
+| `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
 
 The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
 A drawn value under a kit minimum, or a device size outside the kit's models, stops the generator with a message naming the rule, and nothing is written.
