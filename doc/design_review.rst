@@ -217,7 +217,8 @@ exists in this landing, or which part of release 1 brings it.
        such a figure.
      - low
      - A state whose supply current stays under 1e-14 A in both runs is
-       written as that bound (1.8e-5 nW at tt). If either run reads more, the
+       written as that bound (1.8e-5 nW at tt, raised by row 20 where the
+       residue is larger). If either run reads more, the
        guard judges the state.
      - ``test_state_under_resolution_given_as_bound`` and
        ``test_state_crossing_resolution_is_guarded``
@@ -239,10 +240,11 @@ exists in this landing, or which part of release 1 brings it.
    * - 18
      - A mode state of ``mmhead_2m`` is measured with VPWR at the level of
        KAPWR, so the off main switch sees no drain voltage and the state is
-       written as a bound near 3e-5 nW. At ss the dream rail lies at 0.04 to
-       0.25 of VDD, and a schematic stand-in with its rail held at 0.15 of VDD
-       leaked 63 pA against 69 pA in snore. Liberty then rates dream about
-       4,000 times below snore at ss.
+       written as a bound (3.3e-5 nW at tt, 1.6e-5 nW at ss). At ss the dream
+       rail lies at 0.04 to 0.25 of VDD, and a schematic stand-in with its
+       rail held at 0.15 of VDD leaked 63 pA against 69 pA in snore. The ss
+       Liberty gives snore 0.048 nW, so it rates dream 3,000 times below
+       snore where the two should be close.
      - medium
      - None in this landing, because the settled rail of each mode comes with
        the mode benches. Each mode state will then be measured with VPWR at

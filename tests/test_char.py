@@ -284,7 +284,7 @@ def test_gmin_guard_on_a_real_run(tmp_path):
     assert abs(guard - base) / base < grid.GMIN_GUARD_LIMIT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, design review row 18: mode states are measured with VPWR at "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss, design review row 18: mode states are measured with VPWR at "
                                        "KAPWR's level until the mode benches give each mode's settled rail")
 def test_dream_state_leakage_near_snore_at_ss():
     # At ss the dream band is 0.04 to 0.25 of VDD, where the off main switch leaks nearly as in snore

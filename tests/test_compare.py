@@ -9,9 +9,9 @@ from ogee import circuits
 from ogee.views import libread
 
 # The hand gate capacitance takes Cox over the whole swing, so it stands above the
-# charge-over-swing figure, which came out at 0.74 of it for header_x4's SLEEP and
-# 0.88 for aobuf_4's A in a charge run at tt. The band is centred near 0.85 and
-# misses a factor of 2 either way by about 20 %.
+# charge-over-swing figure: the tt Liberty gives 0.76 of it for header_x4's SLEEP and
+# 0.87 for aobuf_4's A (printed by the tests below). The band misses a factor of 2
+# either way by about 20 %.
 CAPACITANCE_BAND = (0.6, 1.2)
 
 LEAKAGE_TOLERANCE = 0.10
