@@ -33,7 +33,9 @@ exists in this landing, or which part of release 1 brings it.
        corner from a sweep of single and stacked devices, and a weaker device
        is a series stack.
      - Spec rows of every mode bench at tt and ss
-     - Not built yet (mode study and mode benches)
+     - Exists for ``mmhead_2m``: its band, gap and leakage ratio rows pass at
+       tt and ss in ``signoff run`` (dream 0.53 and 0.09 of VDD). The sizing
+       and the stacks come with the mode study and ``mmhead_4m``.
    * - 2
      - With an odd number of logic rows, OpenROAD places the top switch row in
        MX. Its VPWR edge and KAPWR nwell then abut the nwell of a logic row on
@@ -57,7 +59,9 @@ exists in this landing, or which part of release 1 brings it.
      - A pytest of the rerun on one leakage figure, and the snore rows
      - The rerun guards every leakage figure of ``make lib`` (see row 15),
        and ``test_gmin_guard_on_a_real_run`` runs it on ``header_x4``. The
-       snore rows are not built yet (mode benches).
+       mode bench guards every KAPWR current of its operating points, the
+       snore currents among them, and ``test_gmin_guard_holds_on_the_snore_runs``
+       reads both runs back.
    * - 4
      - ngspice applies ``m`` on a subcircuit instance to the kit's devices only
        when another instance of the same device also carries ``m``. A
@@ -72,8 +76,9 @@ exists in this landing, or which part of release 1 brings it.
        Monte Carlo loads put ``m`` and ``mult`` on the leaf devices.
      - The leakage line of each bench, and a pytest that compares the mirrored
        load with a ``mult``-scaled one at one point
-     - Not built yet (mode benches). The Monte Carlo load is not built yet
-       (Monte Carlo).
+     - Exists: the domain check of the mode bench, and
+       ``test_mirrored_domain_matches_mult_scaled_flat_domain`` (equal to five
+       digits at tt). The Monte Carlo load is not built yet (Monte Carlo).
    * - 5
      - Measured against a single ``header_x4`` (28 µm of hvt, 2 pA at tt), the
        snore overhead leaves only 0.5 pA for all mode devices, and
@@ -83,7 +88,7 @@ exists in this landing, or which part of release 1 brings it.
        are the mmhead cell and twelve ``header_x4``. With the off currents
        found in the first round, the mode devices then add about 5 to 17 %.
      - ``*_snore_overhead`` rows
-     - Not built yet (mode benches)
+     - Exists for ``mmhead_2m``: 1.006 at tt and 1.041 at ss
    * - 6
      - A gap of 0.05 near the top of the rail corresponds to a leakage ratio
        of only 1.14. A design can meet every band and gap and still fail the
@@ -92,7 +97,8 @@ exists in this landing, or which part of release 1 brings it.
      - Bands and gaps are taken from the swept data of current against rail
        voltage, and both sets of rows agree at tt and at ss.
      - ``*_gap`` and ``*_leak_ratio`` rows
-     - Not built yet (mode study and mode benches)
+     - Exists for ``mmhead_2m``, where the smallest ratio is 1.92 (active over
+       sleep at tt, with a gap of 0.156)
    * - 7
      - Rated at 1.6 mA, ``header_x16`` puts up to 3.3 mA/µm on the 0.48 µm
        VPWR rail, above the kit's 2.8 mA/µm. A KAPWR line one track wide
@@ -239,7 +245,9 @@ exists in this landing, or which part of release 1 brings it.
        overhead out again.
      - The ``off_current_a`` line of the ``header_x4`` bench, then the
        ``*_snore_overhead`` rows
-     - Open (mode study)
+     - Exists: the mode bench takes the switches from the extracted cells,
+       and ``test_snore_current_matches_thirteen_header_off_currents`` holds
+       its snore current to thirteen times the Liberty's off current
    * - 18
      - A mode state of ``mmhead_2m`` is measured with VPWR at the level of
        KAPWR, so the off main switch sees no drain voltage and the state is
@@ -253,7 +261,8 @@ exists in this landing, or which part of release 1 brings it.
        the mode benches. Each mode state will then be measured with VPWR at
        that rail, less the channel current of the conducting mode devices.
      - ``test_dream_state_leakage_near_snore_at_ss``, a listed miss
-     - Open (mode benches)
+     - Open. The mode bench now gives the settled rails (dream at 0.092 of
+       VDD at ss), and the characteriser does not use them yet.
    * - 19
      - The first wording of the switch leakage rule named VPWR. A footer
        switches VGNDV, which the rule then leaves unheld. It settles at 0 V,
@@ -319,7 +328,8 @@ exists in this landing, or which part of release 1 brings it.
        them.
      - A bench that loads an output with a receiver in each mode and prints
        its current, reported and not gated until isolation exists
-     - Not built yet (mode benches)
+     - Exists: the receiver of the mode bench, an always-on ``ogee__inv_1``,
+       draws 14.3 µA in dream at tt, 1.4 times the rated domain's leakage
    * - 24
      - The first block flow ran its KAPWR straps only from the KAPWR line to
        the top edge, a band 14 µm high, while VPWR and VGND straps spanned the
@@ -330,6 +340,21 @@ exists in this landing, or which part of release 1 brings it.
      - ``ogee.checks.block_power`` in ``make block``, with
        ``kapwr_strap_short.txt`` among the cases of ``tests/test_block.py``
      - Exists
+   * - 25
+     - The characteriser and the study ran ngspice without the kit's start-up
+       lines, while ``signoff`` runs it with ``set ngbehavior=hsa``. At ss the
+       unit block of the mode bench then leaked 5.10 nA against 5.32 nA in
+       ``signoff``'s run. Once the lines were set, the greatest leakage state
+       of ``inv_1`` in the ss Liberty rose by 4.3 % (2.71 to 2.82 nW), and
+       nine internal energy entries of ``inv_1``, all under 0.0024 pJ, moved
+       by 1 to 14 %. The tt Liberty did not move.
+     - medium
+     - Every run folder of the characteriser and of the study gets the kit's
+       lines (``set ngbehavior=hsa``, ``set ng_nomodcheck``) in a
+       ``.spiceinit``, and the ss Liberty was rebuilt with them.
+     - ``test_kit_start_up_lines_are_written_for_every_run``, and the
+       ``rebuilt`` and ``arcs`` checks of ``signoff run``
+     - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
@@ -339,6 +364,9 @@ while the central cells were characterised. Rows 18 to 21 came from the review o
 the changed characterisation method (rows 15 and 16, the switch leakage rule and
 the worst-state ``cell_leakage_power``), which ran ngspice on schematic stand-ins
 of the cells.
+
+Row 25 came from comparing the mode bench run outside ``signoff`` with the
+same bench under ``signoff sim``.
 
 Rows 22 to 24 came from the review of the routed block as built. The reviewer ran
 an OpenROAD floorplan with the block's power plan and ngspice on a kit ``inv_1``

@@ -78,6 +78,17 @@ def corner(name, path=LIMITS):
     raise CornerError(f"{path}: no corner named {name!r}")
 
 
+# The kit's own ngspice start-up lines (libs.tech/ngspice/spinit); signoff's runs set them too
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
+
+
+def write_spiceinit(folder):
+    """Write the kit's start-up lines where ngspice, run in folder, reads them before the deck."""
+    path = Path(folder) / ".spiceinit"
+    path.write_text("\n".join(SPICEINIT) + "\n")
+    return path
+
+
 def models():
     """Return the kit's combined model library; PDK_ROOT must be set."""
     root = os.environ.get("PDK_ROOT")

@@ -27,6 +27,7 @@ def run_one(circuit, corner, netlist, folder, models):
     text, plan = decks.deck(circuit, corner, str(netlist.resolve()), str(models))
     deck_path = folder / "char.sp"
     deck_path.write_text(text)
+    grid.write_spiceinit(folder)
     log = folder / "char.log"
     try:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,

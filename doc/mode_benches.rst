@@ -1,0 +1,333 @@
+Mode benches
+============
+
+The mode bench loads ``ogee__mmhead_2m`` with the rated domain and gives the
+switched rail that each mode parks, the supply current in each mode, and the
+wake-up from each mode to active. ``signoff run`` runs it at tt and ss on the
+netlists that ``signoff extract`` writes, and judges its figures against the
+``mmhead_2m`` rows of the specification.
+
+The rated domain
+----------------
+
+The rated domain leaks 10 µA at tt (1.80 V, 25 °C) with its rail at VDD and its
+inputs at the worst-leak vector. It is switched by the cell under test and
+twelve ``header_x4``, which are off in every mode but active.
+
+The domain is built from one unit block, ``ogee_unit`` in
+``benches/unit_block.sp``. It holds three chains of extracted ``ogee__inv_1``
+cells, one, three and five long, driven from the inputs IN0, IN1 and IN2. VPWR
+and VPB of every inverter are on the switched rail, and VGND and VNB are on
+ground. An input at 1 is tied to the rail and an input at 0 to ground, as if it
+were driven by another gated cell of the same domain. An even chain would leak
+the same in both of its input states, so every chain is odd.
+
+The unit's supply current is sensed by a 0 V source, and an F element draws
+N − 1 times that current from the rail, so the domain is N units. The subcircuit
+``m`` factor is not used for this (design review, row 4). N is set once, at tt,
+by ``python -m ogee.study domain``, which runs the unit's leak table and writes
+``benches/rated_domain.sp``. The bench reads N from that file at every corner,
+and ``signoff run`` holds the committed file equal to the one that ``make
+study`` rebuilds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Units in the domain (N)
+     - 5946, or 53,514 inverters
+   * - Unit leakage at tt, worst vector (IN0 IN1 IN2 = 111)
+     - 1.682 nA
+   * - Domain leakage at VDD, tt
+     - 9.999 µA
+   * - Domain leakage at VDD, ss
+     - 63.0 µA
+   * - Domain capacitance on the rail, tt
+     - about 150 pF (charge over swing of the wake-up from sleep)
+
+Note that the mirror copies every current of the unit, its charging current as
+well as its leakage. The domain therefore brings its own rail capacitance, and
+no capacitor is added to the bench.
+
+Leak table and worst-leak vector
+--------------------------------
+
+At each corner the bench first solves the unit block with its rail at VDD for
+all eight input vectors, and applies the vector that leaks most. An input at 1
+leaves two pfets off and one nfet off in its chain's first three inverters,
+where an input at 0 leaves the reverse, and ``inv_1``'s standard-threshold pfet
+leaks more than its nfet. Each input therefore adds the same step, and the
+vectors with one or two inputs at 1 tie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vector (IN0 IN1 IN2)
+     - tt (nA)
+     - ss (nA)
+   * - 000 (least)
+     - 0.841
+     - 5.317
+   * - 001, 010, 100
+     - 1.121
+     - 7.078
+   * - 011, 101, 110
+     - 1.402
+     - 8.838
+   * - 111 (worst)
+     - 1.682
+     - 10.598
+
+The picker, ``ogee.study.vectors.extremes``, returns the greatest and the least
+vector whatever the order of the table, and gives a tie to the vector that
+sorts first. A table with a missing or repeated vector, or a current that is
+not a positive number, stops the bench.
+
+How the bench is built
+----------------------
+
+The bench is the command ``python -m ogee.study bench mmhead_2m``. Under
+``signoff`` it reads the kit's models and the extracted cells from
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``. It
+runs these ngspice decks, each in its own process with one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Analyses
+   * - ``leak``
+     - the unit block, once for each input vector, rail at VDD
+     - operating point
+   * - ``snore``, ``dream``, ``sleep``
+     - the cell in that mode, twelve ``header_x4`` with SLEEP high, the
+       domain, and a receiver
+     - operating point, then a transient in which every switch turns on
+   * - ``active``
+     - the same in active, the cell alone at 0.3 mA, and the domain held at
+       VDD
+     - operating point
+   * - ``ref``
+     - thirteen ``header_x4`` with SLEEP high and the domain
+     - operating point
+
+The mode pins take these levels, active low as in the cell's pin table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - SLEEP
+     - MODE0B
+     - MODE1B
+   * - snore
+     - 1
+     - 1
+     - 1
+   * - dream
+     - 1
+     - 0
+     - 1
+   * - sleep
+     - 1
+     - 1
+     - 0
+   * - active
+     - 0
+     - 1
+     - 1
+
+Settled rails come from the operating point, because the snore rail needs
+milliseconds to settle in a transient at tt as the domain's leakage collapses
+with the falling rail. Every operating point is solved at gmin = 1e-17 and
+again at 1e-16, and a KAPWR current that moves by more than 1 % between the two
+stops the bench with both values (design review, row 3). The transients run at
+the gmin of the specification, 1e-15.
+
+In each wake-up, SLEEP of all thirteen switches falls at 1 ns over 50 ps and the
+mode pins return to 1. Times count from the middle of that edge. The bench
+refuses a transient whose first point is not on the mode's settled rail. The
+time to 63 % is the time to cover 63 % of the step from the settled rail to the
+active rail, which is the quantity that equation (7) of A Robust and
+Reconfigurable Multi-Mode Power Gating Architecture estimates (design review,
+row 8). The peak current is the greatest KAPWR current after the SLEEP edge.
+During the edge itself KAPWR also charges the switches' gates, which drew a
+spike of 64.3 mA against the 53.9 mA that followed in the wake-up from snore at
+tt. That spike depends on the SLEEP driver, not on the domain, so it is left
+out.
+
+The receiver is an always-on ``ogee__inv_1`` on its own supply, whose input is
+the parked rail, as a high output of the domain would be. Its current shows the
+crowbar current that an output of the domain draws in a parent that does not
+clamp it (design review, row 23). It is reported and not gated.
+
+At tt the bench exits non-zero when the domain's leakage at VDD lies more than
+5 % from 10 µA. It checks this first from the leak table and N, before the
+mode decks, and again from the ``active`` deck's domain held at VDD.
+
+Every run folder gets the kit's ngspice start-up lines (``set ngbehavior=hsa``
+and ``set ng_nomodcheck``, from ``libs.tech/ngspice/spinit``) in a
+``.spiceinit``, as ``signoff`` gives its own runs. Without them the unit block
+leaked 4 % less at ss than in ``signoff``'s runs (design review, row 25).
+
+Figures
+-------
+
+These are the figures of the ``signoff run`` in the clean-clone CI run of this
+landing, on the extracted cells with mode devices of 0.42/18 (dream) and 0.42/2
+(sleep).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit (tt, ss)
+   * - ``snore_frac``
+     - 0.0072
+     - 0.000075
+     - ≤ 0.15, ≤ 0.10
+   * - ``dream_frac``
+     - 0.531
+     - 0.092
+     - 0.35 to 0.65, 0.04 to 0.25
+   * - ``sleep_frac``
+     - 0.844
+     - 0.179
+     - 0.70 to 0.88, 0.12 to 0.55
+   * - ``active_frac``
+     - 0.99994
+     - 0.99948
+     -
+   * - ``dream_gap``
+     - 0.524
+     - 0.092
+     - ≥ 0.08, ≥ 0.03
+   * - ``sleep_gap``
+     - 0.312
+     - 0.087
+     - ≥ 0.08, ≥ 0.03
+   * - ``active_gap``
+     - 0.156
+     - 0.820
+     - ≥ 0.08, ≥ 0.03
+   * - ``dream_leak_ratio``
+     - 4838
+     - 2487
+     - ≥ 1.5
+   * - ``sleep_leak_ratio``
+     - 4.41
+     - 10.05
+     - ≥ 1.5
+   * - ``active_leak_ratio``
+     - 1.92
+     - 9.47
+     - ≥ 1.5
+   * - ``snore_overhead``
+     - 1.006
+     - 1.041
+     - ≤ 1.25
+   * - ``drop_frac``
+     - 0.0224
+     - 0.0340
+     - ≤ 0.05
+   * - ``wake_dream_ratio`` (stretch)
+     - 0.616
+     - 0.964
+     - ≤ 0.63
+   * - ``wake_sleep_ratio`` (stretch)
+     - 0.273
+     - 0.885
+     - ≤ 0.38
+   * - ``domain_leak_ua``
+     - 9.999
+     - 63.0
+     - 10 ± 0.5 at tt
+
+.. list-table:: Wake-up from each mode
+   :header-rows: 1
+
+   * - Start
+     - tt: 63 % (ns)
+     - tt: 95 % of VDD (ns)
+     - tt: peak KAPWR (mA)
+     - ss: 63 % (ns)
+     - ss: 95 % of VDD (ns)
+     - ss: peak KAPWR (mA)
+   * - snore
+     - 3.34
+     - 7.00
+     - 53.9
+     - 4.57
+     - 9.50
+     - 44.9
+   * - dream
+     - 2.23
+     - 4.32
+     - 52.7
+     - 4.53
+     - 9.16
+     - 43.1
+   * - sleep
+     - 1.68
+     - 1.91
+     - 32.8
+     - 4.10
+     - 8.41
+     - 43.1
+
+Every binding row holds at both corners. The two wake-up rows are stretch rows,
+which gate nothing. They are met at tt and missed at ss, where the dream and
+sleep rails sit at 0.09 and 0.18 of VDD and so save little of the swing. No
+single mode device holds a band at both corners (the sweep in the
+architecture's mode study), so the ss bands are low, and the wake-up from them
+is nearly that from snore.
+
+Running the bench
+-----------------
+
+To run the bench at one corner as ``signoff`` does, use::
+
+    signoff sim signoff/ogee.toml mmhead_2m --corner tt
+
+It prints every figure and leaves the decks, logs and waveforms in
+``build/signoff/ogee.sim.mmhead_2m/spec/mmhead_2m/tt/``. Outside ``signoff``
+you can run the same bench on ``build/extracted`` with the kit's models from
+``$PDK_ROOT``::
+
+    python -m ogee.study bench mmhead_2m --corner tt --out build/study/tt
+
+Add ``--domain-only`` to stop after the leak table and the check of the
+domain's rating. A run at one corner takes about 25 s on 8 cores, most of it
+spent by ngspice reading the models and expanding the subcircuits in each of
+the six decks.
+
+The pytests of ``tests/test_study.py`` hold the bench's parts and compare its
+figures, at tt, with hand calculations and second simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Agreement at tt
+   * - domain leakage at VDD, dream rail
+     - a flat copy of the unit block with ``m`` and ``mult`` of N on every
+       device
+     - within 1 % (equal to five digits)
+   * - snore KAPWR current
+     - thirteen times the off current of ``header_x4`` in the tt Liberty
+     - within 15 %
+   * - time to 63 % from sleep
+     - R·C, with R from ``drop_frac`` for thirteen switches and C from the
+       domain's charge over swing
+     - within 30 % (1.68 ns against 1.55 ns)
+   * - peak KAPWR current from snore
+     - thirteen ``header_x4`` on, their rail held at its level at the peak
+     - within 10 % (53.9 mA against 53.8 mA)
+   * - receiver current in dream
+     - a lone ``inv_1`` with its input at the dream rail
+     - within 2 %

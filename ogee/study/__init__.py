@@ -1,0 +1,1 @@
+"""Mode study of the multi-mode switches."""

@@ -1,0 +1,2 @@
+* Rated domain of the mode benches, a case of the tests
+.param units = 5946

@@ -1,0 +1,3 @@
+* Rated domain of the mode benches, a case of the tests
+.param domain_units = 5946
+.param domain_units = 6000

@@ -1,0 +1,428 @@
+"""Tests of the mode study and the mode bench."""
+
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from ogee.char import corners as grid
+from ogee.char.readers import ReadError, figures
+from ogee.study import bench, domain, spice, vectors, wake
+from ogee.views import libread
+
+CASES = Path("tests/cases/study")
+INPUTS = domain.INPUTS
+TT = grid.corner("tt")
+
+
+def table_of(values):
+    return dict(zip(vectors.all_vectors(INPUTS), values))
+
+
+# worst-leak picker
+
+UNEQUAL = [3e-9, 1e-9, 7e-9, 2e-9, 5e-9, 8e-9, 4e-9, 6e-9]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_picker_ignores_table_order(order):
+    pairs = list(table_of(UNEQUAL).items())
+    if order == "reversed":
+        pairs.reverse()
+    worst, least = vectors.extremes(pairs, INPUTS)
+    print(order, "worst", worst, "least", least)
+    assert worst == (1, 0, 1) and least == (0, 0, 1)
+
+
+@pytest.mark.parametrize("where", [0, 7])
+def test_picker_finds_worst_first_and_last(where):
+    values = [2e-9] * 8
+    values[where] = 9e-9
+    values[7 - where] = 1e-9
+    worst, least = vectors.extremes(table_of(values), INPUTS)
+    print("worst at", where, worst, least)
+    assert worst == vectors.all_vectors(INPUTS)[where]
+    assert least == vectors.all_vectors(INPUTS)[7 - where]
+
+
+def test_picker_breaks_ties_the_same_way_in_both_orders():
+    values = [5e-9, 9e-9, 1e-9, 9e-9, 1e-9, 3e-9, 4e-9, 2e-9]
+    pairs = list(table_of(values).items())
+    assert vectors.extremes(pairs, INPUTS) == vectors.extremes(pairs[::-1], INPUTS) == ((0, 0, 1), (0, 1, 0))
+
+
+def test_picker_refuses_missing_vector():
+    table = table_of(UNEQUAL)
+    del table[(1, 1, 0)]
+    with pytest.raises(vectors.LeakTableError, match="no current for IN0=1 IN1=1 IN2=0"):
+        vectors.extremes(table, INPUTS)
+
+
+def test_picker_refuses_duplicated_vector():
+    pairs = list(table_of(UNEQUAL).items()) + [((0, 1, 1), 3e-9)]
+    with pytest.raises(vectors.LeakTableError, match="given twice"):
+        vectors.extremes(pairs, INPUTS)
+
+
+@pytest.mark.parametrize("value", ["1e-9", None, float("nan"), True])
+def test_picker_refuses_non_numeric_value(value):
+    table = table_of(UNEQUAL)
+    table[(0, 1, 0)] = value
+    with pytest.raises(vectors.LeakTableError, match="IN0=0 IN1=1 IN2=0"):
+        vectors.extremes(table, INPUTS)
+
+
+def test_picker_refuses_vector_of_wrong_width():
+    pairs = list(table_of(UNEQUAL).items()) + [((1, 1), 3e-9)]
+    with pytest.raises(vectors.LeakTableError):
+        vectors.extremes(pairs, INPUTS)
+
+
+# leak table reader
+
+def read_case(name):
+    source = str(CASES / name)
+    return domain.leak_table(figures((CASES / name).read_text(), source), source)
+
+
+def test_leak_table_reads_a_clean_run():
+    table = read_case("leak_good.txt")
+    worst, least = vectors.extremes(table, INPUTS)
+    assert (worst, least) == ((1, 1, 1), (0, 0, 0))
+    assert table[worst] == pytest.approx(1.68171e-9)
+
+
+@pytest.mark.parametrize("name, error, words", [
+    ("leak_truncated.txt", ReadError, "stopped before its last line"),
+    ("leak_garbled.txt", ReadError, "cannot read .ogee leak.011"),
+    ("leak_error.txt", ReadError, "printed 'Error: no such vector"),
+    ("leak_missing.txt", vectors.LeakTableError, "no current for IN0=1 IN1=1 IN2=0"),
+    ("leak_negative.txt", vectors.LeakTableError, "positive current"),
+    ("leak_guard_moved.txt", domain.DomainError, "at ten times it"),
+])
+def test_leak_table_refuses_bad_runs(name, error, words):
+    with pytest.raises(error, match=words):
+        read_case(name)
+
+
+def test_leak_table_passes_a_guard_move_just_under_the_limit():
+    read_case("leak_guard_held.txt")
+
+
+@pytest.mark.parametrize("base, guard", [(1.0, 1.011), (1.011, 1.0)])
+def test_gmin_guard_fails_just_past_one_percent(base, guard):
+    with pytest.raises(domain.DomainError, match=r"1\.0000e\+00|1\.0110e\+00"):
+        domain.guarded(base, guard, "case")
+
+
+@pytest.mark.parametrize("base, guard", [(1.0, 1.009), (1.009, 1.0)])
+def test_gmin_guard_passes_just_under_one_percent(base, guard):
+    assert domain.guarded(base, guard, "case") == base
+
+
+# rated domain
+
+def test_units_file_reads_the_count():
+    assert domain.read_units(CASES / "units_good.sp") == 5946
+
+
+@pytest.mark.parametrize("name", ["units_garbled.sp", "units_twice.sp", "units_none.sp", "units_absent.sp"])
+def test_units_file_refuses_garbled_input(name):
+    with pytest.raises(domain.DomainError):
+        domain.read_units(CASES / name)
+
+
+def test_committed_units_file_names_its_generator():
+    first = domain.UNITS_FILE.read_text().splitlines()[0]
+    assert "written by python -m ogee.study domain" in first
+
+
+@pytest.mark.parametrize("factor", [1.051, 0.949])
+def test_rating_fails_just_past_five_percent(factor):
+    with pytest.raises(domain.DomainError, match=r"1\.0000e-05") as caught:
+        domain.check_rating(factor * 10e-6)
+    assert f"{factor * 10e-6:.4e}" in str(caught.value)
+
+
+@pytest.mark.parametrize("factor", [1.049, 0.951])
+def test_rating_passes_just_under_five_percent(factor):
+    assert domain.check_rating(factor * 10e-6) == factor * 10e-6
+
+
+def run_bench(*args):
+    command = [sys.executable, "-m", "ogee.study", "bench", "mmhead_2m", "--corner", "tt", *map(str, args)]
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run(command, capture_output=True, text=True, env=environment)
+
+
+def test_bench_checks_the_domain_against_its_rating(tmp_path):
+    committed = domain.read_units()
+    cases = {factor: round(committed * factor) for factor in (1.051, 0.949, 1.049, 0.951)}
+    for factor, units in cases.items():
+        (tmp_path / f"{factor}").mkdir()
+        (tmp_path / f"{factor}.sp").write_text(f"* a case of the tests\n.param domain_units = {units}\n")
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        done = {factor: pool.submit(run_bench, "--domain-only", "--units-file", tmp_path / f"{factor}.sp",
+                                    "--out", tmp_path / f"{factor}") for factor in cases}
+        done = {factor: future.result() for factor, future in done.items()}
+    for factor, result in done.items():
+        print(f"{factor}: {cases[factor]} units, exit {result.returncode}: {result.stderr.strip().splitlines()[-1]}")
+    for factor in (1.051, 0.949):
+        assert done[factor].returncode != 0
+        assert "from its rating of 1.0000e-05 A" in done[factor].stderr
+    for factor in (1.049, 0.951):
+        assert done[factor].returncode == 0, done[factor].stderr
+        assert f"units = {cases[factor]}" in done[factor].stdout
+
+
+def test_bench_fails_without_netlists(tmp_path):
+    result = run_bench("--extracted", tmp_path / "none", "--out", tmp_path / "run")
+    print(result.stderr)
+    assert result.returncode != 0 and "no extracted netlist" in result.stderr
+
+
+def test_bench_fails_on_unknown_corner(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "ogee.study", "bench", "mmhead_2m", "--corner", "nokit",
+                             "--out", tmp_path], capture_output=True, text=True)
+    assert result.returncode != 0 and "no corner named 'nokit'" in result.stderr
+
+
+# wake-up waveforms
+
+def exponential(tau, start, final, stop, points):
+    times = [stop * index / points for index in range(points + 1)]
+    volts = [start + (final - start) * (1 - math.exp(-time / tau)) for time in times]
+    currents = [(final - start) / tau * math.exp(-time / tau) for time in times]
+    return wake.Trace(times, volts, currents)
+
+
+def test_crossing_matches_hand_calculation_of_an_rc_rise():
+    tau, start, final = 2e-9, 0.2, 1.8
+    trace = exponential(tau, start, final, 20e-9, 20000)
+    t63 = wake.crossing(trace, start + wake.TAU * (final - start), 0)
+    t95 = wake.crossing(trace, 0.95 * 1.8, 0)
+    print(f"t63 {t63:.5g} s against {-tau * math.log(1 - wake.TAU):.5g}, t95 {t95:.5g} s")
+    assert t63 == pytest.approx(-tau * math.log(1 - wake.TAU), rel=1e-3)
+    assert t95 == pytest.approx(-tau * math.log((final - 0.95 * 1.8) / (final - start)), rel=1e-3)
+
+
+def test_crossing_counts_only_after_the_edge():
+    trace = wake.Trace([0, 1, 2, 3, 4], [0.0, 1.0, 0.0, 0.5, 1.0], [0] * 5)
+    assert wake.crossing(trace, 0.5, 0) == pytest.approx(0.5)
+    assert wake.crossing(trace, 0.5, 2) == pytest.approx(3.0)
+
+
+def test_crossing_fails_when_the_rail_stays_low():
+    trace = exponential(2e-9, 0.0, 1.0, 20e-9, 200)
+    with pytest.raises(wake.WakeError, match="never rises through"):
+        wake.crossing(trace, 1.5, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_takes_the_greatest_current_in_both_orders(order):
+    currents = [1e-3, 5e-3, 2e-3, 64e-3, 3e-3][::order]
+    assert wake.peak(wake.Trace(list(range(5)), [0] * 5, currents), 0) == 64e-3
+
+
+def test_peak_leaves_out_the_edge():
+    trace = wake.Trace([0, 1, 2, 3, 4], [0] * 5, [1e-3, 90e-3, 50e-3, 60e-3, 3e-3])
+    assert wake.peak(trace, 1) == 60e-3
+    with pytest.raises(wake.WakeError, match="no current after"):
+        wake.peak(trace, 4)
+
+
+def test_wake_reader_reads_a_clean_file():
+    trace = wake.read(CASES / "wake_good.txt")
+    assert trace.volts[0] == pytest.approx(0.0129) and trace.currents[-1] == pytest.approx(0.06)
+
+
+@pytest.mark.parametrize("name", ["wake_columns.txt", "wake_backwards.txt", "wake_short.txt", "wake_word.txt",
+                                  "wake_absent.txt"])
+def test_wake_reader_refuses_garbled_files(name):
+    with pytest.raises(wake.WakeError):
+        wake.read(CASES / name)
+
+
+# netlists
+
+def test_subckt_ports_follow_continuation_lines():
+    text = ".subckt ogee__x A B\n+ C D w=1\nX0 A B C D model\n.ends\n"
+    assert bench.subckt_ports(text, "ogee__x") == ["A", "B", "C", "D"]
+    with pytest.raises(bench.BenchError, match="no subcircuit ogee__y"):
+        bench.subckt_ports(text, "ogee__y")
+
+
+def test_flat_unit_scales_every_device():
+    text = Path("build/extracted/ogee__inv_1.spice").read_text()
+    flat = domain.flat_unit(text, 100)
+    devices = [line for line in flat.splitlines() if line.startswith("X")]
+    print(f"{len(devices)} devices")
+    assert len(devices) == 18
+    assert all(line.endswith("m=100 mult=100") for line in devices)
+
+
+def test_flat_unit_refuses_missing_cell():
+    with pytest.raises(domain.DomainError, match="no subcircuit ogee__inv_1"):
+        domain.flat_unit("* empty\n", 100)
+
+
+# the mirrored domain against a flat one at one point
+
+def test_mirrored_domain_matches_mult_scaled_flat_domain(tmp_path):
+    switch = bench.SWITCHES["mmhead_2m"]
+    units = domain.read_units()
+    includes = bench.standalone_includes(TT, "build/extracted", switch.full_name)
+    text = bench.netlist_text(includes)
+    for cell in (switch.full_name, bench.HEADER_CELL, bench.RECEIVER_CELL):
+        bench.PORTS[cell] = bench.subckt_ports(text, cell)
+    worst = (1, 1, 1)
+    pins = ["RAIL", "0"] + ["RAIL" if bit else "0" for bit in worst]
+
+    lines = ["* mirrored and flat domains", includes, f'.include "{domain.UNIT_DECK.resolve()}"',
+             domain.flat_unit(text, units)]
+    lines += ["VHOLD P_hold 0 1.8"] + bench.domain_lines("hold", "P_hold", units, worst)
+    lines += ["VFLAT P_flat 0 1.8", "XFLAT " + " ".join(pins).replace("RAIL", "P_flat") + " ogee_unit_flat"]
+    lines += bench.switch_lines(switch, "dream", 1.8) + bench.domain_lines("dream", "P_dream", units, worst)
+    flat_switch = bench.switch_lines(switch, "dream", 1.8)
+    flat_switch = [line.replace("_dream", "_dflat") for line in flat_switch]
+    lines += flat_switch + ["XDFLAT " + " ".join(pins).replace("RAIL", "P_dflat") + " ogee_unit_flat"]
+    lines += [".control", "set num_threads=1", f"option gmin={grid.LEAK_GMIN}", "op",
+              'let value = -i(vhold)', 'echo "ogee hold = $&value"',
+              'let value = -i(vflat)', 'echo "ogee flat = $&value"',
+              'let value = v(p_dream)', 'echo "ogee dream = $&value"',
+              'let value = v(p_dflat)', 'echo "ogee dflat = $&value"',
+              'echo "ogee done = 1"', ".endc", ".end", ""]
+    values = spice.run("\n".join(lines), tmp_path, "mirror")
+    print(f"domain at VDD: mirrored {values['hold']:.5e} A, flat {values['flat']:.5e} A; "
+          f"dream rail: mirrored {values['dream']:.5f} V, flat {values['dflat']:.5f} V")
+    assert values["hold"] == pytest.approx(values["flat"], rel=0.01)
+    assert values["dream"] == pytest.approx(values["dflat"], rel=0.01)
+    assert values["hold"] == pytest.approx(10e-6, rel=0.05)
+
+
+# one full bench run at tt, against hand calculations
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench_tt")
+    result = run_bench("--out", folder)
+    print(result.stderr)
+    assert result.returncode == 0, result.stderr
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return folder, printed
+
+
+def run_values(folder, label):
+    return figures((folder / f"{label}.log").read_text(), str(folder / f"{label}.log"))
+
+
+def test_bench_prints_every_figure_of_the_limits(tt_run):
+    _, printed = tt_run
+    for name in ("snore_frac", "dream_frac", "sleep_frac", "active_frac", "dream_gap", "sleep_gap", "active_gap",
+                 "dream_leak_ratio", "sleep_leak_ratio", "active_leak_ratio", "snore_overhead", "drop_frac",
+                 "wake_dream_ratio", "wake_sleep_ratio", "domain_leak_ua"):
+        assert name in printed, name
+    assert printed["domain_leak_ua"] == pytest.approx(10, rel=0.05)
+    assert printed["snore_frac"] < printed["dream_frac"] < printed["sleep_frac"] < printed["active_frac"]
+
+
+def test_snore_current_matches_thirteen_header_off_currents(tt_run):
+    # The main switch of mmhead_2m is that of header_x4, so snore draws about 13 off headers' current,
+    # which the tt Liberty gives with VPWR at 0 V. The snore rail sits at about 13 mV.
+    folder, _ = tt_run
+    library = libread.read_liberty("build/lib/ogee_tt.lib")
+    cell = libread.find_cell(library, "ogee__header_x4")
+    states = {group.require("when"): float(group.require("value")) for group in cell.groups("leakage_power")}
+    off_a = states["SLEEP"] * 1e-9 / TT.vdd
+    snore_a = run_values(folder, "snore")["kapwr"]
+    reference_a = run_values(folder, "ref")["kapwr"]
+    print(f"snore {snore_a:.4e} A, 13 header_x4 {reference_a:.4e} A, 13 x Liberty off current {13 * off_a:.4e} A")
+    assert reference_a == pytest.approx(13 * off_a, rel=0.15)
+    assert snore_a == pytest.approx(13 * off_a, rel=0.15)
+
+
+def test_gmin_guard_holds_on_the_snore_runs(tt_run):
+    folder, _ = tt_run
+    for label in ("snore", "ref"):
+        values = run_values(folder, label)
+        move = abs(values["guard.kapwr"] - values["kapwr"]) / values["kapwr"]
+        print(f"{label}: {values['kapwr']:.5e} A, {values['guard.kapwr']:.5e} A at ten times the gmin, {move:.3%}")
+        assert move < grid.GMIN_GUARD_LIMIT
+
+
+def domain_charge(trace, leak_a):
+    """Return the charge that the supply gave the rail over the waveform, less the leakage."""
+    charge = 0.0
+    for index in range(1, len(trace.times)):
+        step = trace.times[index] - trace.times[index - 1]
+        charge += 0.5 * (trace.currents[index] + trace.currents[index - 1] - 2 * leak_a) * step
+    return charge
+
+
+def test_wake_from_sleep_matches_r_times_c(tt_run):
+    # From sleep the switches start in their linear region, so the rail rises nearly as an RC:
+    # R is thirteen main switches in parallel, each with the resistance that drop_frac gives at
+    # 0.3 mA, and C is the domain's charge over its swing.
+    folder, printed = tt_run
+    trace = wake.read(folder / "wake_sleep.txt")
+    swing = trace.volts[-1] - trace.volts[0]
+    capacitance = domain_charge(trace, trace.currents[0]) / swing
+    resistance = printed["drop_frac"] * TT.vdd / bench.DROP_LOAD_A / (bench.HEADERS + 1)
+    tau_ns = resistance * capacitance * 1e9
+    print(f"C {capacitance * 1e12:.1f} pF, R {resistance:.2f} ohm, RC {tau_ns:.3f} ns, "
+          f"t63 {printed['wake_sleep_t63_ns']:.3f} ns")
+    assert 100e-12 < capacitance < 400e-12
+    assert printed["wake_sleep_t63_ns"] == pytest.approx(tau_ns, rel=0.3)
+
+
+def test_wake_peak_matches_thirteen_saturated_switches(tt_run, tmp_path):
+    # The in-rush from snore peaks just after SLEEP has fallen, while the rail is still low, so it
+    # is about thirteen main switches' current with the rail held at its level at the peak.
+    folder, printed = tt_run
+    trace = wake.read(folder / "wake_snore.txt")
+    after = [index for index, time in enumerate(trace.times) if time > bench.EDGE_S + bench.FALL_S]
+    at_peak = max(after, key=lambda index: trace.currents[index])
+    rail = trace.volts[at_peak]
+    includes = bench.standalone_includes(TT, "build/extracted", "ogee__mmhead_2m")
+    deck = "\n".join(["* one header_x4 on, its rail held", includes,
+                      f"VK K 0 {TT.vdd}", "VS S 0 0", f"VP P 0 {rail}", "XH K S 0 P ogee__header_x4",
+                      ".control", "set num_threads=1", "op", "let value = -i(vk)", 'echo "ogee on = $&value"',
+                      'echo "ogee done = 1"', ".endc", ".end", ""])
+    one = spice.run(deck, tmp_path, "saturated")["on"]
+    print(f"rail {rail:.3f} V at the peak of {printed['wake_snore_peak_ma']:.2f} mA; "
+          f"13 x {one * 1e3:.3f} mA = {13 * one * 1e3:.2f} mA")
+    assert printed["wake_snore_peak_ma"] == pytest.approx(13 * one * 1e3, rel=0.1)
+
+
+def test_receiver_current_matches_a_lone_inverter(tt_run, tmp_path):
+    # The receiver is an always-on inv_1 whose input is the parked rail; a lone inv_1 with its input
+    # held at the dream rail must draw the same current from its supply.
+    folder, printed = tt_run
+    rail = printed["dream_frac"] * TT.vdd
+    includes = bench.standalone_includes(TT, "build/extracted", "ogee__mmhead_2m")
+    deck = "\n".join(["* one inv_1 with its input at the dream rail", includes,
+                      f"VS S 0 {TT.vdd}", f"VA A 0 {rail}", "XRX A 0 0 S S Y ogee__inv_1",
+                      ".control", "set num_threads=1", "op", "let value = -i(vs)", 'echo "ogee rx = $&value"',
+                      'echo "ogee done = 1"', ".endc", ".end", ""])
+    lone = spice.run(deck, tmp_path, "receiver")["rx"]
+    print(f"dream rail {rail:.4f} V: bench receiver {printed['receiver_dream_ua']:.4f} uA, lone {lone * 1e6:.4f} uA")
+    assert printed["receiver_dream_ua"] == pytest.approx(lone * 1e6, rel=0.02)
+    assert printed["receiver_snore_ua"] < 0.01 * printed["receiver_dream_ua"]
+
+
+def test_kit_start_up_lines_are_written_for_every_run(tmp_path):
+    spinit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit"
+    kit = spinit.read_text().splitlines()
+    for line in grid.SPICEINIT:
+        assert line in kit, f"{line!r} is not in {spinit}"
+    deck = "* empty\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"ogee done = 1\"\n.endc\n.end\n"
+    spice.run(deck, tmp_path, "empty")
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == list(grid.SPICEINIT)
+    assert "Compatibility modes selected: hs a" in (tmp_path / "empty.log").read_text()

@@ -35,6 +35,8 @@ Every package named by the library's requirements is served, so none is replaced
 
 `signoff run` prints `SIGNOFF OPEN` while every failing item stands in `signoff/pending` with its reason.
 That is not a sign-off, and no release is cut while the list holds a row.
+The list also names the brief's cells that are not drawn yet and have no row of the specification (`buf_2`, `tiehi`, `tielo`, the fills, the retention flip-flops and the isolation cells).
+signoff refuses a pending row under which nothing fails, so these rows give a reason that starts with `tool:`.
 
 ## Cells
 
@@ -54,7 +56,7 @@ With SLEEP high, MODE0B low selects dream, MODE1B low selects sleep, and both hi
 The mode device sizes stand until the mode study sets them.
 
 Release 1b adds `buf_2`, `tiehi`, `tielo`, `fill_1`, `fill_2`, `fill_4`, `header_x1`, `header_x16`, `mmhead_4m`, `mmhead_2r` and `footer_x4`.
-The mode benches of `mmhead_2m` are not built yet, and `signoff/pending` lists their rows with the reason.
+The mode bench of `mmhead_2m` (see Mode bench below) meets every row of the cell at tt and ss.
 
 ## Template
 
@@ -107,7 +109,10 @@ A state whose supply current stays under a floor in both runs is given in Libert
 The floor is 1e-14 A, or ten times the operating point's residue (the sum of all its source currents) where that is larger, because ngspice leaves about 1e-15 A of floating-point residue in these cells.
 This is the case for the on and mode states of the switch cells, whose devices then have no voltage across them.
 Note that a mode state's figure is therefore the cell's leakage with the rail at KAPWR's level, not at the level the mode parks it at, which at ss reads far below the cell's real leakage (design review, row 18).
-The mode benches will give each mode's settled rail, and the mode states will then be measured there.
+The mode bench now gives each mode's settled rail, but the characteriser does not measure the mode states there yet.
+
+Every run folder gets a `.spiceinit` with the kit's ngspice start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`), which `signoff` sets for its own runs too.
+Without them the leakage at ss read about 4 % below `signoff`'s (design review, row 25).
 
 `make verilog` writes `build/verilog/ogee__CELL.v` from the tt Liberty.
 Each specify delay is the table's value at the third slew and the third load (index 2 of 0 to 6), and power pins sit under `USE_POWER_PINS`.
@@ -115,13 +120,29 @@ A switch cell drives VPWR from KAPWR while SLEEP is low and leaves it at z in sn
 In `mmhead_2m` a mode state drives VPWR to x, because the rail is parked between the rails.
 
 The switch cells carry `switch_cell_type : coarse_grain`, VPWR as an `internal_power` pg_pin with `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, and `switch_pin : true` on SLEEP and the mode pins.
-signoff replaces their logic and arcs checks with the benches in `benches/`, so their Liberty figures are compared in pytest instead (`tests/test_compare.py`).
+signoff replaces their logic and arcs checks with their benches (the deck `benches/header_x4.sp` and the mode bench, `python -m ogee.study bench mmhead_2m`), so their Liberty figures are compared in pytest instead (`tests/test_compare.py`).
 
 | Bench figure (`signoff sim signoff/ogee.toml BENCH --corner CORNER`) | tt | ss | Limit |
 |---|---|---|---|
 | `header_x4` drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
 | `header_x4` rated over off current | 1.48e7 | 1.53e7 | ≥ 1e5 |
 | `mmhead_2m` main switch drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
+| `mmhead_2m` rail in snore, dream, sleep | 0.0072, 0.531, 0.844 of VDD | 0.00007, 0.092, 0.179 of VDD | ≤ 0.15, 0.35–0.65, 0.70–0.88 at tt; ≤ 0.10, 0.04–0.25, 0.12–0.55 at ss |
+
+## Mode bench
+
+The mode bench of `mmhead_2m` switches the rated domain, which leaks 10 µA at tt with its rail at VDD, with the cell and twelve `header_x4`.
+It prints each mode's settled rail, the gaps between them, the KAPWR current ratios, the snore overhead, the main switch's drop, and the wake-up from each mode.
+`doc/mode_benches.rst` describes the domain and the bench, and gives every figure at tt and ss.
+
+To run the bench at one corner, use
+
+```
+signoff sim signoff/ogee.toml mmhead_2m --corner tt
+```
+
+which prints its figures and leaves its decks, logs and waveforms under `build/signoff/ogee.sim.mmhead_2m/`.
+`make study` writes `build/study/rated_domain.sp`, the number of unit blocks in the domain, from the unit block's leak table at tt, and `signoff run` holds the committed `benches/rated_domain.sp` equal to it.
 
 ## Routed block
 
@@ -187,7 +208,7 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
-| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty reader, the Verilog models, and the block's orientation, netlist and electromigration checks |
+| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty reader, the Verilog models, the block's orientation, netlist and electromigration checks, and the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations (`tests/test_study.py`) |
 | `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
 
 The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
