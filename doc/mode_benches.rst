@@ -144,7 +144,9 @@ milliseconds to settle in a transient at tt as the domain's leakage collapses
 with the falling rail. Every operating point is solved at gmin = 1e-17 and
 again at 1e-16, and a KAPWR current that moves by more than 1 % between the two
 stops the bench with both values (design review, row 3). The transients run at
-the gmin of the specification, 1e-15.
+the gmin of the specification, 1e-15, with Gear integration. Under trapezoidal
+integration the mirrored charging current rang, and the dream run at ss stopped
+at its first steps.
 
 In each wake-up, SLEEP of all thirteen switches falls at 1 ns over 50 ps and the
 mode pins return to 1. Times count from the middle of that edge. The bench
@@ -155,13 +157,15 @@ Reconfigurable Multi-Mode Power Gating Architecture estimates (design review,
 row 8). The peak current is the greatest KAPWR current after the SLEEP edge.
 During the edge itself KAPWR also charges the switches' gates, which drew a
 spike of 64.3 mA against the 53.9 mA that followed in the wake-up from snore at
-tt. That spike depends on the SLEEP driver, not on the domain, so it is left
+tt, in a run with trapezoidal integration. That spike depends on the SLEEP driver, not on the domain, so it is left
 out.
 
 The receiver is an always-on ``ogee__inv_1`` on its own supply, whose input is
 the parked rail, as a high output of the domain would be. Its current shows the
 crowbar current that an output of the domain draws in a parent that does not
-clamp it (design review, row 23). It is reported and not gated.
+clamp it (design review, row 23). It is reported and not gated. At tt in
+dream it draws 14.3 µA, 1.4 times the rated domain's leakage, while at ss the
+dream rail is too low to turn its nfet on.
 
 At tt the bench exits non-zero when the domain's leakage at VDD lies more than
 5 % from 10 µA. It checks this first from the leak table and N, before the
@@ -260,24 +264,43 @@ landing, on the extracted cells with mode devices of 0.42/18 (dream) and 0.42/2
    * - snore
      - 3.34
      - 7.00
-     - 53.9
-     - 4.57
+     - 54.0
+     - 4.56
      - 9.50
-     - 44.9
+     - 35.5
    * - dream
      - 2.23
-     - 4.32
-     - 52.7
+     - 4.31
+     - 43.0
      - 4.53
      - 9.16
-     - 43.1
+     - 34.4
    * - sleep
      - 1.68
      - 1.91
-     - 32.8
+     - 23.0
      - 4.10
      - 8.41
-     - 43.1
+     - 33.7
+
+.. list-table:: Receiver current (µA), input on the parked rail
+   :header-rows: 1
+
+   * - Corner
+     - snore
+     - dream
+     - sleep
+     - active
+   * - tt
+     - 0.0000002
+     - 14.3
+     - 0.020
+     - 0.0003
+   * - ss
+     - 0.000004
+     - 0.00007
+     - 0.0012
+     - 0.0018
 
 Every binding row holds at both corners. The two wake-up rows are stretch rows,
 which gate nothing. They are met at tt and missed at ss, where the dream and
@@ -327,7 +350,7 @@ figures, at tt, with hand calculations and second simulations.
      - within 30 % (1.68 ns against 1.55 ns)
    * - peak KAPWR current from snore
      - thirteen ``header_x4`` on, their rail held at its level at the peak
-     - within 10 % (53.9 mA against 53.8 mA)
+     - within 10 % (54.0 mA against 53.8 mA)
    * - receiver current in dream
      - a lone ``inv_1`` with its input at the dream rail
      - within 2 %

@@ -216,6 +216,13 @@ def test_crossing_counts_only_after_the_edge():
     assert wake.crossing(trace, 0.5, 2) == pytest.approx(3.0)
 
 
+def test_crossing_never_returns_a_time_before_the_edge():
+    trace = wake.Trace([0, 1, 2, 3], [0.0, 0.0, 1.0, 1.0], [0] * 4)
+    with pytest.raises(wake.WakeError):
+        wake.crossing(trace, 0.5, 1.8)
+    assert wake.crossing(trace, 0.9, 1.8) == pytest.approx(1.9)
+
+
 def test_crossing_fails_when_the_rail_stays_low():
     trace = exponential(2e-9, 0.0, 1.0, 20e-9, 200)
     with pytest.raises(wake.WakeError, match="never rises through"):
@@ -248,6 +255,15 @@ def test_wake_reader_refuses_garbled_files(name):
 
 
 # netlists
+
+def test_instance_refuses_a_pin_missing_from_the_netlist():
+    with pytest.raises(bench.BenchError, match="no port MODE1B"):
+        bench.instance("DUT", "ogee__mmhead_2m", ["KAPWR", "MODE0B", "SLEEP", "VGND", "VPWR"],
+                       {"KAPWR": "K", "MODE0B": "M0", "MODE1B": "M1", "SLEEP": "S", "VGND": "0", "VPWR": "P"})
+    with pytest.raises(bench.BenchError, match="no net for port VGND"):
+        bench.instance("H", "ogee__header_x4", ["KAPWR", "SLEEP", "VGND", "VPWR"],
+                       {"KAPWR": "K", "SLEEP": "S", "VPWR": "P"})
+
 
 def test_subckt_ports_follow_continuation_lines():
     text = ".subckt ogee__x A B\n+ C D w=1\nX0 A B C D model\n.ends\n"
@@ -348,13 +364,19 @@ def test_snore_current_matches_thirteen_header_off_currents(tt_run):
     assert snore_a == pytest.approx(13 * off_a, rel=0.15)
 
 
-def test_gmin_guard_holds_on_the_snore_runs(tt_run):
-    folder, _ = tt_run
-    for label in ("snore", "ref"):
-        values = run_values(folder, label)
-        move = abs(values["guard.kapwr"] - values["kapwr"]) / values["kapwr"]
-        print(f"{label}: {values['kapwr']:.5e} A, {values['guard.kapwr']:.5e} A at ten times the gmin, {move:.3%}")
-        assert move < grid.GMIN_GUARD_LIMIT
+@pytest.mark.parametrize("label", ["snore", "ref"])
+def test_bench_stops_on_a_snore_current_that_moves_with_gmin(label):
+    runs = {}
+    for mode in ("snore", "dream", "sleep", "active", "ref"):
+        values = {"rail": 0.5, "kapwr": 1e-9, "guard.kapwr": 1.009e-9}
+        runs[mode] = (values, f"{mode}.log")
+    runs[label][0]["guard.kapwr"] = 1.011e-9
+    with pytest.raises(domain.DomainError, match=f"KAPWR current in {label}"):
+        bench.results(bench.SWITCHES["mmhead_2m"], 1.8, runs, {})
+
+
+def test_settled_run_passes_a_gmin_move_just_under_one_percent():
+    assert bench.settled({"rail": 0.5, "kapwr": 1e-9, "guard.kapwr": 1.009e-9}, "snore", "case") == (0.5, 1e-9)
 
 
 def domain_charge(trace, leak_a):
@@ -417,12 +439,41 @@ def test_receiver_current_matches_a_lone_inverter(tt_run, tmp_path):
     assert printed["receiver_snore_ua"] < 0.01 * printed["receiver_dream_ua"]
 
 
-def test_kit_start_up_lines_are_written_for_every_run(tmp_path):
+EMPTY_DECK = "* empty\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"ogee done = 1\"\n.endc\n.end\n"
+
+
+def test_kit_start_up_lines_are_those_of_the_kit():
     spinit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit"
     kit = spinit.read_text().splitlines()
     for line in grid.SPICEINIT:
         assert line in kit, f"{line!r} is not in {spinit}"
-    deck = "* empty\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"ogee done = 1\"\n.endc\n.end\n"
-    spice.run(deck, tmp_path, "empty")
-    assert (tmp_path / ".spiceinit").read_text().splitlines() == list(grid.SPICEINIT)
-    assert "Compatibility modes selected: hs a" in (tmp_path / "empty.log").read_text()
+
+
+def test_kit_start_up_lines_reach_every_parallel_run(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        for future in [pool.submit(spice.run, EMPTY_DECK, tmp_path, f"empty{index}") for index in range(6)]:
+            future.result()
+    for index in range(6):
+        assert grid.KIT_MODE_NOTE in (tmp_path / f"empty{index}.log").read_text()
+    assert not (tmp_path / ".spiceinit").exists()
+    assert (tmp_path / "spiceinit" / ".spiceinit").read_text().splitlines() == list(grid.SPICEINIT)
+
+
+def test_signoff_start_up_folder_is_kept(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\necho ogee-init-marker\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    spice.run(EMPTY_DECK, tmp_path / "run", "empty")
+    assert "ogee-init-marker" in (tmp_path / "run" / "empty.log").read_text()
+    assert not (tmp_path / "run" / "spiceinit").exists()
+
+
+def test_run_without_the_kit_mode_fails(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ng_nomodcheck\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    with pytest.raises(spice.SpiceError, match="without the kit's start-up lines"):
+        spice.run(EMPTY_DECK, tmp_path / "run", "empty")

@@ -2,6 +2,7 @@
 
 import os
 import re
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,15 +79,36 @@ def corner(name, path=LIMITS):
     raise CornerError(f"{path}: no corner named {name!r}")
 
 
-# The kit's own ngspice start-up lines (libs.tech/ngspice/spinit); signoff's runs set them too
+# The kit's own ngspice start-up lines (libs.tech/ngspice/spinit), which signoff's runs read too
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
+KIT_MODE_NOTE = "Compatibility modes selected: hs a"
 
 
-def write_spiceinit(folder):
-    """Write the kit's start-up lines where ngspice, run in folder, reads them before the deck."""
-    path = Path(folder) / ".spiceinit"
-    path.write_text("\n".join(SPICEINIT) + "\n")
-    return path
+def spice_environment(folder):
+    """Return the environment of an ngspice run, with the kit's start-up lines.
+
+    Under signoff, SPICE_USERINIT_DIR already names signoff's own start-up folder, which holds the
+    kit's lines, and is kept. Otherwise the lines go to a .spiceinit in folder/spiceinit. No
+    .spiceinit is written into a run's working folder, because ngspice reads that one in place of
+    signoff's."""
+    environment = dict(os.environ)
+    if environment.get("SPICE_USERINIT_DIR"):
+        return environment
+    init = Path(folder) / "spiceinit"
+    init.mkdir(parents=True, exist_ok=True)
+
+    # write it whole, so that a parallel run never reads it half written
+    partial = init / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text("\n".join(SPICEINIT) + "\n")
+    os.replace(partial, init / ".spiceinit")
+    environment["SPICE_USERINIT_DIR"] = str(init.resolve())
+    return environment
+
+
+def require_kit_mode(text, source):
+    """Fail unless ngspice says that it read the kit's compatibility mode."""
+    if KIT_MODE_NOTE not in text:
+        raise CornerError(f"{source}: ngspice ran without the kit's start-up lines ('{KIT_MODE_NOTE}' is missing)")
 
 
 def models():

@@ -27,11 +27,10 @@ def run_one(circuit, corner, netlist, folder, models):
     text, plan = decks.deck(circuit, corner, str(netlist.resolve()), str(models))
     deck_path = folder / "char.sp"
     deck_path.write_text(text)
-    grid.write_spiceinit(folder)
     log = folder / "char.log"
     try:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+                              timeout=TIMEOUT_S, env=grid.spice_environment(folder))
     except FileNotFoundError as error:
         raise RunError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
@@ -39,6 +38,7 @@ def run_one(circuit, corner, netlist, folder, models):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RunError(f"{circuit.full_name} at {corner.name}: ngspice exited {done.returncode}; see {log}")
+    grid.require_kit_mode(done.stdout + done.stderr, str(log))
     return results.measure(circuit, corner, plan, done.stdout, str(log))
 
 

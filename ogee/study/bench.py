@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogee.char import corners as grid
-from ogee.char.readers import need
+from ogee.char.readers import ReadError, need
 from ogee.study import domain, spice, vectors, wake
 
 HEADERS = 12
@@ -79,9 +79,13 @@ def subckt_ports(text, cell, source="netlist"):
 
 
 def instance(name, cell, ports, nets):
+    """Return an instance line; every port needs a net, and every net a port."""
     missing = [port for port in ports if port not in nets]
     if missing:
         raise BenchError(f"{cell}: no net for port {missing[0]}")
+    extra = [pin for pin in nets if pin not in ports]
+    if extra:
+        raise BenchError(f"{cell}: the netlist has no port {extra[0]}")
     return f"X{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
@@ -136,7 +140,7 @@ def drop_lines(switch, vdd):
 
 
 def settle_lines(tag):
-    """Return the control lines that solve the settled rail at the deck's gmin and again at ten times it."""
+    """Return the control lines that solve the settled rail at the leakage gmin and again at ten times it."""
     lines = []
     for prefix, gmin in (("", grid.LEAK_GMIN), ("guard.", grid.LEAK_GMIN * grid.GMIN_GUARD_FACTOR)):
         lines += [f"option gmin={gmin}", "op",
@@ -161,7 +165,9 @@ def mode_deck(switch, mode, vdd, includes, units, vector):
         lines += ["", "* domain held at VDD", f"VHOLD P_hold 0 {vdd}"] + domain_lines("hold", "P_hold", units, vector)
     lines += ["", ".control", "set num_threads=1"] + settle_lines(mode)
     if mode != ACTIVE:
-        lines += [f"option gmin={grid.GMIN}", f"tran {STEP_S} {STOP_S}",
+        # Gear, because under trapezoidal integration the mirrored charging current rang and the
+        # ss dream run stopped at its first steps with 'timestep too small'
+        lines += [f"option gmin={grid.GMIN} method=gear", f"tran {STEP_S} {STOP_S}",
                   f"let supply = -i(vk_{mode})",
                   "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {wake_file(mode)} v(p_{mode}) supply"]
@@ -321,7 +327,7 @@ def main(argv=None):
             if corner.name == domain.RATED_CORNER:
                 domain.check_rating(got["domain_leak_ua"] * 1e-6)
     except (BenchError, domain.DomainError, grid.CornerError, spice.SpiceError, vectors.LeakTableError,
-            wake.WakeError, OSError) as error:
+            wake.WakeError, ReadError, OSError) as error:
         print(f"mode bench: {error}", file=sys.stderr)
         return 1
 

@@ -52,7 +52,7 @@ def leak_deck(includes, vdd, title="leak table of the unit block"):
 def guarded(base, guard, label, limit=grid.GMIN_GUARD_LIMIT):
     """Return base, or fail if the run at ten times the gmin moved it by more than the limit."""
     if base == 0 or abs(guard - base) / abs(base) > limit:
-        raise DomainError(f"{label}: {base:.4e} A at the deck's gmin but {guard:.4e} A at ten times it, "
+        raise DomainError(f"{label}: {base:.4e} A at gmin {grid.LEAK_GMIN:g} but {guard:.4e} A at ten times it, "
                           f"a move of more than {limit:.0%}")
     return base
 

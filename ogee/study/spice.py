@@ -42,10 +42,9 @@ def run(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    grid.write_spiceinit(folder)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+                              timeout=TIMEOUT_S, env=grid.spice_environment(folder))
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
@@ -55,6 +54,7 @@ def run(text, folder, name):
     if done.returncode != 0:
         raise SpiceError(f"{deck}: ngspice exited {done.returncode}; see {log}")
     try:
+        grid.require_kit_mode(done.stdout + done.stderr, str(log))
         return figures(done.stdout + done.stderr, str(log))
-    except ReadError as error:
+    except (ReadError, grid.CornerError) as error:
         raise SpiceError(str(error)) from error

@@ -56,6 +56,11 @@ def crossing(trace, level, after, source="waveform"):
     for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
         if t1 <= after:
             continue
+
+        # start a segment that straddles 'after' at 'after' itself
+        if t0 < after:
+            v0 = v0 + (v1 - v0) * (after - t0) / (t1 - t0)
+            t0 = after
         if v0 < level <= v1:
             return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
     raise WakeError(f"{source}: the rail never rises through {level:.4g} V after {after:g} s "
