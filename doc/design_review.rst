@@ -60,8 +60,9 @@ exists in this landing, or which part of release 1 brings it.
      - The rerun guards every leakage figure of ``make lib`` (see row 15),
        and ``test_gmin_guard_on_a_real_run`` runs it on ``header_x4``. The
        mode bench guards every KAPWR current of its operating points, the
-       snore currents among them, and ``test_gmin_guard_holds_on_the_snore_runs``
-       reads both runs back.
+       snore currents among them, and
+       ``test_bench_stops_on_a_snore_current_that_moves_with_gmin`` holds it
+       just past 1 %.
    * - 4
      - ngspice applies ``m`` on a subcircuit instance to the kit's devices only
        when another instance of the same device also carries ``m``. A
@@ -349,11 +350,16 @@ exists in this landing, or which part of release 1 brings it.
        nine internal energy entries of ``inv_1``, all under 0.0024 pJ, moved
        by 1 to 14 %. The tt Liberty did not move.
      - medium
-     - Every run folder of the characteriser and of the study gets the kit's
-       lines (``set ngbehavior=hsa``, ``set ng_nomodcheck``) in a
-       ``.spiceinit``, and the ss Liberty was rebuilt with them.
-     - ``test_kit_start_up_lines_are_written_for_every_run``, and the
-       ``rebuilt`` and ``arcs`` checks of ``signoff run``
+     - Every ngspice run of the characteriser, the study and the pytest
+       comparisons reads the kit's lines (``set ngbehavior=hsa``,
+       ``set ng_nomodcheck``): under ``signoff`` from its own start-up folder,
+       elsewhere from a private one, never from a ``.spiceinit`` in the run
+       folder, which would hide ``signoff``'s. A run whose log lacks the kit's
+       compatibility mode fails. The ss Liberty was rebuilt with them.
+     - ``test_kit_start_up_lines_reach_every_parallel_run``,
+       ``test_signoff_start_up_folder_is_kept``,
+       ``test_run_without_the_kit_mode_fails``, and the ``rebuilt`` and
+       ``arcs`` checks of ``signoff run``
      - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
@@ -366,7 +372,9 @@ the worst-state ``cell_leakage_power``), which ran ngspice on schematic stand-in
 of the cells.
 
 Row 25 came from comparing the mode bench run outside ``signoff`` with the
-same bench under ``signoff sim``.
+same bench under ``signoff sim``. The first fix wrote a ``.spiceinit`` into each
+run folder, and the review of the mode bench found that it hid ``signoff``'s
+start-up file and that parallel runs could read it half written.
 
 Rows 22 to 24 came from the review of the routed block as built. The reviewer ran
 an OpenROAD floorplan with the block's power plan and ngspice on a kit ``inv_1``

@@ -171,16 +171,18 @@ At tt the bench exits non-zero when the domain's leakage at VDD lies more than
 5 % from 10 µA. It checks this first from the leak table and N, before the
 mode decks, and again from the ``active`` deck's domain held at VDD.
 
-Every run folder gets the kit's ngspice start-up lines (``set ngbehavior=hsa``
-and ``set ng_nomodcheck``, from ``libs.tech/ngspice/spinit``) in a
-``.spiceinit``, as ``signoff`` gives its own runs. Without them the unit block
-leaked 4 % less at ss than in ``signoff``'s runs (design review, row 25).
+Every ngspice run reads the kit's start-up lines (``set ngbehavior=hsa`` and
+``set ng_nomodcheck``, from ``libs.tech/ngspice/spinit``). Under ``signoff``
+they come from its own start-up folder, and elsewhere from a ``.spiceinit`` in
+``spiceinit/`` beside the decks. A run whose log does not show the kit's
+compatibility mode fails. Without these lines the unit block leaked 4 % less at
+ss than in ``signoff``'s runs (design review, row 25).
 
 Figures
 -------
 
 These are the figures of the ``signoff run`` in the clean-clone CI run of this
-landing, on the extracted cells with mode devices of 0.42/18 (dream) and 0.42/2
+landing (commit 9182595), on the extracted cells with mode devices of 0.42/18 (dream) and 0.42/2
 (sleep).
 
 .. list-table::
@@ -324,9 +326,10 @@ you can run the same bench on ``build/extracted`` with the kit's models from
     python -m ogee.study bench mmhead_2m --corner tt --out build/study/tt
 
 Add ``--domain-only`` to stop after the leak table and the check of the
-domain's rating. A run at one corner takes about 25 s on 8 cores, most of it
-spent by ngspice reading the models and expanding the subcircuits in each of
-the six decks.
+domain's rating. ``signoff sim`` of the bench took 29 s at tt alone and 31 s at
+both corners on 8 cores, and 94 s at both corners on 2 cores (``taskset -c
+0,1``). About half of each deck's time goes to reading the models and
+expanding the subcircuits.
 
 The pytests of ``tests/test_study.py`` hold the bench's parts and compare its
 figures, at tt, with hand calculations and second simulations.

@@ -6,11 +6,11 @@ import math
 import operator
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ogee import circuits
+from ogee.char import ngspice
 from ogee.views import libread
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -312,17 +312,13 @@ def run_spice(deck, folder, name, figures):
     path = folder / f"{name}.cir"
     path.write_text(deck)
 
-    # run it
+    # run it with the kit's start-up lines, as the characteriser does
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
-    except FileNotFoundError as error:
-        raise SpiceError("ngspice is not installed") from error
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
+        _, output = ngspice.run_batch(path, folder / f"{name}.log", 900)
+    except ngspice.NgspiceError as error:
+        raise SpiceError(str(error)) from error
 
     # check the log
-    if result.returncode != 0:
-        raise SpiceError(f"{path} ended with code {result.returncode}:\n{output[-2000:]}")
     trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
     if trouble:
         raise SpiceError(f"{path} reports trouble:\n" + "\n".join(trouble[:20]))

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -10,7 +9,7 @@ from pathlib import Path
 
 from ogee import circuits
 from ogee.char import corners as grid
-from ogee.char import decks, results
+from ogee.char import decks, ngspice, results
 from ogee.char.readers import ReadError
 from ogee.views import liberty
 
@@ -29,17 +28,10 @@ def run_one(circuit, corner, netlist, folder, models):
     deck_path.write_text(text)
     log = folder / "char.log"
     try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S, env=grid.spice_environment(folder))
-    except FileNotFoundError as error:
-        raise RunError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise RunError(f"{circuit.full_name} at {corner.name}: ngspice ran past {TIMEOUT_S} s") from error
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RunError(f"{circuit.full_name} at {corner.name}: ngspice exited {done.returncode}; see {log}")
-    grid.require_kit_mode(done.stdout + done.stderr, str(log))
-    return results.measure(circuit, corner, plan, done.stdout, str(log))
+        stdout, _ = ngspice.run_batch(deck_path, log, TIMEOUT_S, f"{circuit.full_name} at {corner.name}")
+    except ngspice.NgspiceError as error:
+        raise RunError(str(error)) from error
+    return results.measure(circuit, corner, plan, stdout, str(log))
 
 
 def characterise(cells, corner_list, extracted, out, workers):

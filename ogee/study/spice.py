@@ -1,10 +1,10 @@
 """ngspice runs of the mode study."""
 
 import os
-import subprocess
 from pathlib import Path
 
 from ogee.char import corners as grid
+from ogee.char import ngspice
 from ogee.char.readers import ReadError, figures
 
 # Hang guard only; a run of the mode study takes seconds
@@ -42,19 +42,9 @@ def run(text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S, env=grid.spice_environment(folder))
-    except FileNotFoundError as error:
-        raise SpiceError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from error
     log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited {done.returncode}; see {log}")
     try:
-        grid.require_kit_mode(done.stdout + done.stderr, str(log))
-        return figures(done.stdout + done.stderr, str(log))
-    except (ReadError, grid.CornerError) as error:
+        _, text = ngspice.run_batch(deck, log, TIMEOUT_S)
+        return figures(text, str(log))
+    except (ngspice.NgspiceError, ReadError) as error:
         raise SpiceError(str(error)) from error

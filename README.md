@@ -35,7 +35,7 @@ Every package named by the library's requirements is served, so none is replaced
 
 `signoff run` prints `SIGNOFF OPEN` while every failing item stands in `signoff/pending` with its reason.
 That is not a sign-off, and no release is cut while the list holds a row.
-The list also names the brief's cells that are not drawn yet and have no row of the specification (`buf_2`, `tiehi`, `tielo`, the fills, the retention flip-flops and the isolation cells).
+The list also names the planned cells of release 1b and of later releases that are not drawn yet and have no row of the specification (`buf_2`, `tiehi`, `tielo`, the fills, the retention flip-flops and the isolation cells).
 signoff refuses a pending row under which nothing fails, so these rows give a reason that starts with `tool:`.
 
 ## Cells
@@ -111,7 +111,7 @@ This is the case for the on and mode states of the switch cells, whose devices t
 Note that a mode state's figure is therefore the cell's leakage with the rail at KAPWR's level, not at the level the mode parks it at, which at ss reads far below the cell's real leakage (design review, row 18).
 The mode bench now gives each mode's settled rail, but the characteriser does not measure the mode states there yet.
 
-Every run folder gets a `.spiceinit` with the kit's ngspice start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`), which `signoff` sets for its own runs too.
+Every ngspice run reads the kit's start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`), which `signoff` sets for its own runs too, from a `.spiceinit` in `spiceinit/` beside its deck, and a run whose log lacks the kit's compatibility mode fails.
 Without them the leakage at ss read about 4 % below `signoff`'s (design review, row 25).
 
 `make verilog` writes `build/verilog/ogee__CELL.v` from the tt Liberty.
