@@ -1,7 +1,6 @@
 """Mode bench of a multi-mode header."""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -249,8 +248,11 @@ def results(switch, vdd, runs, waves):
 
 def netlist_text(includes):
     """Return the text of every netlist that the include lines name."""
-    paths = re.findall(r'^\.include\s+"([^"]+)"', includes, re.MULTILINE)
-    return "\n".join(Path(path).read_text() for path in paths if Path(path).is_file())
+    paths = [Path(path) for path in re.findall(r'^\.include\s+"([^"]+)"', includes, re.MULTILINE)]
+    missing = [path for path in paths if not path.is_file()]
+    if missing:
+        raise BenchError(f"{missing[0]}: no such netlist")
+    return "\n".join(path.read_text() for path in paths)
 
 
 def measure(switch, corner, includes, units, folder, worst, workers=None):

@@ -11,7 +11,6 @@ from ogee.study import spice, vectors
 INPUTS = ("IN0", "IN1", "IN2")
 UNIT_DECK = Path("benches/unit_block.sp")
 UNITS_FILE = Path("benches/rated_domain.sp")
-NETLIST = Path("build/extracted/ogee__inv_1.spice")
 
 RATED_LEAK_A = 10e-6
 RATED_TOLERANCE = 0.05
@@ -34,7 +33,7 @@ def leak_deck(includes, vdd, title="leak table of the unit block"):
     """Return a deck that gives the unit block's leakage at every input vector with its rail at VDD."""
     lines = [f"* {title}", includes, f'.include "{UNIT_DECK.resolve()}"', ""]
     for vector in vectors.all_vectors(INPUTS):
-        bits = "".join(str(bit) for bit in vector)
+        bits = vectors.bits(vector)
         lines.append(f"VR{bits} R{bits} 0 {vdd}")
         lines.append(unit_line(f"U{bits}", f"R{bits}", "0", vector))
     lines += ["", ".control", "set num_threads=1"]
@@ -42,7 +41,7 @@ def leak_deck(includes, vdd, title="leak table of the unit block"):
         prefix = "" if run == 0 else "guard."
         lines += [f"option gmin={gmin}", "op"]
         for vector in vectors.all_vectors(INPUTS):
-            bits = "".join(str(bit) for bit in vector)
+            bits = vectors.bits(vector)
             lines += [f"let current = -i(vr{bits})", f'echo "ogee {prefix}leak.{bits} = $&current"']
         lines.append("destroy all")
     lines += ['echo "ogee done = 1"', ".endc", ".end", ""]
