@@ -70,11 +70,10 @@ class BenchError(RuntimeError):
 
 def subckt_ports(text, cell, source="netlist"):
     """Return the port names of a subcircuit, in order, from a netlist's text."""
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"{source}: no subcircuit {cell}")
+    try:
+        return domain.subckt_body(text, cell, source)[0]
+    except domain.DomainError as error:
+        raise BenchError(str(error)) from None
 
 
 def instance(name, cell, ports, nets):
