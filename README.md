@@ -35,8 +35,9 @@ Every package named by the library's requirements is served, so none is replaced
 
 `signoff run` prints `SIGNOFF OPEN` while every failing item stands in `signoff/pending` with its reason.
 That is not a sign-off, and no release is cut while the list holds a row.
-The list also names the planned cells of release 1b and of later releases that are not drawn yet and have no row of the specification (`buf_2`, `tiehi`, `tielo`, the fills, the retention flip-flops and the isolation cells).
-signoff refuses a pending row under which nothing fails, so these rows give a reason that starts with `tool:`.
+The specification bounds the area of each planned cell in sites, as a goal.
+A goal on a cell that is not drawn yet fails, because the run measures no area for it, so each such cell stands in the list under `ogee:goals:` with a plain reason: `buf_2`, `tiehi`, `tielo` and the fills of release 1b, and the isolation cells `iso0_1` and `iso1_1` and the retention flip-flop `rdff_1` of later releases.
+`aobuf_4` stands there too, because it is 9 sites wide against its bound of 7 until release 1b draws it again.
 
 ## Cells
 
@@ -119,6 +120,7 @@ Each specify delay is the table's value at the third slew and the third load (in
 A switch cell drives VPWR from KAPWR while SLEEP is low and leaves it at z in snore.
 In `mmhead_2m` a mode state drives VPWR to x, because the rail is parked between the rails.
 
+`aobuf_4` is `always_on`, with KAPWR as its `backup_power` pg_pin and VPWR as `primary_power`, as in the kit's lpflow cells, and both its pins are related to KAPWR.
 The switch cells carry `switch_cell_type : coarse_grain`, VPWR as an `internal_power` pg_pin with `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, and `switch_pin : true` on SLEEP and the mode pins.
 signoff replaces their logic and arcs checks with their benches (the deck `benches/header_x4.sp` and the mode bench, `python -m ogee.study bench mmhead_2m`), so their Liberty figures are compared in pytest instead (`tests/test_compare.py`).
 
@@ -208,7 +210,7 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
-| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty reader, the Verilog models, the block's orientation, netlist and electromigration checks, and the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations (`tests/test_study.py`) |
+| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist and electromigration checks, and the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations (`tests/test_study.py`) |
 | `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
 
 The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
