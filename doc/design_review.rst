@@ -361,6 +361,20 @@ exists in this landing, or which part of release 1 brings it.
        ``test_run_without_the_kit_mode_fails``, and the ``rebuilt`` and
        ``arcs`` checks of ``signoff run``
      - Exists
+   * - 26
+     - ``aobuf_4`` declared both KAPWR and VPWR as ``primary_power``, while the
+       kit's always-on cells (``lpflow_clkbufkapwr_4`` and the others) declare
+       KAPWR as ``backup_power``. A low-power flow that looks for the backup
+       supply of an always-on cell would not find it.
+     - medium
+     - The Liberty writer gives an always-on logic cell's KAPWR as
+       ``backup_power`` and keeps ``always_on`` and every signal pin's
+       ``related_power_pin`` on KAPWR. Switch cells keep KAPWR as
+       ``primary_power``, since it is the supply they switch.
+     - ``test_always_on_cell_has_kapwr_as_backup_power``,
+       ``test_written_libraries_type_kapwr_as_backup_power``, and the
+       ``liberty`` and ``arcs`` checks of ``signoff run``
+     - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
@@ -379,3 +393,5 @@ start-up file and that parallel runs could read it half written.
 Rows 22 to 24 came from the review of the routed block as built. The reviewer ran
 an OpenROAD floorplan with the block's power plan and ngspice on a kit ``inv_1``
 receiver, and fixes 22 and 24 were made in the block flow after that review.
+
+Row 26 came from a check of the Liberty files against the kit's lpflow cells.

@@ -104,6 +104,16 @@ def test_supply_at_zero_volts_adds_no_power():
     assert nw == pytest.approx(0.036)
 
 
+@pytest.mark.parametrize("volts", [{"KAPWR": 1.8, "VPWR": 0.9}, {"VPWR": 0.9, "KAPWR": 1.8},
+                                   {"KAPWR": 1.8, "VPWR": 0.0}, {"VPWR": 0.0, "KAPWR": 1.8}])
+def test_bound_is_taken_at_the_greatest_supply_level(volts):
+    # a state under the floor is given as the floor at the highest supply, whatever the pins' order
+    values = {"leak.1.g0.KAPWR": -3e-15, "leak.1.g0.VPWR": 3e-15, "leak.1.g1.KAPWR": -3e-15, "leak.1.g1.VPWR": 3e-15}
+    nw, bound = leakage_figure(values, "leak.1", volts, ["KAPWR", "VPWR"], "case")
+    print(volts, "bound:", nw, bound)
+    assert bound and nw == pytest.approx(grid.RESOLUTION_A * 1.8 * 1e9)
+
+
 def test_negative_leakage_fails():
     with pytest.raises(FigureError, match="not drawn from the supplies"):
         leakage_figure(guard_values(-1e-10, -1e-10), "leak.0", {"VPWR": 1.8}, LABELS, "case")

@@ -153,6 +153,15 @@ def supplies_of(circuit):
     return power, "VGND"
 
 
+def power_type(circuit, name):
+    """Return the pg_type of a supply pin; an always-on cell's KAPWR is its backup power, as in the kit's lpflow cells."""
+    if name == "VPB":
+        return "nwell"
+    if circuit.always_on and name == "KAPWR":
+        return "backup_power"
+    return "primary_power"
+
+
 def logic_cell(writer, circuit, figures, cell_area):
     power, ground = supplies_of(circuit)
     port_names = [name for name, _, _ in circuit.ports]
@@ -168,7 +177,7 @@ def logic_cell(writer, circuit, figures, cell_area):
                    **({"physical_connection": "device_layer"} if name == "VNB" else extra))
         elif kind == "POWER":
             extra = {"related_bias_pin": BIAS[name]} if BIAS.get(name) in port_names else {}
-            pg_pin(writer, name, "nwell" if name == "VPB" else "primary_power",
+            pg_pin(writer, name, power_type(circuit, name),
                    **({"physical_connection": "device_layer"} if name == "VPB" else extra))
     for name, direction, kind in circuit.ports:
         if kind == "SIGNAL" and direction == "INPUT":

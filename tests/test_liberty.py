@@ -1,0 +1,222 @@
+"""Liberty writer tests."""
+
+import pytest
+
+from ogee import circuits
+from ogee.char import corners as grid
+from ogee.char import decks, results
+from ogee.char.results import CellFigures, Leakage
+from ogee.views import liberty, libread
+
+TT = grid.Corner("tt", "tt", 1.8, 25)
+LEF = "lef"
+SIZE = (len(grid.SLEWS_NS), len(grid.UNIT_LOADS_PF))
+
+# Each table gets its own hundreds digit, so a table written under another name shows too
+OFFSETS = {"cell_rise": 100, "cell_fall": 200, "rise_transition": 300, "fall_transition": 400,
+           "rise_power": 500, "fall_power": 600}
+
+# Off-diagonal points: a transposed table swaps their values
+POINTS = [(1, 4), (4, 1), (0, 6), (6, 0), (2, 5)]
+
+
+def grid_table(offset):
+    return [[offset + 10 * i + j for j in range(SIZE[1])] for i in range(SIZE[0])]
+
+
+def logic_figures(name, rise_pf, fall_pf, states):
+    circuit = circuits.circuit(name)
+    figures = CellFigures(circuit.full_name, TT.name)
+    figures.leakage = [Leakage(when, nw) for when, nw in states]
+    figures.capacitance["A"] = (rise_pf, fall_pf)
+    figures.arcs = [dict(input="A", output="Y" if name == "inv_1" else "X", positive=name != "inv_1",
+                         tables={table: grid_table(offset) for table, offset in OFFSETS.items()})]
+    return figures
+
+
+def switch_figures():
+    figures = CellFigures("ogee__header_x4", TT.name)
+    figures.leakage = [Leakage("SLEEP", 0.04), Leakage("!SLEEP", 0.00002, bound=True)]
+    figures.capacitance["SLEEP"] = (0.061, 0.047)
+    figures.gate_energy["SLEEP"] = [(1.0 + k, -(20.0 + k)) for k in range(SIZE[0])]
+    return figures
+
+
+def hand_built():
+    """Return the library text of three hand-built cells whose every pair of figures differs."""
+    measured = {
+        ("inv_1", "tt"): logic_figures("inv_1", 0.0023, 0.0019, [("A", 0.0031), ("!A", 0.0074)]),
+        ("aobuf_4", "tt"): logic_figures("aobuf_4", 0.0026, 0.0021, [("!A", 0.0105), ("A", 0.0035)]),
+        ("header_x4", "tt"): switch_figures(),
+    }
+    return liberty.library_text(["inv_1", "aobuf_4", "header_x4"], TT, measured, LEF)
+
+
+@pytest.fixture(scope="module")
+def library():
+    text = hand_built()
+    print(f"hand-built library: {len(text.splitlines())} lines")
+    return libread.parse_liberty(text, "hand-built library")
+
+
+def cell_of(library, name):
+    return libread.find_cell(library, f"ogee__{name}")
+
+
+@pytest.mark.parametrize("name, output", [("inv_1", "Y"), ("aobuf_4", "X")])
+def test_delay_tables_keep_rows_and_columns(library, name, output):
+    timing = libread.find_timing(libread.find_pin(cell_of(library, name), output), "A")
+    for table, offset in OFFSETS.items():
+        if table.endswith("_power"):
+            continue
+        read = libread.read_table(timing, table)
+        print(f"{name} {table}: at (1, 4) {read.at(1, 4)}, at (4, 1) {read.at(4, 1)}")
+        assert read.index_1 == list(grid.SLEWS_NS)
+        assert read.index_2 == pytest.approx(grid.loads_pf(f"ogee__{name}"))
+        for i, j in POINTS:
+            assert read.at(i, j) == offset + 10 * i + j
+
+
+@pytest.mark.parametrize("name, output", [("inv_1", "Y"), ("aobuf_4", "X")])
+def test_power_tables_keep_rows_and_columns(library, name, output):
+    power, = libread.find_pin(cell_of(library, name), output).groups("internal_power")
+    assert power.attribute("related_pin") == "A"
+    for table in ("rise_power", "fall_power"):
+        read = libread.read_table(power, table)
+        print(f"{name} {table}: at (1, 4) {read.at(1, 4)}, at (4, 1) {read.at(4, 1)}")
+        for i, j in POINTS:
+            assert read.at(i, j) == OFFSETS[table] + 10 * i + j
+
+
+@pytest.mark.parametrize("name, rise, fall", [("inv_1", 0.0023, 0.0019), ("aobuf_4", 0.0026, 0.0021),
+                                              ("header_x4", 0.061, 0.047)])
+def test_pin_capacitance_keeps_rise_and_fall(library, name, rise, fall):
+    pin = libread.find_pin(cell_of(library, name), "SLEEP" if name == "header_x4" else "A")
+    print(f"{name}: rise {pin.attribute('rise_capacitance')}, fall {pin.attribute('fall_capacitance')}")
+    assert float(pin.attribute("rise_capacitance")) == rise
+    assert float(pin.attribute("fall_capacitance")) == fall
+    assert float(pin.attribute("capacitance")) == pytest.approx((rise + fall) / 2)
+
+
+def test_gate_energy_keeps_rise_and_fall(library):
+    power, = libread.find_pin(cell_of(library, "header_x4"), "SLEEP").groups("internal_power")
+    rise = libread.read_table(power, "rise_power")
+    fall = libread.read_table(power, "fall_power")
+    print(f"SLEEP rise energy {rise.values[0]}, fall energy {fall.values[0]}")
+    assert rise.index_1 == list(grid.SLEWS_NS)
+    assert rise.values == [[1.0 + k for k in range(SIZE[0])]]
+    assert fall.values == [[-(20.0 + k) for k in range(SIZE[0])]]
+
+
+@pytest.mark.parametrize("name, worst, states", [
+    ("inv_1", 0.0074, {"A": 0.0031, "!A": 0.0074}),
+    ("aobuf_4", 0.0105, {"!A": 0.0105, "A": 0.0035}),
+    ("header_x4", 0.04, {"SLEEP": 0.04, "!SLEEP": 0.00002}),
+])
+def test_leakage_gives_every_state_and_the_greatest(library, name, worst, states):
+    cell = cell_of(library, name)
+    read = {group.require("when"): float(group.require("value")) for group in cell.groups("leakage_power")}
+    print(f"{name}: cell_leakage_power {cell.attribute('cell_leakage_power')}, states {read}")
+    assert read == states
+    assert float(cell.attribute("cell_leakage_power")) == worst
+
+
+def always_on_faults(library):
+    """Return one message per always-on cell whose supplies are not typed as the kit's lpflow cells."""
+    faults = []
+    for cell in library.groups("cell"):
+        if cell.attribute("always_on") != "true":
+            continue
+        name = cell.args[0]
+        types = {pin.args[0]: pin.attribute("pg_type") for pin in cell.groups("pg_pin")}
+        if types.get("KAPWR") != "backup_power":
+            faults.append(f"{name}: KAPWR is {types.get('KAPWR')}, not backup_power")
+        if types.get("VPWR") != "primary_power":
+            faults.append(f"{name}: VPWR is {types.get('VPWR')}, not primary_power")
+        for pin in cell.groups("pin"):
+            if pin.attribute("related_power_pin") != "KAPWR":
+                faults.append(f"{name}: pin {pin.args[0]} is related to {pin.attribute('related_power_pin')}")
+    return faults
+
+
+def test_always_on_cell_has_kapwr_as_backup_power(library):
+    cell = cell_of(library, "aobuf_4")
+    print(f"aobuf_4: always_on {cell.attribute('always_on')}, faults {always_on_faults(library)}")
+    assert cell.attribute("always_on") == "true"
+    assert always_on_faults(library) == []
+
+
+@pytest.mark.parametrize("path", ["lib/ogee_tt.lib", "lib/ogee_ss.lib", "build/lib/ogee_tt.lib",
+                                  "build/lib/ogee_ss.lib"])
+def test_written_libraries_type_kapwr_as_backup_power(path):
+    library = libread.read_liberty(path)
+    always_on = [cell.args[0] for cell in library.groups("cell") if cell.attribute("always_on") == "true"]
+    print(f"{path}: always-on cells {always_on}")
+    assert always_on == ["ogee__aobuf_4"]
+    assert always_on_faults(library) == []
+
+
+def test_always_on_cell_with_kapwr_as_primary_power_fails(library):
+    text = hand_built()
+    start = text.index('cell ("ogee__aobuf_4")')
+    marker = 'pg_pin ("KAPWR") {\n'
+    at = text.index(marker, start) + len(marker)
+    line_end = text.index("\n", at)
+    assert "backup_power" in text[at:line_end]
+    text = text[:at] + text[at:line_end].replace("backup_power", "primary_power") + text[line_end:]
+    faults = always_on_faults(libread.parse_liberty(text, "case"))
+    print(faults)
+    assert faults == ["ogee__aobuf_4: KAPWR is primary_power, not backup_power"]
+
+
+def test_switch_cell_keeps_kapwr_as_primary_power(library):
+    cell = cell_of(library, "header_x4")
+    assert libread.find_pin(cell, "KAPWR", "pg_pin").attribute("pg_type") == "primary_power"
+    assert libread.find_pin(cell, "VPWR", "pg_pin").attribute("pg_type") == "internal_power"
+
+
+# from printed figures through the characteriser's reader to Liberty
+
+def printed_run(plan, vdd):
+    """Return the text of a clean run of a logic plan: delays and slews that name their point, no energy."""
+    lines = ["Circuit: * a run of the tests"]
+    for state in plan["states"]:
+        for run in range(2):
+            for label in plan["probes"]:
+                current = -3e-12 if label == "VPWR" else 3e-12 if label == "VGND" else 0.0
+                lines.append(f"ogee leak.{state['key']}.g{run}.{label} = {current:g}")
+    for arc in plan["arcs"]:
+        for point in arc.points:
+            i, j = (int(part) for part in point.key.split(".")[-2:])
+            figures = {"delay_inrise": 1000 + 10 * i + j, "delay_infall": 2000 + 10 * i + j,
+                       "slew_outrise": 3000 + 10 * i + j, "slew_outfall": 4000 + 10 * i + j}
+            for name, value in figures.items():
+                lines.append(f"ogee {point.key}.{name} = {value * 1e-12:g}")
+            for pin in plan["supplies"]:
+                lines.append(f"ogee {point.key}.{pin}.q_rise = 0")
+                lines.append(f"ogee {point.key}.{pin}.q_fall = 0")
+            if (i, j) == (grid.PIN_CAP_SLEW_INDEX, 0):
+                lines.append(f"ogee {point.key}.qin_rise = {-2.3e-15 * vdd:g}")
+                lines.append(f"ogee {point.key}.qin_fall = {1.9e-15 * vdd:g}")
+    lines.append("ogee done = 1")
+    return "\n".join(lines) + "\n"
+
+
+def test_inverter_tables_from_a_printed_run_keep_rows_and_columns():
+    circuit = circuits.circuit("inv_1")
+    _, plan = decks.deck(circuit, TT, "none.spice", "none.lib")
+    figures = results.measure(circuit, TT, plan, printed_run(plan, TT.vdd), "printed run")
+    library = libread.parse_liberty(liberty.library_text(["inv_1"], TT, {("inv_1", "tt"): figures}, LEF), "case")
+    timing = libread.find_timing(libread.find_pin(cell_of(library, "inv_1"), "Y"), "A")
+
+    # inv_1 falls on the input's rise, so its cell_fall is the rising input's delay
+    expected = {"cell_fall": 1000, "cell_rise": 2000, "rise_transition": 3000, "fall_transition": 4000}
+    for table, base in expected.items():
+        read = libread.read_table(timing, table)
+        print(f"{table}: at (1, 4) {read.at(1, 4)} ns, at (4, 1) {read.at(4, 1)} ns")
+        for i, j in POINTS:
+            assert read.at(i, j) == pytest.approx((base + 10 * i + j) * 1e-3)
+    pin = libread.find_pin(cell_of(library, "inv_1"), "A")
+    assert float(pin.attribute("rise_capacitance")) == pytest.approx(0.0023)
+    assert float(pin.attribute("fall_capacitance")) == pytest.approx(0.0019)
+
