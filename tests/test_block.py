@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from ogee.checks import block_power, block_netlist
+from ogee.rules import TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
@@ -87,6 +88,15 @@ def test_two_drivers_fail():
     assert any("net mode0b has 2 drivers" in failure for failure in netlist_failures("two_drivers.v"))
 
 
+def test_aobuf_loop_fails():
+    # expect the loop named, not a RecursionError
+    failures = netlist_failures("aobuf_loop.v")
+    print(failures)
+    assert len(failures) == 1
+    assert failures[0].startswith("mmhead (ogee__mmhead_2m) MODE1B: mode1b_buf (ogee__aobuf_4) input A:")
+    assert "net mode1b is driven by a loop through mode1b_buf" in failures[0]
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.v", "cannot read"),
     ("cut_short.v", "cut short"),
@@ -157,6 +167,50 @@ def test_cell_under_a_strap_counts_on_both_sides(tmp_path):
     lines = block_power.check(block_power.read_report(path))[0]
     assert "KAPWR met2 0.00-52.00 um: 2.100 mA of 2.100" in lines
     assert "KAPWR met2 52.31-57.96 um: 0.300 mA of 2.100" in lines
+
+
+def test_two_straps_each_carry_the_cells_up_to_the_other():
+    lines, failures = block_power.check(block_power.read_report(CASES / "kapwr_two_straps.txt"))
+    straps = [line for line in lines if line.startswith("KAPWR strap")]
+    print("\n".join(straps))
+    assert len(straps) == 2
+    assert straps[0].startswith("KAPWR strap at 20.70 um: 1.800 mA;")
+    assert straps[1].startswith("KAPWR strap at 45.54 um: 1.500 mA;")
+    assert failures == []
+
+
+@pytest.mark.parametrize("name, message", [
+    ("kapwr_left_strap_short.txt", "KAPWR strap at 20.70 um: 1.800 mA needs more than its 3 via3 cuts (1.440 mA)"),
+    ("kapwr_right_strap_short.txt", "KAPWR strap at 45.54 um: 1.500 mA needs more than its 3 via2 cuts (1.440 mA)"),
+])
+def test_strap_cut_short_of_the_cells_up_to_the_other_fails(name, message):
+    failures = em_failures(CASES / name)
+    print(f"{name}: {failures}")
+    assert failures == [message]
+
+
+@pytest.mark.parametrize("name, y, counts", [
+    ("kapwr_via_below_band.txt", 6399, False),
+    ("kapwr_via_at_band_bottom.txt", 6400, True),
+    ("kapwr_via_at_band_top.txt", 7200, True),
+    ("kapwr_via_above_band.txt", 7201, False),
+])
+def test_cuts_count_only_in_the_kapwr_band(name, y, counts):
+    report = block_power.read_report(CASES / name)
+
+    # place the band as the check does, from the switch row's bottom edge
+    low, high = (report.switch_row[0] + round(edge * report.dbu) for edge in TEMPLATE["kapwr_y"])
+    lines, failures = block_power.check(report)
+    strap = [line for line in lines if line.startswith("KAPWR strap")]
+    print(f"{name}: band {low}-{high}, stack at {y}; {strap}; {failures}")
+    assert (low, high) == (6400, 7200)
+    assert [via[3] for via in report.vias if via[0] == "KAPWR" and via[3] != 6775] == [y, y]
+    assert (low <= y <= high) == counts
+    if counts:
+        assert failures == []
+        assert strap[0].endswith("6 via2 cuts 2.880, 5 via3 cuts 2.400")
+    else:
+        assert failures == ["KAPWR strap at 57.81 um: 2.100 mA needs more than its 4 via3 cuts (1.920 mA)"]
 
 
 @pytest.mark.parametrize("name, message", [

@@ -4,7 +4,7 @@ import pytest
 
 from ogee import build, circuits
 from ogee.checks import em
-from ogee.rules import EM
+from ogee.rules import EM, TEMPLATE
 
 STEP_MA = 0.001
 
@@ -97,3 +97,26 @@ def test_cell_without_rating_raises():
     circuit.rated_ma = 0.0
     with pytest.raises(ValueError, match="rated current"):
         em.check_cell(circuit, canvas)
+
+
+def test_header_rail_just_past_its_limit_fails():
+    circuit = circuits.circuit("header_x4")
+    canvas = build.draw(circuit)
+    low, high = TEMPLATE["kapwr_y"]
+    track = (high - low) * EM["met2_ma_per_um"]
+    rail = TEMPLATE["rail_width"] * EM["met1_ma_per_um"]
+    print(f"header_x4: KAPWR track {track:.3f} mA, VPWR rail {rail:.3f} mA, cuts {canvas.counts}")
+    assert rail < track
+
+    # just past the rail, still inside the track
+    circuit.rated_ma = rail + STEP_MA
+    found = em.check_cell(circuit, canvas)
+    print(f"{circuit.rated_ma:.3f} mA: {found}")
+    assert found == [f"VPWR met1 rail: {rail + STEP_MA:.3f} mA needs more than "
+                     f"{TEMPLATE['rail_width']:.3f} um x {EM['met1_ma_per_um']} mA/um"]
+
+    # just below it
+    circuit.rated_ma = rail - STEP_MA
+    found = em.check_cell(circuit, canvas)
+    print(f"{circuit.rated_ma:.3f} mA: {found}")
+    assert not [message for message in found if message.startswith(("VPWR met1 rail", "KAPWR met2 track"))]
