@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -68,18 +69,42 @@ def test_picker_refuses_duplicated_vector():
         vectors.extremes(pairs, INPUTS)
 
 
-@pytest.mark.parametrize("value", ["1e-9", None, float("nan"), True])
-def test_picker_refuses_non_numeric_value(value):
+@pytest.mark.parametrize("value, words", [
+    ("1e-9", "IN0=0 IN1=1 IN2=0 has no number but '1e-9'"),
+    (None, "IN0=0 IN1=1 IN2=0 has no number but None"),
+    (float("nan"), "IN0=0 IN1=1 IN2=0 leaks nan A"),
+    (True, "IN0=0 IN1=1 IN2=0 has no number but True"),
+])
+def test_picker_refuses_non_numeric_value(value, words):
     table = table_of(UNEQUAL)
     table[(0, 1, 0)] = value
-    with pytest.raises(vectors.LeakTableError, match="IN0=0 IN1=1 IN2=0"):
+    with pytest.raises(vectors.LeakTableError, match=words):
         vectors.extremes(table, INPUTS)
 
 
 def test_picker_refuses_vector_of_wrong_width():
     pairs = list(table_of(UNEQUAL).items()) + [((1, 1), 3e-9)]
-    with pytest.raises(vectors.LeakTableError):
+    with pytest.raises(vectors.LeakTableError, match=r"\(1, 1\) is no vector of 3 inputs"):
         vectors.extremes(pairs, INPUTS)
+
+
+def test_picker_refuses_a_vector_that_draws_no_current():
+    table = table_of(UNEQUAL)
+    table[(1, 1, 0)] = 0.0
+    with pytest.raises(vectors.LeakTableError, match=r"IN0=1 IN1=1 IN2=0 leaks 0\.0 A, where a positive current"):
+        vectors.extremes(table, INPUTS)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_picker_takes_the_least_positive_current(order):
+    table = table_of(UNEQUAL)
+    table[(1, 1, 0)] = math.ulp(0.0)
+    pairs = list(table.items())
+    if order == "reversed":
+        pairs.reverse()
+    worst, least = vectors.extremes(pairs, INPUTS)
+    print(order, f"IN0=1 IN1=1 IN2=0 at {math.ulp(0.0):g} A: worst", worst, "least", least)
+    assert worst == (1, 0, 1) and least == (1, 1, 0)
 
 
 # leak table reader
@@ -87,6 +112,10 @@ def test_picker_refuses_vector_of_wrong_width():
 def read_case(name):
     source = str(CASES / name)
     return domain.leak_table(figures((CASES / name).read_text(), source), source)
+
+
+# leak.000 to leak.111 of the clean cases
+CASE_LEAK = [8.41364e-10, 1.12149e-09, 1.12149e-09, 1.40160e-09, 1.12149e-09, 1.40160e-09, 1.40160e-09, 1.68171e-09]
 
 
 def test_leak_table_reads_a_clean_run():
@@ -102,6 +131,7 @@ def test_leak_table_reads_a_clean_run():
     ("leak_error.txt", ReadError, "printed 'Error: no such vector"),
     ("leak_missing.txt", vectors.LeakTableError, "no current for IN0=1 IN1=1 IN2=0"),
     ("leak_negative.txt", vectors.LeakTableError, "positive current"),
+    ("leak_zero.txt", vectors.LeakTableError, r"IN0=1 IN1=0 IN2=0 leaks 0\.0 A, where a positive current"),
     ("leak_guard_moved.txt", domain.DomainError, "at ten times it"),
 ])
 def test_leak_table_refuses_bad_runs(name, error, words):
@@ -110,7 +140,13 @@ def test_leak_table_refuses_bad_runs(name, error, words):
 
 
 def test_leak_table_passes_a_guard_move_just_under_the_limit():
-    read_case("leak_guard_held.txt")
+    table = read_case("leak_guard_held.txt")
+    move = (1.13200e-09 - 1.12149e-09) / 1.12149e-09
+    print(f"IN0=0 IN1=1 IN2=0 moves {move:.3%} at ten times the gmin;", len(table), "vectors")
+    assert move < grid.GMIN_GUARD_LIMIT
+    assert sorted(table) == vectors.all_vectors(INPUTS)
+    for vector, current in table_of(CASE_LEAK).items():
+        assert table[vector] == pytest.approx(current, rel=1e-12), vector
 
 
 @pytest.mark.parametrize("base, guard", [(1.0, 1.011), (1.011, 1.0)])
@@ -130,9 +166,14 @@ def test_units_file_reads_the_count():
     assert domain.read_units(CASES / "units_good.sp") == 5946
 
 
-@pytest.mark.parametrize("name", ["units_garbled.sp", "units_twice.sp", "units_none.sp", "units_absent.sp"])
-def test_units_file_refuses_garbled_input(name):
-    with pytest.raises(domain.DomainError):
+@pytest.mark.parametrize("name, words", [
+    ("units_garbled.sp", "domain_units is '5946.5', not a whole number"),
+    ("units_twice.sp", "expected one '.param domain_units = N' line, found 2"),
+    ("units_none.sp", "expected one '.param domain_units = N' line, found 0"),
+    ("units_absent.sp", "no such file"),
+])
+def test_units_file_refuses_garbled_input(name, words):
+    with pytest.raises(domain.DomainError, match=re.escape(f"{CASES / name}: {words}")):
         domain.read_units(CASES / name)
 
 
@@ -218,7 +259,7 @@ def test_crossing_counts_only_after_the_edge():
 
 def test_crossing_never_returns_a_time_before_the_edge():
     trace = wake.Trace([0, 1, 2, 3], [0.0, 0.0, 1.0, 1.0], [0] * 4)
-    with pytest.raises(wake.WakeError):
+    with pytest.raises(wake.WakeError, match="never rises through 0.5 V after 1.8 s"):
         wake.crossing(trace, 0.5, 1.8)
     assert wake.crossing(trace, 0.9, 1.8) == pytest.approx(1.9)
 
@@ -247,10 +288,16 @@ def test_wake_reader_reads_a_clean_file():
     assert trace.volts[0] == pytest.approx(0.0129) and trace.currents[-1] == pytest.approx(0.06)
 
 
-@pytest.mark.parametrize("name", ["wake_columns.txt", "wake_backwards.txt", "wake_short.txt", "wake_word.txt",
-                                  "wake_absent.txt"])
-def test_wake_reader_refuses_garbled_files(name):
-    with pytest.raises(wake.WakeError):
+@pytest.mark.parametrize("name, words", [
+    ("wake_columns.txt", ":2: expected 3 columns"),
+    ("wake_backwards.txt", ":3: time 9e-10 does not follow 1e-09"),
+    ("wake_short.txt", ": 2 lines, too few for a waveform"),
+    ("wake_word.txt", ":3: cannot read"),
+    ("wake_nan.txt", ":3: '1.100000000e-09 4.000000000e-02 nan' is not finite"),
+    ("wake_absent.txt", ": no such waveform"),
+])
+def test_wake_reader_refuses_garbled_files(name, words):
+    with pytest.raises(wake.WakeError, match=re.escape(f"{CASES / name}{words}")):
         wake.read(CASES / name)
 
 
@@ -377,6 +424,178 @@ def test_bench_stops_on_a_snore_current_that_moves_with_gmin(label):
 
 def test_settled_run_passes_a_gmin_move_just_under_one_percent():
     assert bench.settled({"rail": 0.5, "kapwr": 1e-9, "guard.kapwr": 1.009e-9}, "snore", "case") == (0.5, 1e-9)
+
+
+# the bench's figures from synthetic runs and RC wake-ups
+
+MODES = bench.SWITCHES["mmhead_2m"].names
+WAKING = [mode for mode in MODES if mode != bench.ACTIVE]
+EDGE_MID = bench.EDGE_S + bench.FALL_S / 2
+
+# Settled rails as shares of VDD, KAPWR currents and receiver currents of each run
+FRACS = {"snore": 0.01, "dream": 0.3, "sleep": 0.6, "active": 0.99, "ref": 0.008}
+KAPWR = {"snore": 2e-9, "dream": 5e-9, "sleep": 3e-8, "active": 1e-5, "ref": 1.9e-9}
+RECEIVERS = {"snore": 1e-11, "dream": 2e-7, "sleep": 9e-6, "active": 3e-11}
+DROP_FRAC = 0.02
+HOLD_A = 1.002e-5
+
+# In-rush at the edge's midpoint, and the switches' gate charge drawn during the edge
+PEAKS = {"snore": 60e-3, "dream": 40e-3, "sleep": 20e-3}
+GATE_A = 0.2
+
+# Sample every 4 ps, so that no sample falls on the edge's midpoint or its end
+WAVE_STEP = 4e-12
+TAUS = {"snore": 4e-9, "dream": 2e-9, "sleep": 1e-9}
+
+
+def synthetic_runs(vdd):
+    runs = {}
+    for label, frac in FRACS.items():
+        values = {"rail": frac * vdd, "kapwr": KAPWR[label], "guard.kapwr": 1.005 * KAPWR[label]}
+        if label != bench.REFERENCE:
+            values["receiver"] = RECEIVERS[label]
+        runs[label] = (values, f"{label}.log")
+    runs[bench.ACTIVE][0].update({"drop.rail": (1 - DROP_FRAC) * vdd, "hold": HOLD_A})
+    return runs
+
+
+def rc_rise(times, start, final, tau, peak):
+    """Return the rail and supply current of an RC rise from start towards final after the edge's midpoint."""
+    volts, currents = [], []
+    for time in times:
+        if time <= EDGE_MID:
+            volts.append(start)
+            currents.append(KAPWR["snore"])
+        else:
+            decay = math.exp(-(time - EDGE_MID) / tau)
+            volts.append(final - (final - start) * decay)
+            currents.append(GATE_A if time <= bench.EDGE_S + bench.FALL_S else peak * decay)
+    return volts, currents
+
+
+def write_wave(path, mode, times, volts, currents):
+    lines = [f"time v(p_{mode}) supply"]
+    lines += [f" {time:.9e}  {rail:.9e}  {current:.9e}" for time, rail, current in zip(times, volts, currents)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def synthetic_bench(folder, vdd, taus=TAUS, offsets=None):
+    """Return runs that pass every guard and wake-up files that rise as RCs from each settled rail."""
+    runs = synthetic_runs(vdd)
+    times = [index * WAVE_STEP for index in range(round(bench.STOP_S / WAVE_STEP) + 1)]
+    waves = {}
+    for mode in WAKING:
+        start = runs[mode][0]["rail"] + (offsets or {}).get(mode, 0.0)
+        volts, currents = rc_rise(times, start, runs[bench.ACTIVE][0]["rail"], taus[mode], PEAKS[mode])
+        waves[mode] = Path(folder) / bench.wake_file(mode)
+        write_wave(waves[mode], mode, times, volts, currents)
+    return runs, waves
+
+
+def rc_times(vdd, start, final, tau):
+    """Return t63 and t95 of an RC rise from start towards final."""
+    return -tau * math.log(1 - wake.TAU), tau * math.log((final - start) / (final - wake.HIGH * vdd))
+
+
+def test_bench_settled_figures_match_hand_calculation(tmp_path):
+    vdd = TT.vdd
+    runs, waves = synthetic_bench(tmp_path, vdd)
+    got = bench.results(bench.SWITCHES["mmhead_2m"], vdd, runs, waves)
+    expected = {f"{mode}_frac": FRACS[mode] for mode in MODES}
+    for below, mode in zip(MODES, MODES[1:]):
+        expected[f"{mode}_gap"] = FRACS[mode] - FRACS[below]
+        expected[f"{mode}_leak_ratio"] = KAPWR[mode] / KAPWR[below]
+    expected["snore_overhead"] = KAPWR["snore"] / KAPWR["ref"]
+    expected["drop_frac"] = DROP_FRAC
+    expected["domain_leak_ua"] = HOLD_A * 1e6
+    expected.update({f"receiver_{mode}_ua": RECEIVERS[mode] * 1e6 for mode in MODES})
+    for name, value in expected.items():
+        print(f"{name}: {got[name]:.6g} against {value:.6g}")
+        assert got[name] == pytest.approx(value, rel=1e-9), name
+
+
+@pytest.mark.parametrize("order", ["snore slowest", "snore fastest"])
+def test_bench_wake_figures_match_rc_rises(tmp_path, order):
+    # The wake ratios are each mode's t95 over that of snore; both orders of the time constants
+    # keep every ratio far from 1, so that an inverted ratio shows.
+    vdd = TT.vdd
+    taus = dict(zip(WAKING, [4e-9, 2e-9, 1e-9] if order == "snore slowest" else [1e-9, 2e-9, 4e-9]))
+    runs, waves = synthetic_bench(tmp_path, vdd, taus)
+    got = bench.results(bench.SWITCHES["mmhead_2m"], vdd, runs, waves)
+
+    # Derive each mode's times and peak by hand
+    final = runs[bench.ACTIVE][0]["rail"]
+    first_after = math.ceil((bench.EDGE_S + bench.FALL_S) / WAVE_STEP) * WAVE_STEP
+    t95 = {}
+    for mode, tau in taus.items():
+        t63, t95[mode] = rc_times(vdd, runs[mode][0]["rail"], final, tau)
+        peak = PEAKS[mode] * math.exp(-(first_after - EDGE_MID) / tau)
+        print(f"{mode}: tau {tau * 1e9:g} ns, t63 {got[f'wake_{mode}_t63_ns']:.5f} ns against {t63 * 1e9:.5f}, "
+              f"t95 {got[f'wake_{mode}_t95_ns']:.5f} ns against {t95[mode] * 1e9:.5f}, "
+              f"peak {got[f'wake_{mode}_peak_ma']:.4f} mA against {peak * 1e3:.4f}")
+        assert got[f"wake_{mode}_t63_ns"] == pytest.approx(t63 * 1e9, rel=1e-4)
+        assert got[f"wake_{mode}_t95_ns"] == pytest.approx(t95[mode] * 1e9, rel=1e-4)
+        assert got[f"wake_{mode}_peak_ma"] == pytest.approx(peak * 1e3, rel=1e-6)
+    for mode in ("dream", "sleep"):
+        ratio = t95[mode] / t95["snore"]
+        print(f"wake_{mode}_ratio {got[f'wake_{mode}_ratio']:.5f} against {ratio:.5f}")
+        assert abs(math.log(ratio)) > math.log(1.5)
+        assert got[f"wake_{mode}_ratio"] == pytest.approx(ratio, rel=1e-4)
+
+
+@pytest.mark.parametrize("label", ["snore", "dream", "sleep", "active", "ref"])
+def test_bench_refuses_a_kapwr_current_just_under_zero(tmp_path, label):
+    runs, waves = synthetic_bench(tmp_path, TT.vdd)
+    runs[label][0].update({"kapwr": -1e-15, "guard.kapwr": -1.005e-15})
+    print(f"{label}: KAPWR current -1e-15 A, -1.005e-15 A at ten times the gmin")
+    with pytest.raises(bench.BenchError, match=re.escape(f"{label}.log: KAPWR current in {label} is -1.0000e-15 A")):
+        bench.results(bench.SWITCHES["mmhead_2m"], TT.vdd, runs, waves)
+
+
+@pytest.mark.parametrize("label", ["snore", "dream", "sleep", "active", "ref"])
+def test_bench_passes_a_kapwr_current_just_over_zero(tmp_path, label):
+    runs, waves = synthetic_bench(tmp_path, TT.vdd)
+    runs[label][0].update({"kapwr": 1e-15, "guard.kapwr": 1.005e-15})
+    got = bench.results(bench.SWITCHES["mmhead_2m"], TT.vdd, runs, waves)
+    assert bench.settled(runs[label][0], label, "case") == (FRACS[label] * TT.vdd, 1e-15)
+
+    # Check every current ratio against the changed current
+    currents = dict(KAPWR, **{label: 1e-15})
+    expected = {f"{mode}_leak_ratio": currents[mode] / currents[below] for below, mode in zip(MODES, MODES[1:])}
+    expected["snore_overhead"] = currents["snore"] / currents["ref"]
+    for name, value in expected.items():
+        print(f"{label} at 1e-15 A: {name} {got[name]:.6g} against {value:.6g}")
+        assert got[name] == pytest.approx(value, rel=1e-9), name
+
+
+@pytest.mark.parametrize("mode", WAKING)
+@pytest.mark.parametrize("share", [1.01, -1.01])
+def test_bench_refuses_a_wake_up_off_its_settled_rail(tmp_path, mode, share):
+    vdd = TT.vdd
+    offset = share * bench.START_MATCH * vdd
+    runs, waves = synthetic_bench(tmp_path, vdd, offsets={mode: offset})
+    rail = runs[mode][0]["rail"]
+    print(f"{mode}: the wake-up starts {offset * 1e3:+.4f} mV off its rail, "
+          f"limit {bench.START_MATCH * vdd * 1e3:.4f} mV")
+    with pytest.raises(bench.BenchError, match=re.escape(f"{waves[mode]}: the wake-up from {mode} starts at "
+                                                         f"{rail + offset:.4g} V, not on the settled rail of "
+                                                         f"{rail:.4g} V")):
+        bench.results(bench.SWITCHES["mmhead_2m"], vdd, runs, waves)
+
+
+@pytest.mark.parametrize("mode", WAKING)
+@pytest.mark.parametrize("share", [0.99, -0.99])
+def test_bench_passes_a_wake_up_just_inside_its_start_match(tmp_path, mode, share):
+    vdd = TT.vdd
+    offset = share * bench.START_MATCH * vdd
+    runs, waves = synthetic_bench(tmp_path, vdd, offsets={mode: offset})
+    got = bench.results(bench.SWITCHES["mmhead_2m"], vdd, runs, waves)
+    start = runs[mode][0]["rail"] + offset
+    t63, t95 = rc_times(vdd, start, runs[bench.ACTIVE][0]["rail"], TAUS[mode])
+    print(f"{mode}: the wake-up starts {offset * 1e3:+.4f} mV off its rail; "
+          f"t95 {got[f'wake_{mode}_t95_ns']:.5f} ns against {t95 * 1e9:.5f}")
+    assert got[f"wake_{mode}_t63_ns"] == pytest.approx(t63 * 1e9, rel=1e-4)
+    assert got[f"wake_{mode}_t95_ns"] == pytest.approx(t95 * 1e9, rel=1e-4)
 
 
 def domain_charge(trace, leak_a):
