@@ -6,7 +6,12 @@ CONFIG := signoff/ogee.toml
 CELLS := inv_1 tap header_x4 mmhead_2m aobuf_4
 TIMED := sh tools/timed.sh
 
-.PHONY: all setup cells extract lib verilog study block signoff test pytest check-supply views clean
+# the block that make block routes; the second block of make test is the minimal test case
+NETLIST ?= block/gated_block.v
+TOP ?= gated_block
+MIN_NETLIST := tests/cases/block/min_block.v
+
+.PHONY: all setup cells extract lib verilog study block min-block signoff test pytest check-supply views clean
 
 all: verilog
 
@@ -32,9 +37,16 @@ verilog: lib
 study: extract
 	$(TIMED) study $(PY) -m ogee.study domain --out build
 
-# place and route the gated block, stream it and check its netlist and straps
+# write the committed block's netlist again for the rebuilt check, then check, plan, place,
+# route and stream the block that NETLIST and TOP name
 block: cells
-	$(TIMED) block env PY=$(PY) bash block/run.sh
+	$(PY) block/netlist.py --out build/block/gated_block.v
+	$(TIMED) block-$(TOP) env PY=$(PY) NETLIST=$(NETLIST) TOP=$(TOP) bash block/run.sh
+
+# route the minimal block and hold it to the routed check alone
+min-block: cells
+	$(MAKE) --no-print-directory block NETLIST=$(MIN_NETLIST) TOP=min_block
+	$(TIMED) signoff-min_block signoff run $(CONFIG) --only routed -D block=min_block
 
 check-supply: cells
 	$(PY) -m ogee.checks.supply_track build/gds
@@ -45,7 +57,7 @@ signoff: verilog block study
 pytest: verilog block study
 	$(TIMED) pytest $(PY) -m pytest -v tests
 
-test: signoff pytest
+test: signoff pytest min-block
 
 # copy the rebuilt views over the committed ones
 views: verilog study

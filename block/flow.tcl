@@ -23,15 +23,19 @@ if {$pdk_root eq ""} {
   stop_flow "PDK_ROOT is not set"
 }
 set lef_dir [env_or OGEE_LEF_DIR build/lef]
-set out_dir [env_or OGEE_BLOCK_OUT build/block]
 set netlist [env_or OGEE_BLOCK_NETLIST block/gated_block.v]
+set plan [env_or OGEE_BLOCK_PLAN build/block/gated_block/plan.tcl]
 set stop_after [env_or OGEE_STOP_AFTER ""]
 source [env_or OGEE_BLOCK_CONFIG block/config.tcl]
+if {![file exists $plan]} {
+  stop_flow "missing plan $plan; write it with python -m ogee.floorplan"
+}
+source $plan
+set out_dir [env_or OGEE_BLOCK_OUT build/block/$top]
 file mkdir $out_dir
 
 set tech_lef $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 set cells {inv_1 tap header_x4 mmhead_2m aobuf_4}
-set switch_masters {ogee__header_x4 ogee__mmhead_2m ogee__aobuf_4}
 
 # read the kit's technology and the cells
 step "read $tech_lef and the cells' LEF from $lef_dir"
@@ -41,8 +45,9 @@ foreach path [concat [list $tech_lef $lef_dir/ogee_site.lef] [lmap cell $cells {
   }
   read_lef $path
 }
+step "read $netlist, top $top, plan $plan"
 read_verilog $netlist
-link_design gated_block
+link_design $top
 
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
@@ -52,11 +57,15 @@ proc um {value} {
   return [expr {round($value * $::dbu)}]
 }
 
-# size the core to the switch row, which must be full
-set switch_insts [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} \
-  [lmap inst [$block getInsts] {expr {[lsearch $switch_masters [[$inst getMaster] getName]] >= 0 ? $inst : [continue]}}]]
+# size the core to the switch row of the plan, which must be full
+set switch_insts {}
 set row_width 0
-foreach inst $switch_insts {
+foreach name $switch_order {
+  set inst [$block findInst $name]
+  if {$inst eq "NULL"} {
+    stop_flow "the plan's switch-row cell $name is not in the netlist"
+  }
+  lappend switch_insts $inst
   incr row_width [[$inst getMaster] getWidth]
 }
 set site ""
@@ -70,6 +79,9 @@ if {$site eq ""} {
 }
 set site_width [$site getWidth]
 set row_height [$site getHeight]
+if {$row_width != $row_sites * $site_width} {
+  stop_flow "the switch row is [expr {$row_width / double($dbu)}] um, not the plan's $row_sites sites"
+}
 set core_x0 [expr {$margin_sites * $site_width}]
 set core_y0 [expr {$margin_rows * $row_height}]
 set core_x1 [expr {$core_x0 + $row_width}]
@@ -107,7 +119,7 @@ make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
-# place the switch row left to right by instance name, and fix it
+# place the switch row left to right in the plan's order, and fix it
 step "place and fix the switch row"
 set x $core_x0
 foreach inst $switch_insts {
@@ -117,28 +129,29 @@ foreach inst $switch_insts {
   incr x [[$inst getMaster] getWidth]
 }
 
-# place the netlist's taps evenly in every logic row; the tap pitch is the rule table's tap_pitch_max
-set tap_pitch_max [um 28.0]
-set taps_per_row [expr {int(ceil(double($row_width) / $tap_pitch_max))}]
-step "place $taps_per_row taps in each logic row"
+# insert the logic rows' taps at the plan's sites, at most tap_pitch_max apart
+set tap_master ""
+foreach lib [[ord::get_db] getLibs] {
+  if {[$lib findMaster ogee__tap] ne "NULL"} {
+    set tap_master [$lib findMaster ogee__tap]
+  }
+}
+if {$tap_master eq ""} {
+  stop_flow "no LEF defines ogee__tap"
+}
+step "insert [llength $tap_sites] taps in each logic row, at sites $tap_sites"
 for {set row 0} {$row < $logic_rows} {incr row} {
   set db_row [lindex $rows $row]
   set y [lindex [$db_row getOrigin] 1]
-  for {set index 0} {$index < $taps_per_row} {incr index} {
-    set inst [$block findInst tap_r${row}_$index]
-    if {$inst eq "NULL"} {
-      stop_flow "the netlist has no tap_r${row}_$index for logic row $row"
+  foreach site_index $tap_sites {
+    set name tap_r${row}_$site_index
+    if {[$block findInst $name] ne "NULL"} {
+      stop_flow "the netlist already has an instance $name"
     }
-    set centre [expr {$core_x0 + ($index + 0.5) * $row_width / $taps_per_row}]
-    set x [expr {$core_x0 + int(round(($centre - $core_x0 - $site_width / 2.0) / $site_width)) * $site_width}]
+    set inst [odb::dbInst_create $block $tap_master $name]
     $inst setOrient [$db_row getOrient]
-    $inst setLocation $x $y
+    $inst setLocation [expr {$core_x0 + $site_index * $site_width}] $y
     $inst setPlacementStatus FIRM
-  }
-}
-foreach inst [$block getInsts] {
-  if {[[$inst getMaster] getName] eq "ogee__tap" && ![$inst isPlaced]} {
-    stop_flow "tap [$inst getName] is not in a logic row the floorplan has"
   }
 }
 
@@ -179,6 +192,44 @@ set via2 [$tech findVia M2M3_PR]
 set via3 [$tech findVia M3M4_PR]
 set half [expr {[um $kapwr_strap_width] / 2}]
 set line_centre [expr {($line_y0 + $line_y1) / 2}]
+
+# refuse a KAPWR strap outside the core, or nearer a VPWR or VGND strap than their own spacing
+set others {}
+foreach net_name {VPWR VGND} {
+  foreach swire [[$block findNet $net_name] getSWires] {
+    foreach sbox [$swire getWires] {
+      if {![$sbox isVia] && [$sbox getTechLayer] eq $met4} {
+        lappend others [list $net_name [$sbox xMin] [$sbox xMax]]
+      }
+    }
+  }
+}
+foreach strap_x $kapwr_strap_x {
+  set centre [expr {$core_x0 + [um $strap_x]}]
+  set x0 [expr {$centre - $half}]
+  set x1 [expr {$centre + $half}]
+  if {$x0 < $core_x0 || $x1 > $core_x1} {
+    stop_flow "the KAPWR strap at $strap_x um lies outside the core (0 to [expr {($core_x1 - $core_x0) / double($dbu)}] um)"
+  }
+  foreach other $others {
+    lassign $other net_name other_x0 other_x1
+    if {$x0 < $other_x1 + [um $strap_spacing] && $x1 > $other_x0 - [um $strap_spacing]} {
+      stop_flow "the KAPWR strap at $strap_x um is within $strap_spacing um of a $net_name strap"
+    }
+  }
+}
+step "KAPWR straps at $kapwr_strap_x um from the core's left edge"
+
+# lay the plan's cuts in two rows at the cut layers' least pitch, 0.4 um, within the strap and
+# its 0.065 um of met4 around a via3 cut
+set columns [expr {$kapwr_cuts / 2}]
+if {$kapwr_cuts % 2 || $columns < 1 || ($columns - 1) * 400 + 200 + 2 * 65 > 2 * $half} {
+  stop_flow "$kapwr_cuts cuts do not fit two rows on a [expr {2 * $half / double($dbu)}] um strap"
+}
+set cut_dx {}
+for {set column 0} {$column < $columns} {incr column} {
+  lappend cut_dx [expr {int(round(($column - ($columns - 1) / 2.0) * 400))}]
+}
 foreach strap_x $kapwr_strap_x {
   set centre [expr {$core_x0 + [um $strap_x]}]
   set x0 [expr {$centre - $half}]
@@ -186,8 +237,7 @@ foreach strap_x $kapwr_strap_x {
   odb::dbSBox_create $kapwr_wire $met4 $x0 0 $x1 $die_y1 STRIPE
   odb::dbSBox_create $kapwr_wire $met3 $x0 $line_y0 $x1 $line_y1 STRIPE
 
-  # two rows of four cuts at the cut layers' least pitch
-  foreach dx {-600 -200 200 600} {
+  foreach dx $cut_dx {
     foreach dy {-200 200} {
       odb::dbSBox_create $kapwr_wire $via2 [expr {$centre + $dx}] [expr {$line_centre + $dy}] STRIPE
       odb::dbSBox_create $kapwr_wire $via3 [expr {$centre + $dx}] [expr {$line_centre + $dy}] STRIPE
@@ -234,7 +284,7 @@ foreach net_name {KAPWR VGND VPWR} {
 # place the signal pins, then the logic
 step "pins and global placement"
 place_pins -hor_layers met3 -ver_layers met2
-global_placement -skip_io -density 0.5
+global_placement -skip_io -density $place_density
 step "detailed placement"
 detailed_placement
 check_placement -verbose
@@ -252,10 +302,10 @@ global_route
 step "detailed route, seed $seed"
 detailed_route -or_seed $seed -output_drc $out_dir/route_drc.rpt -verbose 1
 
-step "write $out_dir/gated_block.odb and .def"
-write_db $out_dir/gated_block.odb
-write_def $out_dir/gated_block.def
-write_verilog -include_pwr_gnd $out_dir/gated_block_routed.v
+step "write $out_dir/$top.odb and .def"
+write_db $out_dir/$top.odb
+write_def $out_dir/$top.def
+write_verilog -include_pwr_gnd $out_dir/${top}_routed.v
 
 # report the supply shapes for the electromigration check
 source [file join [file dirname [info script]] power_report.tcl]

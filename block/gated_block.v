@@ -21,22 +21,22 @@ module gated_block (sleep_in, mode0b_in, mode1b_in, in0, in1, in2, in3, in4, in5
   output out7;
   wire sleep, mode0b, mode1b;
 
-  ogee__header_x4 sw_00_header (.SLEEP(sleep));
-  ogee__header_x4 sw_01_header (.SLEEP(sleep));
-  ogee__header_x4 sw_02_header (.SLEEP(sleep));
-  ogee__header_x4 sw_03_header (.SLEEP(sleep));
-  ogee__header_x4 sw_04_header (.SLEEP(sleep));
-  ogee__header_x4 sw_05_header (.SLEEP(sleep));
-  ogee__aobuf_4 sw_06_sleep_buf (.A(sleep_in), .X(sleep));
-  ogee__aobuf_4 sw_07_mode0b_buf (.A(mode0b_in), .X(mode0b));
-  ogee__aobuf_4 sw_08_mode1b_buf (.A(mode1b_in), .X(mode1b));
-  ogee__mmhead_2m sw_09_mmhead (.SLEEP(sleep), .MODE0B(mode0b), .MODE1B(mode1b));
-  ogee__header_x4 sw_10_header (.SLEEP(sleep));
-  ogee__header_x4 sw_11_header (.SLEEP(sleep));
-  ogee__header_x4 sw_12_header (.SLEEP(sleep));
-  ogee__header_x4 sw_13_header (.SLEEP(sleep));
-  ogee__header_x4 sw_14_header (.SLEEP(sleep));
-  ogee__header_x4 sw_15_header (.SLEEP(sleep));
+  ogee__header_x4 header_0 (.SLEEP(sleep));
+  ogee__header_x4 header_1 (.SLEEP(sleep));
+  ogee__header_x4 header_2 (.SLEEP(sleep));
+  ogee__header_x4 header_3 (.SLEEP(sleep));
+  ogee__header_x4 header_4 (.SLEEP(sleep));
+  ogee__header_x4 header_5 (.SLEEP(sleep));
+  ogee__header_x4 header_6 (.SLEEP(sleep));
+  ogee__header_x4 header_7 (.SLEEP(sleep));
+  ogee__header_x4 header_8 (.SLEEP(sleep));
+  ogee__header_x4 header_9 (.SLEEP(sleep));
+  ogee__header_x4 header_10 (.SLEEP(sleep));
+  ogee__header_x4 header_11 (.SLEEP(sleep));
+  ogee__aobuf_4 sleep_buf (.A(sleep_in), .X(sleep));
+  ogee__aobuf_4 mode0b_buf (.A(mode0b_in), .X(mode0b));
+  ogee__aobuf_4 mode1b_buf (.A(mode1b_in), .X(mode1b));
+  ogee__mmhead_2m mmhead (.SLEEP(sleep), .MODE0B(mode0b), .MODE1B(mode1b));
 
   wire c0_n1, c0_n2, c0_n3, c0_n4, c0_n5, c0_n6, c0_n7, c0_n8, c0_n9, c0_n10, c0_n11, c0_n12, c0_n13, c0_n14, c0_n15, c0_n16, c0_n17, c0_n18, c0_n19;
   ogee__inv_1 c0_inv_00 (.A(in0), .Y(c0_n1));
@@ -213,29 +213,4 @@ module gated_block (sleep_in, mode0b_in, mode1b_in, in0, in1, in2, in3, in4, in5
   ogee__inv_1 c7_inv_17 (.A(c7_n17), .Y(c7_n18));
   ogee__inv_1 c7_inv_18 (.A(c7_n18), .Y(c7_n19));
   ogee__inv_1 c7_inv_19 (.A(c7_n19), .Y(out7));
-
-  ogee__tap tap_r0_0 ();
-  ogee__tap tap_r0_1 ();
-  ogee__tap tap_r0_2 ();
-  ogee__tap tap_r0_3 ();
-  ogee__tap tap_r0_4 ();
-  ogee__tap tap_r0_5 ();
-  ogee__tap tap_r1_0 ();
-  ogee__tap tap_r1_1 ();
-  ogee__tap tap_r1_2 ();
-  ogee__tap tap_r1_3 ();
-  ogee__tap tap_r1_4 ();
-  ogee__tap tap_r1_5 ();
-  ogee__tap tap_r2_0 ();
-  ogee__tap tap_r2_1 ();
-  ogee__tap tap_r2_2 ();
-  ogee__tap tap_r2_3 ();
-  ogee__tap tap_r2_4 ();
-  ogee__tap tap_r2_5 ();
-  ogee__tap tap_r3_0 ();
-  ogee__tap tap_r3_1 ();
-  ogee__tap tap_r3_2 ();
-  ogee__tap tap_r3_3 ();
-  ogee__tap tap_r3_4 ();
-  ogee__tap tap_r3_5 ();
 endmodule

@@ -1,7 +1,6 @@
 """Gated block netlist generator."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -9,12 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from ogee.circuits import PREFIX  # noqa: E402
-from ogee.rules import TEMPLATE  # noqa: E402
 from ogee.views.lef import macro_size  # noqa: E402
 
 MODULE = "gated_block"
 HEADERS = 12
-LOGIC_ROWS = 4
 CHAINS = 8
 CHAIN_LENGTH = 20
 
@@ -24,19 +21,11 @@ DRIVERS = [("sleep", "sleep_in", "sleep"), ("mode0b", "mode0b_in", "mode0b"), ("
 
 
 def switch_row():
-    """Return the switch row left to right as (instance, cell, pins)."""
-    half = HEADERS // 2
-    row = []
-    for index in range(half):
-        row.append(("header", "header_x4", {"SLEEP": "sleep"}))
-    for name, port, net in DRIVERS:
-        row.append((f"{name}_buf", "aobuf_4", {"A": port, "X": net}))
+    """Return the switch-row cells as (instance, cell, pins); the flow's plan orders them."""
+    row = [(f"header_{index}", "header_x4", {"SLEEP": "sleep"}) for index in range(HEADERS)]
+    row += [(f"{name}_buf", "aobuf_4", {"A": port, "X": net}) for name, port, net in DRIVERS]
     row.append(("mmhead", "mmhead_2m", {"SLEEP": "sleep", "MODE0B": "mode0b", "MODE1B": "mode1b"}))
-    for index in range(HEADERS - half):
-        row.append(("header", "header_x4", {"SLEEP": "sleep"}))
-
-    # number the row so that a sort by name gives the order
-    return [(f"sw_{position:02d}_{name}", cell, pins) for position, (name, cell, pins) in enumerate(row)]
+    return row
 
 
 def cell_width_um(cell):
@@ -46,10 +35,6 @@ def cell_width_um(cell):
 
 def row_width_um():
     return round(sum(cell_width_um(cell) for _, cell, _ in switch_row()), 3)
-
-
-def taps_per_row(width_um):
-    return math.ceil(width_um / TEMPLATE["tap_pitch_max"])
 
 
 def instance(cell, name, pins):
@@ -81,12 +66,6 @@ def verilog():
         for stage in range(CHAIN_LENGTH):
             lines.append(instance("inv_1", f"c{chain}_inv_{stage:02d}", {"A": nets[stage], "Y": nets[stage + 1]}))
 
-    # taps, placed by the flow at the row's pitch
-    lines.append("")
-    for row in range(LOGIC_ROWS):
-        for index in range(taps_per_row(row_width_um())):
-            lines.append(instance("tap", f"tap_r{row}_{index}", {}))
-
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -99,7 +78,7 @@ def main(argv=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(verilog())
     print(f"wrote {out}: {len(switch_row())} switch-row cells, {CHAINS} chains of {CHAIN_LENGTH} inv_1, "
-          f"{LOGIC_ROWS * taps_per_row(row_width_um())} taps, row {row_width_um():.2f} um")
+          f"row {row_width_um():.2f} um")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@ from pathlib import Path
 import klayout.db as db
 
 CELLS = ["inv_1", "tap", "header_x4", "mmhead_2m", "aobuf_4"]
-TOP = "gated_block"
 
 # prBoundary, drawn over every cell outline (the DEF's die area is on it too, at the top)
 OUTLINE = (235, 4)
@@ -21,7 +20,7 @@ def kit_path(*parts):
     return Path(root, "sky130A", *parts)
 
 
-def stream(def_path, lef_dir, gds_dir, out):
+def stream(def_path, lef_dir, gds_dir, out, top_name):
     """Read the routed DEF over the kit's layer map, put the cells' GDS under it, and write one GDS."""
     tech_lef = kit_path("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
     layer_map = kit_path("libs.tech", "klayout", "tech", "sky130A.map")
@@ -42,9 +41,9 @@ def stream(def_path, lef_dir, gds_dir, out):
     layout = db.Layout()
     print(f"stream: read {def_path}", flush=True)
     layout.read(str(def_path), options)
-    top = layout.cell(TOP)
+    top = layout.cell(top_name)
     if top is None:
-        raise SystemExit(f"stream: {def_path} has no cell {TOP}")
+        raise SystemExit(f"stream: {def_path} has no cell {top_name}")
 
     # replace each stand-in by the drawn cell, scaled to the DEF's database unit
     for cell, path in zip(CELLS, gdses):
@@ -65,7 +64,7 @@ def stream(def_path, lef_dir, gds_dir, out):
     # keep the top's tree only, and refuse any cell left empty
     result = db.Layout()
     result.dbu = layout.dbu
-    result.create_cell(TOP).copy_tree(top)
+    result.create_cell(top_name).copy_tree(top)
     empty = [cell.name for cell in result.each_cell() if cell.is_empty()]
     if empty:
         raise SystemExit(f"stream: no GDS for {', '.join(sorted(empty))}")
@@ -89,12 +88,14 @@ def stream(def_path, lef_dir, gds_dir, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Stream the routed gated block to GDS.")
-    parser.add_argument("--def", dest="def_path", default="build/block/gated_block.def")
+    parser.add_argument("--top", default="gated_block", help="the block's module")
+    parser.add_argument("--def", dest="def_path", help="routed DEF (default build/block/TOP/TOP.def)")
     parser.add_argument("--lef", default="build/lef", help="folder of the cells' LEF")
     parser.add_argument("--gds", default="build/gds", help="folder of the cells' GDS")
-    parser.add_argument("--out", default="build/block/gated_block.gds")
+    parser.add_argument("--out", help="GDS to write (default build/block/TOP/TOP.gds)")
     args = parser.parse_args(argv)
-    stream(args.def_path, args.lef, args.gds, args.out)
+    folder = Path("build", "block", args.top)
+    stream(args.def_path or folder / f"{args.top}.def", args.lef, args.gds, args.out or folder / f"{args.top}.gds", args.top)
 
 
 if __name__ == "__main__":

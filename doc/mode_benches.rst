@@ -319,7 +319,7 @@ To run the bench at one corner as ``signoff`` does, use::
     signoff sim signoff/ogee.toml mmhead_2m --corner tt
 
 It prints every figure and leaves the decks, logs and waveforms in
-``build/signoff/ogee.sim.mmhead_2m/spec/mmhead_2m/tt/``. Outside ``signoff``
+``build/signoff/ogee-gated_block.sim.mmhead_2m/spec/mmhead_2m/tt/``. Outside ``signoff``
 you can run the same bench on ``build/extracted`` with the kit's models from
 ``$PDK_ROOT``::
 

@@ -8,24 +8,34 @@ from pathlib import Path
 
 import pytest
 
+from ogee import floorplan as plan_module
 from ogee.checks import block_power, block_netlist
 from ogee.rules import TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "block"
-REPORT = ROOT / "build" / "block" / "power.txt"
+BUILT = ROOT / "build" / "block" / "gated_block"
+REPORT = BUILT / "power.txt"
+LEF = ROOT / "build" / "lef"
+
+
+def need_lef():
+    if not (LEF / "ogee__header_x4.lef").is_file():
+        pytest.fail("build/lef is not built; run make cells")
 
 
 # orientation of the switch row
 
-def floorplan(config, out):
-    """Run the flow up to its orientation check with a case's configuration."""
+def floorplan(case, out):
+    """Run the flow up to its orientation check on the committed block's plan with a case's lines appended."""
     if not shutil.which("openroad"):
         pytest.fail("openroad is not installed")
-    if not (ROOT / "build" / "lef" / "ogee__header_x4.lef").is_file():
-        pytest.fail("build/lef is not built; run make cells")
-    environment = dict(os.environ, OGEE_BLOCK_CONFIG=str(config), OGEE_STOP_AFTER="floorplan",
-                       OGEE_BLOCK_OUT=str(out))
+    need_lef()
+    plan = out / "plan.tcl"
+    assert plan_module.main([str(ROOT / "block" / "gated_block.v"), "--top", "gated_block", "--lef", str(LEF),
+                             "--out", str(plan)]) == 0
+    plan.write_text(plan.read_text() + case.read_text())
+    environment = dict(os.environ, OGEE_BLOCK_PLAN=str(plan), OGEE_STOP_AFTER="floorplan", OGEE_BLOCK_OUT=str(out))
     return subprocess.run(["openroad", "-exit", "-no_init", "block/flow.tcl"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
@@ -45,19 +55,41 @@ def test_even_logic_rows_pass(tmp_path):
 
 # netlist
 
+def read_case(name):
+    return block_netlist.read_netlist(CASES / name)
+
+
 def netlist_failures(name):
-    return block_netlist.check(block_netlist.read_netlist(CASES / name), block_netlist.library_cells())
+    return block_netlist.check(read_case(name))
 
 
 def test_block_netlist_passes():
-    netlist = block_netlist.read_netlist(ROOT / "block" / "gated_block.v")
-    assert block_netlist.check(netlist, block_netlist.library_cells()) == []
+    assert block_netlist.check(block_netlist.read_netlist(ROOT / "block" / "gated_block.v")) == []
 
 
 def test_block_netlist_holds_every_library_cell():
+    # the tap is left to the flow, which inserts the logic rows' taps itself
     netlist = block_netlist.read_netlist(ROOT / "block" / "gated_block.v")
     used = {cell for cell, _, _ in netlist.instances}
-    assert set(block_netlist.library_cells()) <= used
+    assert set(block_netlist.library_cells()) - used == {"ogee__tap"}
+    assert block_netlist.missing_cells(netlist, block_netlist.library_cells()) == []
+
+
+def test_minimal_block_holds_every_row_cell_once():
+    netlist = read_case("min_block.v")
+    cells = sorted(cell for cell, _, _ in netlist.instances)
+    assert cells == sorted(set(block_netlist.library_cells()) - {"ogee__tap"})
+    assert block_netlist.check(netlist) == []
+
+
+def test_missing_row_cell_is_noted(capsys):
+    assert block_netlist.missing_cells(read_case("no_mmhead.v"), block_netlist.library_cells()) == ["ogee__mmhead_2m"]
+    assert block_netlist.main([str(CASES / "no_mmhead.v")]) == 0
+    assert "note: ogee__mmhead_2m is not used" in capsys.readouterr().out
+
+
+def test_missing_tap_is_the_flows():
+    assert block_netlist.missing_cells(read_case("missing_tap.v"), block_netlist.library_cells()) == []
 
 
 def test_small_netlist_passes():
@@ -73,10 +105,6 @@ def test_mode_pin_from_logic_row_fails():
 def test_aobuf_fed_from_logic_row_fails():
     failures = netlist_failures("aobuf_from_logic.v")
     assert failures and all("sleep_inv (ogee__inv_1)" in failure for failure in failures)
-
-
-def test_missing_row_cell_fails():
-    assert netlist_failures("missing_tap.v") == ["ogee__tap does not appear in the block"]
 
 
 def test_undriven_sleep_fails():
@@ -106,6 +134,181 @@ def test_aobuf_loop_fails():
 def test_bad_netlist_is_an_error(name, message):
     with pytest.raises(block_netlist.NetlistError, match=message):
         netlist_failures(name)
+
+
+def test_flow_refuses_a_mode_pin_from_a_logic_row_of_the_netlist_it_reads(tmp_path):
+    # the committed block passes, so a check of it in place of the given netlist would let this through
+    environment = dict(os.environ, NETLIST=str(CASES / "min_block_mode_from_logic.v"), TOP="min_block_refused")
+    result = subprocess.run(["bash", "block/run.sh"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=120)
+    print(result.stdout + result.stderr)
+    assert result.returncode != 0
+    assert "mmhead (ogee__mmhead_2m) MODE1B: net mode1b is driven by mode1b_inv (ogee__inv_1)" in result.stdout
+    assert "openroad" not in result.stdout
+    shutil.rmtree(ROOT / "build" / "block" / "min_block_refused", ignore_errors=True)
+
+
+def test_flow_refuses_a_top_that_is_no_module_name():
+    environment = dict(os.environ, TOP="../gated_block")
+    result = subprocess.run(["bash", "block/run.sh"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 2
+    assert "is not a module name" in result.stderr
+
+
+# floorplan
+
+ROW = 141.68
+USABLE = ROW - 6 * 0.46
+
+
+def rows_area(rows):
+    """Return the logic area that fills the given number of the row's rows at the plan's utilisation."""
+    return rows * plan_module.PLAN["utilisation"] * USABLE * TEMPLATE["row_height"]
+
+
+@pytest.mark.parametrize("needed, rows", [(0.0, 2), (1.9, 2), (2.0, 2), (2.1, 4), (3.9, 4), (4.01, 6)])
+def test_logic_rows_round_up_to_an_even_count(needed, rows):
+    got, need = plan_module.logic_rows(rows_area(needed), ROW, 0.46)
+    print(f"{needed} rows' area: {need:.3f} rows needed, {got} rows")
+    assert need == pytest.approx(needed)
+    assert got == rows
+
+
+def logic_netlist(path, inverters):
+    """Write the minimal block with a chain of the given number of inv_1."""
+    text = (CASES / "min_block.v").read_text()
+    chain = [f"  ogee__inv_1 chain_{index} (.A(n{index}), .Y(n{index + 1}));" for index in range(inverters)]
+    chain.append(f"  ogee__inv_1 last (.A(n{inverters}), .Y(y));")
+    text = text.replace("  ogee__inv_1 inv (.A(a), .Y(y));", "  ogee__inv_1 inv (.A(a), .Y(n0));\n" + "\n".join(chain))
+    text = text.replace("  wire sleep;", "  wire sleep, " + ", ".join(f"n{index}" for index in range(inverters + 1)) + ";")
+    path.write_text(text)
+    return block_netlist.read_netlist(path)
+
+
+@pytest.mark.parametrize("needed, rows", [(1.9, 2), (2.1, 4)])
+def test_netlist_logic_sets_the_rows(tmp_path, needed, rows):
+    need_lef()
+    base = plan_module.plan(read_case("min_block.v"), "min_block", LEF)
+    inverter = 1.38 * TEMPLATE["row_height"]
+    usable = base["row_width"] - len(base["tap_sites"]) * 0.46
+    per_row = plan_module.PLAN["utilisation"] * usable * TEMPLATE["row_height"]
+    inverters = round(needed * per_row / inverter)
+    netlist = logic_netlist(tmp_path / "logic.v", inverters - 2)
+    assert block_netlist.check(netlist) == []
+    result = plan_module.plan(netlist, "min_block", LEF)
+    print(f"{inverters} inv_1: {result['rows_needed']:.3f} rows needed, {result['logic_rows']} rows")
+    assert abs(result["rows_needed"] - needed) < 0.05
+    assert result["logic_rows"] == rows
+
+
+def instance_order(result):
+    cells = {name: (cell, tuple(sorted(pins.items()))) for cell, name, pins in result["netlist"].instances}
+    return [cells[name] for name in result["switch_order"]]
+
+
+def planned(netlist, top):
+    result = plan_module.plan(netlist, top, LEF)
+    result["netlist"] = netlist
+    return result
+
+
+def renamed(netlist, names):
+    """Return the netlist with each instance renamed from the names given, in turn."""
+    instances = [(cell, names[index], pins) for index, (cell, _, pins) in enumerate(netlist.instances)]
+    return block_netlist.Netlist(netlist.module, netlist.inputs, netlist.outputs, instances)
+
+
+@pytest.mark.parametrize("scheme", ["reversed", "shuffled"])
+def test_switch_row_order_does_not_follow_instance_names(scheme):
+    need_lef()
+    netlist = block_netlist.read_netlist(ROOT / "block" / "gated_block.v")
+    count = len(netlist.instances)
+    names = [f"u{count - index:04d}" for index in range(count)]
+    if scheme == "shuffled":
+        names = [f"z{(index * 7919) % 1009:04d}_{index}" for index in range(count)]
+    first = planned(netlist, "gated_block")
+    second = planned(renamed(netlist, names), "gated_block")
+    print([cell[len("ogee__"):] for cell, _ in instance_order(second)])
+    assert instance_order(first) == instance_order(second)
+    assert second["kapwr_strap_x"] == first["kapwr_strap_x"]
+
+
+def test_switch_row_puts_half_the_headers_each_side_of_the_buffers_and_mode_cells():
+    need_lef()
+    result = planned(block_netlist.read_netlist(ROOT / "block" / "gated_block.v"), "gated_block")
+    masters = [cell for cell, _ in instance_order(result)]
+    assert masters == ["ogee__header_x4"] * 6 + ["ogee__aobuf_4"] * 3 + ["ogee__mmhead_2m"] + ["ogee__header_x4"] * 6
+
+    # the buffers sort by the pins they drive, not by their names
+    pins = [dict(pins)["X"] for cell, pins in instance_order(result) if cell == "ogee__aobuf_4"]
+    assert pins == ["mode0b", "mode1b", "sleep"]
+
+
+def test_minimal_block_puts_mmhead_at_the_row_end():
+    need_lef()
+    result = planned(read_case("min_block.v"), "min_block")
+    assert [cell for cell, _ in instance_order(result)] == ["ogee__header_x4", "ogee__aobuf_4", "ogee__mmhead_2m"]
+
+
+@pytest.mark.parametrize("name, top, message", [
+    ("small_ok.v", "small", "the flow places the logic rows' taps itself"),
+    ("min_block.v", "gated_block", "the netlist's module is min_block, not gated_block"),
+])
+def test_plan_refuses(name, top, message):
+    need_lef()
+    with pytest.raises(plan_module.PlanError, match=message):
+        plan_module.plan(read_case(name), top, LEF)
+
+
+def test_plan_refuses_a_missing_lef(tmp_path):
+    need_lef()
+    shutil.copytree(LEF, tmp_path / "lef")
+    (tmp_path / "lef" / "ogee__aobuf_4.lef").unlink()
+    with pytest.raises(plan_module.PlanError, match="no LEF .*ogee__aobuf_4.lef"):
+        plan_module.plan(read_case("min_block.v"), "min_block", tmp_path / "lef")
+
+
+# KAPWR straps of the plan
+
+def test_strap_gaps_clear_the_vpwr_and_vgnd_straps():
+    plan = plan_module.PLAN
+    width, clear = plan["strap_width"], plan["strap_spacing"] + (plan["strap_width"] + plan["kapwr_strap_width"]) / 2
+    others = [plan["strap_offset"] + offset + k * plan["strap_pitch"]
+              for offset in (0.0, plan["strap_width"] + plan["strap_spacing"]) for k in range(8)]
+    gaps = plan_module.strap_gaps(ROW)
+    print(gaps)
+    assert gaps[0] == pytest.approx(0.95)
+    assert all(0 <= gap - plan["kapwr_strap_width"] / 2 and gap + plan["kapwr_strap_width"] / 2 <= ROW for gap in gaps)
+    assert all(abs(gap - other) >= clear - 1e-9 for gap in gaps for other in others if other - width / 2 < ROW)
+
+
+def headers(count, rating=0.3, width=8.28):
+    return [(index * width, (index + 1) * width, rating) for index in range(count)]
+
+
+def test_straps_are_added_until_an_even_spread_keeps_the_limits():
+    # twelve headers (3.6 mA) fit one strap's 3.84 mA of cuts; thirteen (3.9 mA) need more, and two
+    # snapped to their nearest gaps leave 2.4 mA on the middle span, so the plan takes three
+    one, span, strap = plan_module.kapwr_straps(headers(12), 12 * 8.28)
+    print(f"12 headers: straps at {one}, worst span {span:.3f} mA, worst strap {strap:.3f} mA")
+    assert len(one) == 1 and strap == pytest.approx(3.6) and span <= 2.24
+    two, span, strap = plan_module.kapwr_straps(headers(13), 13 * 8.28)
+    print(f"13 headers: straps at {two}, worst span {span:.3f} mA, worst strap {strap:.3f} mA")
+    assert len(two) == 3
+    assert span <= 2.24 and strap <= 3.84
+
+
+def test_straps_follow_the_current_not_the_width():
+    # the same row with a tenth of the rating needs one strap
+    assert len(plan_module.kapwr_straps(headers(16, rating=0.03), 16 * 8.28)[0]) == 1
+    assert len(plan_module.kapwr_straps(headers(16), 16 * 8.28)[0]) > 1
+
+
+def test_row_that_no_straps_can_feed_is_refused():
+    # one cell of 2.5 mA loads every span it reaches past the line's 2.24 mA
+    with pytest.raises(plan_module.PlanError, match="no spread of KAPWR straps"):
+        plan_module.kapwr_straps([(0.0, 40.0, 2.5)], 40.0)
 
 
 # supply ports, and electromigration along the switch row
@@ -149,6 +352,32 @@ def test_case_past_a_limit_fails(name, message):
     failures = em_failures(CASES / name)
     assert len(failures) == 1
     assert message in failures[0]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("kapwr_strap_outside.txt", "KAPWR strap at 65.78 um spans 65.620 to 65.940 um, outside the core"),
+    ("kapwr_strap_past_right.txt", "KAPWR strap at 57.81 um spans 57.652 to 57.961 um, outside the core"),
+    ("kapwr_strap_past_left.txt", "KAPWR strap at 0.15 um spans -0.001 to 0.308 um, outside the core"),
+])
+def test_strap_outside_the_core_fails(name, message):
+    failures = em_failures(CASES / name)
+    print(f"{name}: {failures}")
+    assert any(message in failure for failure in failures)
+
+
+def test_strap_one_pitch_inside_the_core_passes():
+    # kapwr_strap_outside moves this case's right strap one strap pitch past the core
+    text = (CASES / "kapwr_strap_outside.txt").read_text()
+    inside = (CASES / "kapwr_two_straps.txt").read_text()
+    assert "65620" in text and "45380" in inside and 65620 - 45380 == round(plan_module.PLAN["strap_pitch"] * 1000)
+    assert em_failures(CASES / "kapwr_two_straps.txt") == []
+
+
+def test_strap_at_the_core_edge_passes(tmp_path):
+    text = (CASES / "kapwr_strap_past_left.txt").read_text()
+    path = tmp_path / "at_edge.txt"
+    path.write_text(text.replace("wire KAPWR met4 -1 0 308 12000", "wire KAPWR met4 0 0 309 12000"))
+    assert em_failures(path) == []
 
 
 def test_missing_strap_fails():
@@ -243,8 +472,8 @@ def test_exit_status(check, name, status):
 # stream
 
 def run_stream(tmp_path, lef):
-    if not (ROOT / "build" / "block" / "gated_block.def").is_file():
-        pytest.fail("build/block/gated_block.def is not built; run make block")
+    if not (BUILT / "gated_block.def").is_file():
+        pytest.fail("build/block/gated_block/gated_block.def is not built; run make block")
     return subprocess.run([sys.executable, "block/stream.py", "--lef", str(lef), "--out", str(tmp_path / "out.gds")],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 

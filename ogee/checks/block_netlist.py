@@ -95,11 +95,19 @@ def circuit_of(cell):
         raise NetlistError(str(error)) from None
 
 
-def check(netlist, cells):
-    """Return one message per fault: a missing row cell, or a switch input not held up in sleep."""
-    failures = []
+# the flow inserts the logic rows' taps itself
+FLOW_CELLS = (circuits.PREFIX + "tap",)
+
+
+def missing_cells(netlist, cells):
+    """Return the library's cells, but those the flow inserts, that the netlist does not use."""
     used = {cell for cell, _, _ in netlist.instances}
-    failures += [f"{cell} does not appear in the block" for cell in cells if cell not in used]
+    return [cell for cell in cells if cell not in used and cell not in FLOW_CELLS]
+
+
+def check(netlist):
+    """Return one message per switch input that is not held up in sleep."""
+    failures = []
 
     # find each net's drivers: block inputs and instance outputs
     drivers = {net: [("port", net, None)] for net in netlist.inputs}
@@ -158,11 +166,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         netlist = read_netlist(args.netlist)
-        failures = check(netlist, library_cells(args.config))
+        cells = library_cells(args.config)
+        failures = check(netlist)
     except NetlistError as error:
         print(f"block netlist: {error}", file=sys.stderr)
         return 2
-    return verdict("block netlist", [f"{netlist.module}, {len(netlist.instances)} instances"], failures)
+
+    # a block may leave cells out, but signoff's routed check wants every row cell
+    lines = [f"{netlist.module}, {len(netlist.instances)} instances"]
+    lines += [f"note: {cell} is not used, so signoff's routed check would refuse this block"
+              for cell in missing_cells(netlist, cells)]
+    return verdict("block netlist", lines, failures)
 
 
 if __name__ == "__main__":

@@ -114,6 +114,21 @@ def overlap_sum(cells, low, high):
     return sum(rating for x0, x1, rating in cells if x0 < high and x1 > low)
 
 
+def strap_loads(cells, straps, row_x0, row_x1):
+    """Return the rail spans between straps and row ends as (low, high, current), and each strap's (x0, x1, current).
+
+    A cell under a strap counts on both sides, and a strap carries every cell between its neighbours.
+    """
+    edges = [row_x0] + [x for strap in straps for x in strap] + [row_x1]
+    spans = [(low, high, overlap_sum(cells, low, high)) for low, high in zip(edges[0::2], edges[1::2]) if high > low]
+    loads = []
+    for index, (x0, x1) in enumerate(straps):
+        low = straps[index - 1][1] if index else row_x0
+        high = straps[index + 1][0] if index + 1 < len(straps) else row_x1
+        loads.append((x0, x1, overlap_sum(cells, low, high)))
+    return spans, loads
+
+
 def check_supply(report, net, band, cells):
     """Return (lines, failures) for one supply's rail along the switch row and its met4 straps."""
     layer, rail_limit, cut_layers = SUPPLIES[net]
@@ -150,24 +165,16 @@ def check_supply(report, net, band, cells):
     if not straps:
         return lines, failures + [f"{net}: no met4 strap lands on the switch row's {layer} line"]
 
-    # rail segments between straps: a cell under a strap counts on both sides
-    edges = [row_x0] + [x for strap in straps for x in strap] + [row_x1]
-    for low, high in zip(edges[0::2], edges[1::2]):
-        if high <= low:
-            continue
-        current = overlap_sum(cells, low, high)
+    # rail segments between straps, then each strap with its stack
+    spans, loads = strap_loads(cells, straps, row_x0, row_x1)
+    for low, high, current in spans:
         narrowest = width(low, high)
         capacity = narrowest * rail_limit
         lines.append(f"{net} {layer} {low * um:.2f}-{high * um:.2f} um: {current:.3f} mA of {capacity:.3f}")
         if current > capacity + TOLERANCE:
             failures.append(f"{net}: {current:.3f} mA on the {layer} line from {low * um:.2f} to "
                             f"{high * um:.2f} um needs more than {narrowest:.3f} um x {rail_limit} mA/um")
-
-    # each strap and its stack carry every cell between its neighbours
-    for index, (x0, x1) in enumerate(straps):
-        low = straps[index - 1][1] if index else row_x0
-        high = straps[index + 1][0] if index + 1 < len(straps) else row_x1
-        current = overlap_sum(cells, low, high)
+    for x0, x1, current in loads:
         paths = [("met4 strap", (x1 - x0) * um * EM["met4_ma_per_um"])]
         for cut in cut_layers:
             cuts = sum(via[4] for via in report.vias
@@ -220,6 +227,19 @@ def check_reach(report):
     return failures
 
 
+def check_inside(report):
+    """Return one failure per met4 supply strap or supply via that reaches past the core's left or right edge."""
+    left, right = report.core[0], report.core[2]
+    um = 1.0 / report.dbu
+    failures = [f"{wire[0]} strap at {(wire[2] + wire[4]) / 2 * um:.2f} um spans {wire[2] * um:.3f} to "
+                f"{wire[4] * um:.3f} um, outside the core ({left * um:.3f} to {right * um:.3f} um)"
+                for wire in report.wires if wire[1] == "met4" and (wire[2] < left or wire[4] > right)]
+    failures += [f"{via[0]} {via[1]} stack at {via[2] * um:.3f} um lies outside the core "
+                 f"({left * um:.3f} to {right * um:.3f} um)"
+                 for via in report.vias if not left <= via[2] <= right]
+    return failures
+
+
 def check(report):
     """Return (lines, failures) for the supply ports, and for KAPWR and VPWR along the switch row."""
     cells = [(x0, x1, rated_ma(master)) for _, master, x0, x1 in report.cells]
@@ -234,7 +254,7 @@ def check(report):
     vpwr = (row_high - half_rail, row_high + half_rail)
     lines = [f"supply ports: {', '.join(f'{name} ({use})' for name, use in report.ports) or 'none'}",
              f"switch row: {sum(rating for _, _, rating in cells):.3f} mA rated in {len(cells)} cells"]
-    failures = check_ports(report) + check_reach(report)
+    failures = check_ports(report) + check_reach(report) + check_inside(report)
     for net, band in (("KAPWR", kapwr), ("VPWR", vpwr)):
         more_lines, more_failures = check_supply(report, net, band, cells)
         lines += more_lines

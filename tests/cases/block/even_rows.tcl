@@ -1,3 +1,2 @@
-# Test case: the block floorplan with two logic rows, which leaves the switch row R0
-source block/config.tcl
+# Test case: appended to a generated plan, two logic rows, which leave the switch row R0
 set logic_rows 2

@@ -1,3 +1,2 @@
-# Test case: the block floorplan with three logic rows, which leaves the switch row MX
-source block/config.tcl
+# Test case: appended to a generated plan, three logic rows, which leave the switch row MX
 set logic_rows 3

@@ -11,7 +11,7 @@ On a machine with the tools listed below, two commands cover everything:
 
 ```
 make          # builds the library: GDS, LEF, CDL, Liberty at tt and ss, and Verilog, in build/
-make test     # builds, places and routes the gated block, runs signoff run signoff/ogee.toml, then pytest
+make test     # builds, routes the gated block, runs signoff run signoff/ogee.toml and pytest, then routes the minimal block
 ```
 
 Both start with `make setup`, which makes `.venv` with the pinned packages of `requirements.txt`.
@@ -78,6 +78,7 @@ Always-on cells sit in the switch row and tie their own nwell to KAPWR and their
 A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
 Mode, trim and SLEEP pins must be driven by `aobuf_4` cells or block ports, and an `aobuf_4` input must itself trace back to a port or an always-on source, never to a cell in a logic row.
 Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track).
+The block flow places its KAPWR straps by this rule, as Floorplan under Routed block describes.
 
 ## Characterisation
 
@@ -143,22 +144,78 @@ To run the bench at one corner, use
 signoff sim signoff/ogee.toml mmhead_2m --corner tt
 ```
 
-which prints its figures and leaves its decks, logs and waveforms under `build/signoff/ogee.sim.mmhead_2m/`.
+which prints its figures and leaves its decks, logs and waveforms under `build/signoff/ogee-gated_block.sim.mmhead_2m/`.
 `make study` writes `build/study/rated_domain.sp`, the number of unit blocks in the domain, from the unit block's leak table at tt, and `signoff run` holds the committed `benches/rated_domain.sp` equal to it.
 
 ## Routed block
 
-`make block` places and routes `gated_block`, a small header-gated block of the library's own cells, and streams it to `build/block/gated_block.gds`.
-The `routed` check of `signoff run` then holds it to the kit's DRC in Magic and KLayout and to LVS against the routed database, and checks that it uses every row cell as now drawn.
+`make block` places and routes a gated block of the library's cells and streams it to GDS.
+The `routed` check of `signoff run` then holds the block to the kit's DRC in Magic and KLayout and to LVS against the routed database, and checks that it uses every row cell as now drawn.
 Nothing of the routed result is committed.
 
-The netlist `block/gated_block.v` is written by `block/netlist.py`.
-Its top row is a switch row and the four rows beneath it are logic rows.
+### Routing your own block
+
+To route a block of your own, give its netlist and its top module:
+
+```
+make block NETLIST=path/to/my_block.v TOP=my_block
+signoff run signoff/ogee.toml --only routed -D block=my_block
+```
+
+The results go to `build/block/TOP/`: `TOP.odb`, `TOP.def`, `TOP.gds`, `TOP_routed.v`, the plan `plan.tcl`, the supply report `power.txt` and the flow's log `flow.log`.
+Without `NETLIST` and `TOP`, `make block` routes the committed `block/gated_block.v`.
+The second command holds the block to the routed check alone, under the run name `ogee-my_block`.
+That check also wants every row cell of the library in the block, so a block that leaves one out routes but is not signed off, and the netlist check notes each cell it leaves out.
+
+Your netlist must be one flat module of structural Verilog, with scalar nets and connections by pin name, and only the library's cells.
+Leave the supply pins out, because the flow connects VPWR, VGND, KAPWR, VPB and VNB by name.
+Leave the taps out as well, because the flow inserts the logic rows' taps itself, and it refuses a netlist that places `ogee__tap`.
+Every SLEEP, MODE0B and MODE1B pin must be driven by a block port, either straight or through `aobuf_4` cells, and each net must have one driver.
+
+`block/run.sh`, which `make block` calls, runs these steps and stops at the first that fails.
+
+1. `ogee.checks.block_netlist` checks the netlist that the flow will read.
+2. `python -m ogee.floorplan` plans the rows, the switch row's order, the taps and the KAPWR straps, and writes `plan.tcl`.
+3. `block/flow.tcl` places and routes the block in OpenROAD and prints each step as it starts. Its settings are in `block/config.tcl` (the die margin, the routing layers and the seed).
+4. It fails unless the detailed router reports 0 violations.
+5. `block/stream.py` streams the GDS, and refuses placed cells whose outlines overlap, which is the sign of a cell missing from the LEF.
+6. `ogee.checks.block_power` checks the supply ports and the electromigration of the switch row's rails and straps on `power.txt`.
+
+You can run the flow up to its orientation check alone with `OGEE_STOP_AFTER=floorplan`.
+
+### Floorplan
+
+The switch row is the top row and the logic rows lie beneath it.
+The core is exactly as wide as the switch row's cells, so the switch row has no gap.
+The number of logic rows must be even, so that the switch row is R0 and faces a logic row across its VGND rail, and the flow stops if it is not.
+
+| Item | Rule |
+|---|---|
+| Switch row order | the larger half of the headers, then the `aobuf_4` cells, then the mode cells, then the other headers. `aobuf_4` cells sort by the pins they drive, headers and mode cells by cell name, and equal keys keep their order in the netlist. Instance names never count. |
+| Logic rows | the logic cells' area over half the area of one row less its taps (a utilisation of 0.5), rounded up to an even count, and at least 2 |
+| Taps | n = ceil(W / 28 µm) in each logic row of width W, tap k at the site nearest (k + 0.5) × W / n. Every gap left after detailed placement is filled with `ogee__tap`, so that each logic row's nwell stays whole. |
+| VPWR and VGND straps | met4, 3.2 µm wide at a 20.24 µm pitch, centred 5.0 µm (VPWR) and 9.7 µm (VGND) from the core's left edge, with met1 followpins and met1-to-met4 via stacks |
+| KAPWR straps | met4, 1.6 µm wide, over the die's full height with a port at each end, each centred in a gap between a VGND strap and the next VPWR strap, at least 1.5 µm from either |
+| KAPWR line | met2 over the cells' KAPWR track across the switch row, with a met3 pad and 8 via2 and 8 via3 cuts under each KAPWR strap |
+
+The KAPWR straps follow the strap rule of the template, by the summed rated current of the switch row's cells.
+For n straps, strap k goes to the gap nearest (k + 0.5) × W / n.
+The plan takes the least n for which every span of the KAPWR line (between two straps, or from a row end to its nearest strap) carries at most 2.24 mA (0.8 µm at 2.8 mA/µm), and every strap carries at most 3.84 mA (its 8 via2 and 8 via3 cuts at 0.48 mA) for every cell between its neighbours.
+A cell that reaches into a span counts in full, and a cell under a strap counts on both sides.
+If no n meets both limits, the plan stops.
+The flow stops as well if a KAPWR strap would lie outside the core or within 1.5 µm of a VPWR or VGND strap that pdngen has laid.
+
+The VGND straps run to the die's edges, where pdngen makes them ports, and the VPWR straps stay inside the core.
+
+### Blocks in CI
+
+`make test` routes two blocks.
+The first is `gated_block`, whose netlist `block/gated_block.v` is written by `block/netlist.py`.
 
 | Row | Cells |
 |---|---|
-| switch row (top, R0) | six `header_x4`, three `aobuf_4`, one `mmhead_2m` and six more `header_x4`, 141.68 µm with no gap |
-| logic rows (4) | eight chains of 20 `inv_1`, six `tap` cells in each row, and a `tap` in every remaining gap |
+| switch row (top, R0) | six `header_x4`, three `aobuf_4`, one `mmhead_2m` and six more `header_x4`, WIDTH_GATED µm |
+| logic rows (4) | eight chains of 20 `inv_1`, six taps in each row, and a tap in every remaining gap |
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -172,34 +229,21 @@ A parent that connects supplies by pin name would otherwise tie it to its own VP
 The outputs `out0` to `out7` come from the switched domain, so they are valid only in the active mode.
 In sleep they fall towards ground, and in dream and snore they are parked at levels between the rails, which draw crowbar current in any receiver.
 Release 1 has no isolation cell, so the parent must clamp them.
-
 The twelve headers and the mmhead are the rated domain of the mode study, 13 × 0.3 mA = 3.9 mA.
-No fill cell exists yet, so the switch row is sized to fill the core exactly, and the flow fills every gap in a logic row with `ogee__tap`, which is one site wide.
-This keeps each logic row's nwell whole, because a gap under 1.27 µm between two nwells breaks nwell.2a.
 
-`block/flow.tcl` runs these steps in OpenROAD, and prints each one as it starts.
+The second is `min_block` (`tests/cases/block/min_block.v`), the least block that holds every row cell: one `header_x4`, one `aobuf_4` that drives SLEEP, one `mmhead_2m` whose mode pins come straight from ports, and one `inv_1`, in two logic rows.
+The order rule puts `mmhead_2m` at the right end of its switch row, where no neighbour's n-tap lies within reach of its p-diffusion.
+After the whole run of `gated_block`, `make test` routes it with `make min-block`, which runs `make block NETLIST=tests/cases/block/min_block.v TOP=min_block` and `signoff run signoff/ogee.toml --only routed -D block=min_block`.
 
-1. It reads the kit's technology LEF and the cells' LEF from `build/lef`, and links the netlist.
-2. It floorplans on `ogee_site` with the core as wide as the switch row and five rows high, then stops unless the top row is R0, which needs an even number of logic rows beneath it.
-3. It places the switch row left to right by instance name and fixes it, then places `tap_rR_K` in logic row R at the site nearest (K + 0.5) × W / 6, so that taps lie 23.6 µm apart and 11.8 µm from the row ends.
-4. pdngen lays met1 followpins and met4 VPWR and VGND straps (3.2 µm wide, 20.24 µm pitch) with met1-to-met4 via stacks. The VGND straps run to the die's edges, where pdngen makes them ports, and the VPWR straps stay inside the core.
-5. It draws the KAPWR met2 line over the cells' KAPWR track across the switch row, three met4 KAPWR straps (1.6 µm) over the die's full height with a port at each end, and where each strap crosses the line a met3 pad with 8 via2 and 8 via3 cuts.
-6. It places the pins, then the logic (global and detailed placement), and fills the logic rows' gaps with taps.
-7. It routes on met1 to met4 with the global and detailed routers, seed 42, and writes `gated_block.odb`, `.def` and `power.txt`.
-
-`block/run.sh`, which `make block` calls, checks the committed netlist before the flow, fails unless the detailed router reports 0 violations, streams the GDS with `block/stream.py` (which refuses placed cells whose outlines overlap, the sign of a cell missing from the LEF), and runs the supply-port and electromigration check on `power.txt`.
-You can run the flow up to its orientation check alone with `OGEE_STOP_AFTER=floorplan`, and give it another configuration with `OGEE_BLOCK_CONFIG` (the default is `block/config.tcl`).
-
-The block checks of the project's own are these.
+### Checks of the block
 
 | Check | What it holds |
 |---|---|
-| `ogee.checks.block_netlist` | every cell of the library appears in the block, and every input of a switch cell (SLEEP and the mode pins) traces back through `aobuf_4` cells to a block port, with one driver on each net |
-| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
+| `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) is driven by a block port, either straight or through `aobuf_4` cells whose inputs trace back to a port the same way, with one driver on each net; it notes each row cell that the block does not use |
+| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies inside the core; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
-In the run of `make block` at this landing the worst KAPWR line span carried 1.8 mA of 2.24 mA, the worst KAPWR strap 2.7 mA against its 3.84 mA of cuts, the worst VPWR rail span 0.9 mA of 1.344 mA and the worst VPWR strap 1.8 mA against its 2.9 mA of via cuts.
-That run placed 928 instances (signoff's figure `routed_instances`). In the clean-clone CI runs of this landing the block stage took 5 to 7 s on 8 cores, and one run of `block/run.sh` under `taskset -c 0,1` took 8 s on 2.
+FIGURES_RUN
 
 The block's timing is not checked, because the flow reads no Liberty.
 Antennas are not checked either, since the cells' LEF gives no gate area for OpenROAD's `check_antennas`, and `signoff` does not judge antennas.
@@ -210,7 +254,7 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
-| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist and electromigration checks, and the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations (`tests/test_study.py`) |
+| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, and the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations (`tests/test_study.py`) |
 | `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
 
 The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
