@@ -375,6 +375,74 @@ exists in this landing, or which part of release 1 brings it.
        ``test_written_libraries_type_kapwr_as_backup_power``, and the
        ``liberty`` and ``arcs`` checks of ``signoff run``
      - Exists
+   * - 27
+     - ``block/run.sh`` checked the committed ``block/gated_block.v``, not the
+       netlist that the flow read. A block with MODE0B driven from an
+       ``inv_1`` of a logic row was placed, routed and passed the routed
+       check, while the flow printed the committed netlist's pass.
+     - high
+     - ``make block NETLIST=path TOP=name`` passes the netlist to
+       ``block/run.sh``, which runs the netlist check and the plan on that
+       file and hands the same file to OpenROAD.
+     - ``test_flow_refuses_a_mode_pin_from_a_logic_row_of_the_netlist_it_reads``
+     - Exists
+   * - 28
+     - The KAPWR straps stood at fixed x values. In a minimal block two of
+       them and their via stacks lay outside its core, with met2.2 errors in
+       Magic and KLayout, and the power check skipped a strap outside the
+       row. In a block of 8 logic rows three straps carried 3.9 mA on 8 via2
+       cuts.
+     - high
+     - The plan puts KAPWR straps in the gaps between VGND and VPWR straps,
+       for the least count of an even spread that keeps every line span
+       within 2.24 mA and every strap within 3.84 mA. The flow stops on a
+       strap outside the core or within 1.5 µm of a VPWR or VGND strap, and
+       the power check fails every supply strap and via outside the core.
+     - ``test_strap_outside_the_core_fails`` (1 nm past each edge, and one
+       strap pitch past), ``test_strap_one_pitch_inside_the_core_passes``,
+       ``test_straps_are_added_until_an_even_spread_keeps_the_limits``, and
+       the routed ``min_block`` in ``make test``
+     - Exists
+   * - 29
+     - ``mmhead_2m`` at the right end of a switch row failed LU.3 in Magic:
+       its only n-tap was at its left edge, and its p-diffusion reached
+       28.95 µm from that contact. Cell DRC and the committed block missed
+       it, because both put a tap or a header to its right.
+     - high
+     - Every switch cell places KAPWR n-taps from its drawn p-diffusion: at
+       the left edge, then between devices, then at the right edge, widening
+       the cell only if it must. The generator measures the greatest
+       distance as Magic grows it (14.915 µm from the contact's edge) and
+       stops past it. ``mmhead_2m`` gains a right-edge tap at the same width.
+     - ``tests/test_latchup.py``, and the routed check of ``min_block``,
+       which puts ``mmhead_2m`` at the row's right end and found 2 LU.3
+       errors there with the cell as it was
+     - Exists
+   * - 30
+     - The flow took only a top module named ``gated_block``, the row count
+       of ``block/config.tcl`` and taps named ``tap_rR_K`` in the netlist,
+       and placed the switch row by instance name. A block with more logic
+       than its rows held stopped in global placement at 133 % utilisation.
+     - medium
+     - ``python -m ogee.floorplan`` plans the block from the netlist: logic
+       rows from the logic area at a utilisation of 0.5, rounded up to an
+       even count, taps inserted by the flow, and the switch row ordered by
+       cell kind and the pins each buffer drives, never by name. The netlist
+       check notes a row cell that the block leaves out, and the routed check
+       holds every signed-off block to the whole library.
+     - ``test_logic_rows_round_up_to_an_even_count``,
+       ``test_netlist_logic_sets_the_rows``,
+       ``test_switch_row_order_does_not_follow_instance_names``
+     - Exists
+   * - 31
+     - The README said the control pins trace "through ``aobuf_4`` cells",
+       while the netlist check also takes a pin driven straight from a port.
+     - low
+     - The README says that a pin is driven by a port, either straight or
+       through ``aobuf_4`` cells whose inputs trace back the same way.
+     - ``test_minimal_block_holds_every_row_cell_once``, whose mode pins come
+       straight from ports
+     - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
@@ -395,3 +463,7 @@ an OpenROAD floorplan with the block's power plan and ngspice on a kit ``inv_1``
 receiver, and fixes 22 and 24 were made in the block flow after that review.
 
 Row 26 came from a check of the Liberty files against the kit's lpflow cells.
+
+Rows 27 to 31 came from running three blocks that the flow was not written
+for through ``make block`` and the routed check: one of 8 logic rows, a minimal
+one, and the minimal one with a mode pin driven from a logic row.

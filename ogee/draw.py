@@ -24,6 +24,13 @@ class Canvas:
         self.tap_patches = {"ptap": [], "ntap": []}
         self.vt_regions = []
 
+    def widen(self, sites):
+        """Grow the cell to a number of sites, before its rails, tracks and edges are drawn."""
+        if sites < self.sites or int(sites) != sites:
+            raise RuleError(f"{self.name}: cannot go from {self.sites} sites to {sites}")
+        self.sites = int(sites)
+        self.width = snap(self.sites * T["site_width"])
+
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))

@@ -133,7 +133,9 @@ TEMPLATE = {
     "li_edge": 0.085,
     "met_edge": 0.07,
     "tap_pitch_max": 28.0,      # logic rows: a tap at least this often
-    "latchup_um": 15.0,         # the kit's latch-up distance
+    # LU.3, the kit's greatest distance from an n-tap contact (its centre) to p-diffusion. It must hold inside
+    # every switch-row cell, because the switch row has no tap cell.
+    "latchup_um": 15.0,
 }
 
 
@@ -172,6 +174,15 @@ def snap(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def latchup_reach():
+    """Return how far LU.3 reaches from the edge of an n-tap contact.
+
+    The kit's Magic deck grows each contact by this much in square steps within nwell (14.915 um), which is
+    latchup_um from the centre of a 0.17 um contact, and flags any p-diffusion left outside.
+    """
+    return snap(TEMPLATE["latchup_um"] - KIT["licon.1"] / 2)
 
 
 def check_template():

@@ -2,7 +2,8 @@
 
 from ogee import layers
 from ogee.cells.stack import column_pitch, contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li
-from ogee.cells.switch import first_column, kapwr_ntap, sites_for
+from ogee.cells.switch import first_column, kapwr_ntaps, sites_for
+from ogee.checks import latchup
 from ogee.draw import Canvas, gate, nearest_track, poly_contact, ptap_column, template, vt_region
 from ogee.rules import KIT, TEMPLATE, snap
 
@@ -69,10 +70,11 @@ def aobuf(circuit):
     cv.track_pin("X", nearest_track((drains[0] + drains[-1]) / 2), *band)
 
     # body ties, threshold implant and KAPWR
-    kapwr_ntap(cv)
+    cv.ntaps = kapwr_ntaps(cv)
     ptap_column(cv, tap_left, tap_right)
     hvt = KIT["hvtp.3"]
     vt_region(cv, layers.HVTP, first[0] - reach - hvt, second[-1] + reach + hvt)
     kapwr_track(cv)
     template(cv)
+    latchup.check(cv)
     return cv

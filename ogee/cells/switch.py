@@ -5,8 +5,9 @@ import math
 from ogee import layers
 from ogee.cells.stack import (column_pitch, contact_reach, finger_row, gate_drop, kapwr_strap, kapwr_track,
                               li_strip, to_rail_li, vpwr_strap)
+from ogee.checks import latchup
 from ogee.draw import Canvas, nearest_track, ntap_column, poly_contact, ptap_column, template, vt_region
-from ogee.rules import EPS, KIT, TEMPLATE, RuleError, snap
+from ogee.rules import EPS, GRID, KIT, TEMPLATE, RuleError, latchup_reach, snap
 
 T = TEMPLATE
 
@@ -21,11 +22,102 @@ def sites_for(right_edge):
     return math.ceil(snap(right_edge) / T["site_width"] - EPS)
 
 
-def kapwr_ntap(cv):
-    """Tie the nwell to KAPWR with an n-tap at the left edge."""
-    x0 = T["diff_edge"]
+def kapwr_ntap(cv, x0):
+    """Tie the nwell to KAPWR with an n-tap column from x0."""
     strip = ntap_column(cv, x0, x0 + KIT["licon.1"])
     return kapwr_strap(cv, x0 + KIT["licon.1"] / 2, strip)
+
+
+def p_spans(cv):
+    """Return the x spans of the p-diffusion drawn so far, overlapping ones merged, in order."""
+
+    # collect diffusion in the nwell band
+    spans = []
+    for polygon in cv.cell.polygons:
+        (x0, y0), (x1, _) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) != layers.DIFF or y0 < T["nwell_y"] - EPS:
+            continue
+        spans.append((snap(x0), snap(x1)))
+
+    # merge spans that overlap
+    merged = []
+    for x0, x1 in sorted(spans):
+        if merged and x0 < merged[-1][1] + EPS:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
+        else:
+            merged.append((x0, x1))
+    return merged
+
+
+def gap_taps(spans):
+    """Return the left edges of n-taps that fit between p-diffusions, difftap.3 clear of both."""
+    size = KIT["licon.1"]
+    space = KIT["difftap.3"]
+    taps = []
+    for (_, left), (right, _) in zip(spans, spans[1:]):
+        slack = right - left - 2 * space - size
+        if slack > -EPS:
+            taps.append(snap(left + space + math.floor(slack / 2 / GRID + EPS) * GRID))
+    return taps
+
+
+def first_uncovered(spans, taps, reach):
+    """Return the least x of p-diffusion out of reach of every tap, or None."""
+    reaches = sorted((x - reach, x + KIT["licon.1"] + reach) for x in taps)
+    for x0, x1 in spans:
+        point = x0
+        for low, high in reaches:
+            if low > point + EPS:
+                break
+            point = max(point, high)
+        if point < x1 - EPS:
+            return point
+    return None
+
+
+def cover(spans, candidates, reach):
+    """Add taps from the candidates to the left-edge tap until every span is in reach.
+
+    Each step takes the rightmost candidate that reaches the first uncovered point, which needs the fewest taps.
+    Return the taps, or None and the point that no candidate reaches.
+    """
+    size = KIT["licon.1"]
+    taps = [T["diff_edge"]]
+    while (point := first_uncovered(spans, taps, reach)) is not None:
+        reaching = [x for x in candidates
+                    if x not in taps and x - reach < point + EPS and x + size + reach > point + EPS]
+        if not reaching:
+            return None, point
+        taps.append(max(reaching))
+    return sorted(taps), None
+
+
+def kapwr_ntaps(cv):
+    """Tie the nwell to KAPWR with n-taps near enough to every p-diffusion for LU.3; return their left edges.
+
+    The left-edge tap is always drawn. Taps between p-diffusions cost no width, so they are tried before a
+    tap at the right edge, which may widen the cell.
+    """
+    reach = latchup_reach()
+    spans = p_spans(cv)
+    free = gap_taps(spans)
+    taps, point = cover(spans, free, reach)
+
+    # add a tap at the right edge, widening the cell if it must
+    if taps is None:
+        sites = max(cv.sites, sites_for(spans[-1][1] + KIT["difftap.3"] + KIT["licon.1"] + T["diff_edge"]))
+        right = snap(sites * T["site_width"] - T["diff_edge"] - KIT["licon.1"])
+        taps, point = cover(spans, free + [right], reach)
+        if taps is None:
+            raise RuleError(f"{cv.name}: no KAPWR n-tap fits within {reach:.3f} um of the p-diffusion at "
+                            f"x = {point:.3f} um (LU.3)")
+        if right in taps:
+            cv.widen(sites)
+
+    # draw the taps
+    for x0 in taps:
+        kapwr_ntap(cv, x0)
+    return taps
 
 
 def substrate_ptap(cv, x0, x1):
@@ -81,13 +173,14 @@ def main_right_edge(main):
 def switch_cell(circuit, right_edge, modes=(), x_mode=0):
     """Draw a header: main switch, any mode devices, body ties and the KAPWR track."""
     cv = Canvas(circuit.full_name, sites_for(right_edge))
-    cv.tap_counts = kapwr_ntap(cv)
     _, _, cv.counts = main_switch(cv, circuit.device("MMAIN"), first_column())
     if modes:
         mode_row(cv, modes, x_mode)
+    cv.ntaps = kapwr_ntaps(cv)
     substrate_ptap(cv, T["diff_edge"], cv.width - T["diff_edge"])
     kapwr_track(cv)
     template(cv)
+    latchup.check(cv)
     return cv
 
 

@@ -71,10 +71,11 @@ The mode bench of `mmhead_2m` (see Mode bench below) meets every row of the cell
 | nwell | from y = 1.62 µm, 0.19 µm past the top and side edges |
 | Implants | nsdm up to y = 1.225 µm, psdm from y = 1.665 µm, cut out around taps |
 | hvtp, lvtn | over their devices only, at least 0.19 µm inside the side and top edges |
-| Taps | logic cells carry none; a logic row needs an `ogee__tap` at least every 28 µm |
+| Taps | logic cells carry none; a logic row needs an `ogee__tap` at least every 28 µm. Every switch-row cell carries its own KAPWR n-taps, one at its left edge and more between devices or at its right edge where its p-diffusion needs them, so that no p-diffusion lies more than 15 µm from the centre of an n-tap contact (LU.3, which Magic checks as 14.915 µm from the contact's edge) |
 
 Logic rows tie their nwell to VPWR through `ogee__tap`, so it follows the switched rail down in sleep.
 Always-on cells sit in the switch row and tie their own nwell to KAPWR and their substrate to VGND, so a switch row needs no tap.
+The generator measures each switch cell's greatest distance from p-diffusion to an n-tap contact as it draws the cell (`ogee/checks/latchup.py`), and stops if it is past LU.3's reach. `mmhead_2m` has a second n-tap at its right edge, 14.645 µm from its farthest p-diffusion.
 A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
 Mode, trim and SLEEP pins must be driven by `aobuf_4` cells or block ports, and an `aobuf_4` input must itself trace back to a port or an always-on source, never to a cell in a logic row.
 Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track).
@@ -214,7 +215,7 @@ The first is `gated_block`, whose netlist `block/gated_block.v` is written by `b
 
 | Row | Cells |
 |---|---|
-| switch row (top, R0) | six `header_x4`, three `aobuf_4`, one `mmhead_2m` and six more `header_x4`, WIDTH_GATED µm |
+| switch row (top, R0) | six `header_x4`, three `aobuf_4`, one `mmhead_2m` and six more `header_x4`, 141.68 µm |
 | logic rows (4) | eight chains of 20 `inv_1`, six taps in each row, and a tap in every remaining gap |
 
 | Port | Direction | Meaning |
@@ -243,7 +244,9 @@ After the whole run of `gated_block`, `make test` routes it with `make min-block
 | `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies inside the core; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
-FIGURES_RUN
+In the run of `make test` at this landing (`make block` of `gated_block`), the plan put two KAPWR straps at 37.71 µm and 98.43 µm from the core's left edge.
+The worst KAPWR line span carried 1.8 mA of 2.24 mA, the worst KAPWR strap 2.7 mA against its 3.84 mA of cuts, the worst VPWR rail span 0.9 mA of 1.344 mA and the worst VPWR strap 1.8 mA against its 2.9 mA of via cuts.
+That run placed 928 instances in `gated_block` and 185 in `min_block` (signoff's figure `routed_instances`), and its block stages took 4 s and 3 s on 8 cores.
 
 The block's timing is not checked, because the flow reads no Liberty.
 Antennas are not checked either, since the cells' LEF gives no gate area for OpenROAD's `check_antennas`, and `signoff` does not judge antennas.
