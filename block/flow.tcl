@@ -53,6 +53,17 @@ set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 set dbu [$block getDbUnitsPerMicron]
 
+# return the site or master of that name from the LEF read, or stop
+proc lib_find {method name} {
+  foreach lib [[ord::get_db] getLibs] {
+    set found [$lib $method $name]
+    if {$found ne "NULL"} {
+      return $found
+    }
+  }
+  stop_flow "no LEF defines $name"
+}
+
 proc um {value} {
   return [expr {round($value * $::dbu)}]
 }
@@ -68,15 +79,7 @@ foreach name $switch_order {
   lappend switch_insts $inst
   incr row_width [[$inst getMaster] getWidth]
 }
-set site ""
-foreach lib [[ord::get_db] getLibs] {
-  if {[$lib findSite ogee_site] ne "NULL"} {
-    set site [$lib findSite ogee_site]
-  }
-}
-if {$site eq ""} {
-  stop_flow "no LEF defines ogee_site"
-}
+set site [lib_find findSite ogee_site]
 set site_width [$site getWidth]
 set row_height [$site getHeight]
 if {$row_width != $row_sites * $site_width} {
@@ -130,15 +133,7 @@ foreach inst $switch_insts {
 }
 
 # insert the logic rows' taps at the plan's sites, at most tap_pitch_max apart
-set tap_master ""
-foreach lib [[ord::get_db] getLibs] {
-  if {[$lib findMaster ogee__tap] ne "NULL"} {
-    set tap_master [$lib findMaster ogee__tap]
-  }
-}
-if {$tap_master eq ""} {
-  stop_flow "no LEF defines ogee__tap"
-}
+set tap_master [lib_find findMaster ogee__tap]
 step "insert [llength $tap_sites] taps in each logic row, at sites $tap_sites"
 for {set row 0} {$row < $logic_rows} {incr row} {
   set db_row [lindex $rows $row]

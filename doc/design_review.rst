@@ -443,6 +443,86 @@ exists in this landing, or which part of release 1 brings it.
      - ``test_minimal_block_holds_every_row_cell_once``, whose mode pins come
        straight from ports
      - Exists
+   * - 32
+     - pdngen lays the VPWR straps at a fixed 20.24 µm pitch, which no
+       current rule moves. A row with ``header_x16`` beside ``header_x4``
+       puts 1.8 mA on one VPWR span against its 1.344 mA, and a sort of
+       headers by cell name puts ``header_x16`` between ``header_x1`` and
+       ``header_x4``.
+     - high
+     - The plan checks every VPWR span before routing and stops past the
+       limit, and headers sort by rated current. Placing VPWR straps by
+       current is left to the landing of ``header_x16``.
+     - ``test_vpwr_span_past_its_limit_is_refused``,
+       ``test_headers_sort_by_drive_not_by_name``
+     - Check exists; VPWR strap placement with ``header_x16``
+   * - 33
+     - A cell that reaches into a line span counts in full. Two cells of
+       ``header_x16``'s rating (1.2 mA, 28.98 µm) side by side load one
+       KAPWR span with 2.4 mA wherever the straps stand, so the plan refuses
+       a row whose line carries at most 1.2 mA in any span.
+     - medium
+     - None yet: spread each cell's current along its width, in the plan and
+       in ``ogee.checks.block_power`` alike, when ``header_x16`` lands.
+     - ``test_two_large_headers_side_by_side_can_be_fed``, a listed miss
+       (xfail)
+     - Open, release 1b
+   * - 34
+     - The netlist check traced an ``aobuf_4`` input only on the way from a
+       switch pin. An ``aobuf_4`` fed from an ``inv_1`` and driving an output
+       port passed. In dream its input sits near the parked rail, and in the
+       reviewer's ngspice run, with assumed device sizes, a small hvt first
+       stage drew about 2.5 µA from KAPWR, more than the 1.07 µA of the
+       whole domain.
+     - high
+     - The check traces every input of every always-on cell that no switch
+       pin's trace reached. Tie cells, drawn in release 1b, sit in logic rows
+       and fail the same trace on a mode or trim pin.
+     - ``test_aobuf_to_a_port_from_a_logic_row_fails``
+     - Exists
+   * - 35
+     - From release 1b neither CI block can pass the routed check, which
+       wants every row cell: no rule places the fill cells, ``footer_x4``
+       needs a VGNDV port that the power check refuses, and a second header
+       in ``min_block`` moves ``mmhead_2m`` off the row's end.
+     - high
+     - Each release grows both CI blocks with its cells, and the landings of
+       the fills and of ``footer_x4`` bring their placement and port rules.
+     - the routed check of both blocks in ``make test``,
+       ``test_minimal_block_puts_mmhead_at_the_row_end``
+     - Open, release 1b
+   * - 36
+     - signoff's cell DRC places every row cell between taps, so a switch
+       cell that lacks its own n-tap passes it. In Magic's full rules the
+       reviewer's test layout was clean with p-diffusion 14.90 µm from the
+       contact's edge and flagged at 14.95 µm, and clean again with a tap
+       beside it. LU.2 (n-diffusion to p-tap) is hidden the same way.
+     - medium
+     - The generator measures LU.3 in every switch cell as it draws it, at
+       the 14.915 µm that Magic grows, and ``min_block`` ends its switch row
+       with ``mmhead_2m``. signoff's configuration has no tap setting for a
+       single cell. An LU.2 measure comes with ``footer_x4``, whose
+       n-diffusion is the first to reach far from a p-tap.
+     - ``tests/test_latchup.py``, the routed check of ``min_block``
+     - LU.3 exists; LU.2 open, release 1b
+   * - 37
+     - The README said that every supply strap lies "inside the core",
+       while the KAPWR and VGND straps run the die's full height.
+     - low
+     - The README says that the check holds straps and vias between the
+       core's left and right edges, which is what it measures.
+     - ``kapwr_strap_past_left.txt``, ``kapwr_strap_past_right.txt`` and the
+       pass of both routed blocks
+     - Exists
+   * - 38
+     - A switch row too narrow for a VGND strap gives the block no VGND
+       port. A 12.42 µm row (``header_x4`` and ``aobuf_4``) stopped in
+       pdngen (PDN-0185), which needs the strap's 9.7 µm offset plus its
+       3.2 µm width.
+     - low
+     - The plan refuses a row under 12.9 µm and names the least width.
+     - ``test_row_too_narrow_for_a_vgnd_strap_is_refused``
+     - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
@@ -467,3 +547,11 @@ Row 26 came from a check of the Liberty files against the kit's lpflow cells.
 Rows 27 to 31 came from running three blocks that the flow was not written
 for through ``make block`` and the routed check: one of 8 logic rows, a minimal
 one, and the minimal one with a mode pin driven from a logic row.
+
+Rows 32 to 38 came from the review of the changed block flow and of the switch
+cells' n-taps. The reviewer read the brief, the plan and the changed sections of
+the README, not the code, and ran Magic on small layouts of the kit's layers,
+ngspice on kit devices, and a model of the stated strap rules. The model left out
+the gap for a KAPWR strap at the row's left end, so its claim that a 13.34 µm row
+has no place for one does not hold; the plan puts a strap at 0.95 µm there. A
+12.42 µm row did stop, in pdngen, as row 38 records.

@@ -30,6 +30,41 @@ class PlanError(ValueError):
     pass
 
 
+def vpwr_straps(row_width_um):
+    """Return the VPWR straps that pdngen lays wholly inside a row, as (x0, x1) from its left edge."""
+    half = PLAN["strap_width"] / 2
+    straps, centre = [], PLAN["strap_offset"]
+    while centre + half <= row_width_um + 1e-9:
+        straps.append((centre - half, centre + half))
+        centre += PLAN["strap_pitch"]
+    return straps
+
+
+def least_row_width():
+    """Return the narrowest switch row on which pdngen lays a VGND strap, the block's VGND port.
+
+    pdngen stops (PDN-0185) unless the first strap's offset plus its whole width fits in the core.
+    """
+    return PLAN["strap_offset"] + 2 * PLAN["strap_width"] + PLAN["strap_spacing"]
+
+
+def check_vpwr(cells, row_width_um):
+    """Refuse a row too narrow for the supply straps, or a VPWR rail span past its limit; return the worst span's current.
+
+    pdngen lays the VPWR straps at a fixed pitch, so only the row's make-up can keep their spans in limits.
+    """
+    if row_width_um < least_row_width() - 1e-9:
+        raise PlanError(f"the switch row is {row_width_um:.2f} um, narrower than the {least_row_width():.2f} um "
+                        "on which pdngen lays a VGND strap, the block's VGND port")
+    spans, _ = strap_loads(cells, vpwr_straps(row_width_um), 0.0, row_width_um)
+    low, high, worst = max(spans, key=lambda span: span[2])
+    limit = T["rail_width"] * EM["met1_ma_per_um"]
+    if worst > limit + TOLERANCE:
+        raise PlanError(f"the VPWR rail from {low:.2f} to {high:.2f} um carries {worst:.3f} mA, past its "
+                        f"{limit:.3f} mA between straps at a {PLAN['strap_pitch']} um pitch")
+    return worst
+
+
 def kapwr_limits():
     """Return the KAPWR line's limit and one strap's limit, in mA."""
     line = (T["kapwr_y"][1] - T["kapwr_y"][0]) * EM["met2_ma_per_um"]
@@ -46,8 +81,9 @@ def switch_order(netlist):
     """Return the switch row's instances left to right.
 
     Half the headers (the larger half) come first, then the always-on buffers, then the mode
-    cells, then the other headers. Buffers sort by the pins they drive, headers and mode cells by
-    cell name, and equal keys keep their order in the netlist; instance names never count.
+    cells, then the other headers. Buffers sort by the pins they drive, headers by their rated
+    current, mode cells by cell name, and equal keys keep their order in the netlist; instance
+    names never count.
     """
     loads = {}
     for cell, name, pins in netlist.instances:
@@ -64,7 +100,7 @@ def switch_order(netlist):
             driven = [loads.get(net, []) for pin, net in pins.items() if net and pin not in signal_inputs(circuit)]
             buffers.append(((tuple(sorted(pin for group in driven for pin in group)), position), name))
         elif signal_inputs(circuit) == ["SLEEP"]:
-            headers.append(((cell, position), name))
+            headers.append(((circuit.rated_ma, cell, position), name))
         else:
             modes.append(((cell, position), name))
     headers, buffers, modes = ([name for _, name in sorted(group)] for group in (headers, buffers, modes))
@@ -164,12 +200,14 @@ def plan(netlist, top, lef_dir):
     row_width = x
     if not any(rating for *_, rating in cells):
         raise PlanError(f"the switch row of {top} holds no rated switch")
+    ratings = [(x0, x1, rating) for _, _, x0, x1, rating in cells]
+    vpwr_worst = check_vpwr(ratings, row_width)
 
     # logic rows and their taps
     area = sum(sizes[cell][0] * T["row_height"] for cell, _, _ in netlist.instances
                if sizes[cell][1].row == "logic")
     rows, needed = logic_rows(area, row_width, tap_width)
-    straps, worst_span, worst_strap = kapwr_straps([(x0, x1, rating) for _, _, x0, x1, rating in cells], row_width)
+    straps, worst_span, worst_strap = kapwr_straps(ratings, row_width)
     return {
         "top": top,
         "row_width": row_width,
@@ -183,6 +221,7 @@ def plan(netlist, top, lef_dir):
         "kapwr_strap_x": straps,
         "worst_span_ma": worst_span,
         "worst_strap_ma": worst_strap,
+        "vpwr_worst_ma": vpwr_worst,
     }
 
 
@@ -197,6 +236,8 @@ def summary(result):
         f"{len(taps)} taps in each logic row, {result['row_width'] / len(taps):.2f} um apart",
         f"KAPWR straps at {', '.join(f'{x:.2f}' for x in result['kapwr_strap_x'])} um; worst line span "
         f"{result['worst_span_ma']:.3f} mA of {line_limit:.3f}, worst strap {result['worst_strap_ma']:.3f} mA of {strap_limit:.3f}",
+        f"worst VPWR rail span between straps {result['vpwr_worst_ma']:.3f} mA of "
+        f"{T['rail_width'] * EM['met1_ma_per_um']:.3f}",
     ]
 
 

@@ -305,6 +305,53 @@ def test_straps_follow_the_current_not_the_width():
     assert len(plan_module.kapwr_straps(headers(16), 16 * 8.28)[0]) > 1
 
 
+@pytest.mark.parametrize("rating, refused", [(1.344, False), (1.345, True)])
+def test_vpwr_span_past_its_limit_is_refused(rating, refused):
+    # one cell between the first two VPWR straps (6.6 to 23.64 um) loads only that span
+    cells = [(8.0, 20.0, rating), (30.0, 38.0, 0.3)]
+    if refused:
+        with pytest.raises(plan_module.PlanError, match="the VPWR rail from 6.60 to 23.64 um carries 1.345 mA"):
+            plan_module.check_vpwr(cells, 40.0)
+    else:
+        assert plan_module.check_vpwr(cells, 40.0) == pytest.approx(1.344)
+
+
+def test_vpwr_worst_span_is_found_in_either_order():
+    first = [(8.0, 20.0, 1.0), (28.0, 40.0, 0.5)]
+    second = [(8.0, 20.0, 0.5), (28.0, 40.0, 1.0)]
+    assert plan_module.check_vpwr(first, 44.0) == pytest.approx(1.0)
+    assert plan_module.check_vpwr(second, 44.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("width, refused", [(12.9, False), (12.85, True)])
+def test_row_too_narrow_for_a_vgnd_strap_is_refused(width, refused):
+    cells = [(0.0, width, 0.3)]
+    if refused:
+        with pytest.raises(plan_module.PlanError, match="narrower than the 12.90 um"):
+            plan_module.check_vpwr(cells, width)
+    else:
+        assert plan_module.check_vpwr(cells, width) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("drives", [(16, 4, 1), (1, 4, 16), (4, 16, 1)])
+def test_headers_sort_by_drive_not_by_name(drives):
+    # a sort by cell name would give header_x1, header_x16, header_x4
+    sleep = {"SLEEP": "sleep"}
+    instances = [(f"ogee__header_x{drive}", f"h{drive}", sleep) for drive in drives]
+    instances.append(("ogee__aobuf_4", "buf", {"A": "sleep_in", "X": "sleep"}))
+    netlist = block_netlist.Netlist("row", ["sleep_in"], [], instances)
+    assert plan_module.switch_order(netlist) == ["h1", "h4", "buf", "h16"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, design review row 33: a cell that reaches into a span counts "
+                   "in full, so two 1.2 mA cells side by side load one span with 2.4 mA wherever the straps go")
+def test_two_large_headers_side_by_side_can_be_fed():
+    # two cells of header_x16's rating and width; spread along the line, no span carries more than 1.2 mA
+    cells = [(0.0, 28.98, 1.2), (28.98, 57.96, 1.2)]
+    centres, span, strap = plan_module.kapwr_straps(cells, 57.96)
+    assert span <= 2.24
+
+
 def test_row_that_no_straps_can_feed_is_refused():
     # one cell of 2.5 mA loads every span it reaches past the line's 2.24 mA
     with pytest.raises(plan_module.PlanError, match="no spread of KAPWR straps"):
@@ -502,6 +549,12 @@ def test_stream_refuses_a_missing_lef(tmp_path):
     result = run_stream(tmp_path, lef)
     assert result.returncode != 0
     assert "stream: missing" in result.stderr
+
+
+def test_aobuf_to_a_port_from_a_logic_row_fails():
+    # no switch pin reaches this buffer, so only the check of every always-on input finds it
+    assert netlist_failures("aobuf_out_from_logic.v") == [
+        "out_buf (ogee__aobuf_4) A: net y is driven by inv (ogee__inv_1), which loses its supply in sleep"]
 
 
 def test_aobuf_with_open_input_fails():

@@ -106,8 +106,9 @@ def missing_cells(netlist, cells):
 
 
 def check(netlist):
-    """Return one message per switch input that is not held up in sleep."""
+    """Return one message per input of a switch or always-on cell that is not held up in sleep."""
     failures = []
+    traced = set()
 
     # find each net's drivers: block inputs and instance outputs
     drivers = {net: [("port", net, None)] for net in netlist.inputs}
@@ -136,6 +137,7 @@ def check(netlist):
             return f"net {net} is driven by {name} ({cell}), which loses its supply in sleep"
         if name in seen:
             return f"net {net} is driven by a loop through {name}"
+        traced.add(name)
         inputs = [pins for other_cell, other, pins in netlist.instances if other == name][0]
         for port, direction, use in circuit.ports:
             if direction == "INPUT" and use == "SIGNAL":
@@ -144,17 +146,26 @@ def check(netlist):
                     return f"{name} ({cell}) input {port}: {reason}"
         return None
 
-    # every input of a switch cell (SLEEP, the mode pins) must trace back to a port or an always-on cell
-    for cell, name, pins in netlist.instances:
-        circuit = circuit_of(cell)
-        if not circuit.switched_output:
-            continue
+    def check_inputs(cell, name, pins, circuit):
         for port, direction, use in circuit.ports:
             if direction != "INPUT" or use != "SIGNAL":
                 continue
-            reason = trace(pins.get(port), set())
+            reason = trace(pins.get(port), {name})
             if reason:
                 failures.append(f"{name} ({cell}) {port}: {reason}")
+
+    # every input of a switch cell (SLEEP, the mode pins) must trace back to a port through always-on cells
+    for cell, name, pins in netlist.instances:
+        circuit = circuit_of(cell)
+        if circuit.switched_output:
+            check_inputs(cell, name, pins, circuit)
+
+    # so must the input of an always-on cell that no switch cell's trace passed, such as a buffer that
+    # drives an output port, whose input would float between the rails in dream
+    for cell, name, pins in netlist.instances:
+        circuit = circuit_of(cell)
+        if circuit.always_on and not circuit.switched_output and name not in traced:
+            check_inputs(cell, name, pins, circuit)
     return failures
 
 

@@ -77,7 +77,7 @@ Logic rows tie their nwell to VPWR through `ogee__tap`, so it follows the switch
 Always-on cells sit in the switch row and tie their own nwell to KAPWR and their substrate to VGND, so a switch row needs no tap.
 The generator measures each switch cell's greatest distance from p-diffusion to an n-tap contact as it draws the cell (`ogee/checks/latchup.py`), and stops if it is past LU.3's reach. `mmhead_2m` has a second n-tap at its right edge, 14.645 µm from its farthest p-diffusion.
 A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
-Mode, trim and SLEEP pins must be driven by `aobuf_4` cells or block ports, and an `aobuf_4` input must itself trace back to a port or an always-on source, never to a cell in a logic row.
+Mode, trim and SLEEP pins must be driven by block ports, either straight or through `aobuf_4` cells, and every `aobuf_4` input must trace back to a port the same way, never to a cell in a logic row.
 Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track).
 The block flow places its KAPWR straps by this rule, as Floorplan under Routed block describes.
 
@@ -171,7 +171,7 @@ That check also wants every row cell of the library in the block, so a block tha
 Your netlist must be one flat module of structural Verilog, with scalar nets and connections by pin name, and only the library's cells.
 Leave the supply pins out, because the flow connects VPWR, VGND, KAPWR, VPB and VNB by name.
 Leave the taps out as well, because the flow inserts the logic rows' taps itself, and it refuses a netlist that places `ogee__tap`.
-Every SLEEP, MODE0B and MODE1B pin must be driven by a block port, either straight or through `aobuf_4` cells, and each net must have one driver.
+Every SLEEP, MODE0B and MODE1B pin must be driven by a block port, either straight or through `aobuf_4` cells, and so must the input of every `aobuf_4`, whatever it drives. Each net must have one driver.
 
 `block/run.sh`, which `make block` calls, runs these steps and stops at the first that fails.
 
@@ -192,7 +192,7 @@ The number of logic rows must be even, so that the switch row is R0 and faces a 
 
 | Item | Rule |
 |---|---|
-| Switch row order | the larger half of the headers, then the `aobuf_4` cells, then the mode cells, then the other headers. `aobuf_4` cells sort by the pins they drive, headers and mode cells by cell name, and equal keys keep their order in the netlist. Instance names never count. |
+| Switch row order | the larger half of the headers, then the `aobuf_4` cells, then the mode cells, then the other headers. `aobuf_4` cells sort by the pins they drive, headers by their rated current and mode cells by cell name, and equal keys keep their order in the netlist. Instance names never count. |
 | Logic rows | the logic cells' area over half the area of one row less its taps (a utilisation of 0.5), rounded up to an even count, and at least 2 |
 | Taps | n = ceil(W / 28 µm) in each logic row of width W, tap k at the site nearest (k + 0.5) × W / n. Every gap left after detailed placement is filled with `ogee__tap`, so that each logic row's nwell stays whole. |
 | VPWR and VGND straps | met4, 3.2 µm wide at a 20.24 µm pitch, centred 5.0 µm (VPWR) and 9.7 µm (VGND) from the core's left edge, with met1 followpins and met1-to-met4 via stacks |
@@ -204,6 +204,7 @@ For n straps, strap k goes to the gap nearest (k + 0.5) × W / n.
 The plan takes the least n for which every span of the KAPWR line (between two straps, or from a row end to its nearest strap) carries at most 2.24 mA (0.8 µm at 2.8 mA/µm), and every strap carries at most 3.84 mA (its 8 via2 and 8 via3 cuts at 0.48 mA) for every cell between its neighbours.
 A cell that reaches into a span counts in full, and a cell under a strap counts on both sides.
 If no n meets both limits, the plan stops.
+The VPWR straps stand at their fixed pitch, so the plan only checks them: it stops if a span of the VPWR rail between two of them would carry more than 1.344 mA (0.48 µm at 2.8 mA/µm), or if the switch row is narrower than 12.9 µm, the least on which pdngen lays a VGND strap (its offset of 9.7 µm plus the strap's width) for the block's VGND port.
 The flow stops as well if a KAPWR strap would lie outside the core or within 1.5 µm of a VPWR or VGND strap that pdngen has laid.
 
 The VGND straps run to the die's edges, where pdngen makes them ports, and the VPWR straps stay inside the core.
@@ -240,8 +241,8 @@ After the whole run of `gated_block`, `make test` routes it with `make min-block
 
 | Check | What it holds |
 |---|---|
-| `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) is driven by a block port, either straight or through `aobuf_4` cells whose inputs trace back to a port the same way, with one driver on each net; it notes each row cell that the block does not use |
-| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies inside the core; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
+| `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) and of an `aobuf_4` is driven by a block port, either straight or through `aobuf_4` cells, with one driver on each net; it notes each row cell that the block does not use |
+| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
 In the run of `make test` at this landing (`make block` of `gated_block`), the plan put two KAPWR straps at 37.71 µm and 98.43 µm from the core's left edge.
@@ -257,7 +258,7 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
-| `make pytest` | the rule table, the generator's input errors, the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, and the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations (`tests/test_study.py`) |
+| `make pytest` | the rule table, the generator's input errors, the switch cells' latch-up reach (on hand-built layouts just inside and past it), the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, and the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations (`tests/test_study.py`) |
 | `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
 
 The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
