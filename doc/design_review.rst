@@ -471,7 +471,7 @@ exists in this landing, or which part of release 1 brings it.
      - The netlist check traced an ``aobuf_4`` input only on the way from a
        switch pin. An ``aobuf_4`` fed from an ``inv_1`` and driving an output
        port passed. In dream its input sits near the parked rail, and in the
-       reviewer's ngspice run, with assumed device sizes, a small hvt first
+       review's ngspice run, with assumed device sizes, a small hvt first
        stage drew about 2.5 µA from KAPWR, more than the 1.07 µA of the
        whole domain.
      - high
@@ -494,7 +494,7 @@ exists in this landing, or which part of release 1 brings it.
    * - 36
      - signoff's cell DRC places every row cell between taps, so a switch
        cell that lacks its own n-tap passes it. In Magic's full rules the
-       reviewer's test layout was clean with p-diffusion 14.90 µm from the
+       review's test layout was clean with p-diffusion 14.90 µm from the
        contact's edge and flagged at 14.95 µm, and clean again with a tap
        beside it. LU.2 (n-diffusion to p-tap) is hidden the same way.
      - medium
@@ -549,7 +549,7 @@ for through ``make block`` and the routed check: one of 8 logic rows, a minimal
 one, and the minimal one with a mode pin driven from a logic row.
 
 Rows 32 to 38 came from the review of the changed block flow and of the switch
-cells' n-taps. The reviewer read the brief, the plan and the changed sections of
+cells' n-taps. The review read the brief, the plan and the changed sections of
 the README, not the code, and ran Magic on small layouts of the kit's layers,
 ngspice on kit devices, and a model of the stated strap rules. The model left out
 the gap for a KAPWR strap at the row's left end, so its claim that a 13.34 µm row
