@@ -247,7 +247,7 @@ After the whole run of `gated_block`, `make test` routes it with `make min-block
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
 In the run of `make test` at this landing (`make block` of `gated_block`), the plan put two KAPWR straps at 37.71 µm and 98.43 µm from the core's left edge.
 The worst KAPWR line span carried 1.8 mA of 2.24 mA, the worst KAPWR strap 2.7 mA against its 3.84 mA of cuts, the worst VPWR rail span 0.9 mA of 1.344 mA and the worst VPWR strap 1.8 mA against its 2.9 mA of via cuts.
-That run placed 928 instances in `gated_block` and 185 in `min_block` (signoff's figure `routed_instances`), and its block stages took 4 s and 3 s on 8 cores.
+That run placed 928 instances in `gated_block` and 185 in `min_block` (signoff's figure `routed_instances`), and in the clean-clone CI runs of this landing the block stage took 4 to 5 s for `gated_block` and 3 s for `min_block` on 8 cores.
 
 The block's timing is not checked, because the flow reads no Liberty.
 Antennas are not checked either, since the cells' LEF gives no gate area for OpenROAD's `check_antennas`, and `signoff` does not judge antennas.
