@@ -214,6 +214,10 @@ foreach strap_x $kapwr_strap_x {
   }
 }
 step "KAPWR straps at $kapwr_strap_x um from the core's left edge"
+if {$stop_after eq "straps"} {
+  step "stop after the strap checks"
+  exit 0
+}
 
 # lay the plan's cuts in two rows at the cut layers' least pitch, 0.4 um, within the strap and
 # its 0.065 um of met4 around a via3 cut

@@ -544,9 +544,14 @@ receiver, and fixes 22 and 24 were made in the block flow after that review.
 
 Row 26 came from a check of the Liberty files against the kit's lpflow cells.
 
-Rows 27 to 31 came from running three blocks that the flow was not written
-for through ``make block`` and the routed check: one of 8 logic rows, a minimal
-one, and the minimal one with a mode pin driven from a logic row.
+Rows 27 to 31 came from the runs reported with the repair of the block flow
+(Repair: the block flow takes a user's own gated block): three blocks that the
+flow was not written for, one of 8 logic rows, a minimal one, and the minimal
+one with a mode pin driven from a logic row, run through ``make block`` and the
+routed check. The figures of rows 28 and 30 are those runs'. This landing
+repeated two of the cases: ``min_block`` with ``mmhead_2m`` as it was drawn gave
+the 2 LU.3 errors of row 29, and the mode pin from a logic row is the test of
+row 27.
 
 Rows 32 to 38 came from the review of the changed block flow and of the switch
 cells' n-taps. The review read the brief, the plan and the changed sections of

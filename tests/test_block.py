@@ -26,8 +26,8 @@ def need_lef():
 
 # orientation of the switch row
 
-def floorplan(case, out):
-    """Run the flow up to its orientation check on the committed block's plan with a case's lines appended."""
+def floorplan(case, out, stop_after="floorplan"):
+    """Run the flow up to a step on the committed block's plan with a case's lines appended."""
     if not shutil.which("openroad"):
         pytest.fail("openroad is not installed")
     need_lef()
@@ -35,7 +35,7 @@ def floorplan(case, out):
     assert plan_module.main([str(ROOT / "block" / "gated_block.v"), "--top", "gated_block", "--lef", str(LEF),
                              "--out", str(plan)]) == 0
     plan.write_text(plan.read_text() + case.read_text())
-    environment = dict(os.environ, OGEE_BLOCK_PLAN=str(plan), OGEE_STOP_AFTER="floorplan", OGEE_BLOCK_OUT=str(out))
+    environment = dict(os.environ, OGEE_BLOCK_PLAN=str(plan), OGEE_STOP_AFTER=stop_after, OGEE_BLOCK_OUT=str(out))
     return subprocess.run(["openroad", "-exit", "-no_init", "block/flow.tcl"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
 
@@ -51,6 +51,23 @@ def test_even_logic_rows_pass(tmp_path):
     result = floorplan(CASES / "even_rows.tcl", tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "switch row ROW_2 is R0" in result.stdout
+
+
+@pytest.mark.parametrize("case, message", [
+    ("strap_outside.tcl", "the KAPWR strap at 140.98 um lies outside the core (0 to 141.68 um)"),
+    ("strap_on_vpwr.tcl", "the KAPWR strap at 5.0 um is within 1.5 um of a VPWR strap"),
+])
+def test_flow_stops_on_a_misplaced_kapwr_strap(tmp_path, case, message):
+    result = floorplan(CASES / case, tmp_path, stop_after="straps")
+    print(result.stdout[-2000:])
+    assert result.returncode != 0
+    assert message in result.stdout
+
+
+def test_flow_takes_the_strap_one_pitch_inside(tmp_path):
+    result = floorplan(CASES / "strap_inside.tcl", tmp_path, stop_after="straps")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "KAPWR straps at 120.74 um" in result.stdout
 
 
 # netlist

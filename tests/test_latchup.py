@@ -257,3 +257,12 @@ def test_gap_tap_needs_difftap_3_each_side(gap, fits):
         assert taps == [round(left + KIT["difftap.3"], 4)]
     else:
         assert taps == []
+
+
+@pytest.mark.parametrize("well", [True, False], ids=["no p-diffusion", "no nwell"])
+def test_cell_with_nothing_to_measure_fails(well):
+    cv = hand_cell("nothing", [LEFT_TAP], [] if well else [(1.0, 3.0)])
+    if not well:
+        cv.cell.filter([layers.NWELL])
+    with pytest.raises(RuleError, match="finds no p-diffusion in an nwell"):
+        latchup.check(cv)

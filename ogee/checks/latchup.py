@@ -108,6 +108,10 @@ def check(canvas):
     """Refuse a cell with p-diffusion out of LU.3 reach of every n-tap contact; return the greatest distance."""
     reach = latchup_reach()
     far, piece = greatest(canvas.cell)
+
+    # refuse a cell with nothing to measure, so that a misread layer never passes
+    if piece is None:
+        raise RuleError(f"{canvas.name}: the latch-up check finds no p-diffusion in an nwell")
     if far == math.inf:
         raise RuleError(f"{canvas.name}: p-diffusion at x {piece[0]:.3f} to {piece[2]:.3f} um has no n-tap contact "
                         f"in its nwell (LU.3)")

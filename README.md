@@ -182,7 +182,7 @@ Every SLEEP, MODE0B and MODE1B pin must be driven by a block port, either straig
 5. `block/stream.py` streams the GDS, and refuses placed cells whose outlines overlap, which is the sign of a cell missing from the LEF.
 6. `ogee.checks.block_power` checks the supply ports and the electromigration of the switch row's rails and straps on `power.txt`.
 
-You can run the flow up to its orientation check alone with `OGEE_STOP_AFTER=floorplan`.
+You can run the flow up to its orientation check alone with `OGEE_STOP_AFTER=floorplan`, or up to its KAPWR strap checks with `OGEE_STOP_AFTER=straps`.
 
 ### Floorplan
 
