@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from ogee import circuits
-from ogee.cells import aobuf, logic, switch
+from ogee.cells import buffer, fill, logic, switch, tie
 from ogee.rules import RuleError
 from ogee.views.cdl import write_cdl
 from ogee.views.lef import lef_text, site_lef_text
@@ -16,13 +16,18 @@ DRAWERS = {
     "inv_1": logic.inv_1,
     "tap": logic.tap,
     "mmhead_2m": switch.mmhead_2m,
-    "aobuf_4": aobuf.aobuf,
+    "aobuf_4": buffer.buffer,
+    "buf_2": buffer.buffer,
+    "tiehi": tie.tie,
+    "tielo": tie.tie,
 }
 
 
 def drawer(circuit):
     if circuit.name.startswith("header_x"):
         return switch.header
+    if circuit.name.startswith("fill"):
+        return fill.fill
     return DRAWERS[circuit.name]
 
 

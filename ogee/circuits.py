@@ -105,14 +105,59 @@ def mmhead_2m(dream=DREAM, sleep=SLEEP):
     ], row="switch", always_on=True, switched_output=True, rated_ma=0.3)
 
 
+# Two-stage buffers as (first-stage n W, first-stage p W, second-stage n W, second-stage p W, second-stage fingers)
+BUF_2 = (0.42, 0.64, 0.65, 1.0, 2)
+AOBUF_4 = (0.65, 1.0, 0.65, 1.26, 4)
+
+
+def buffer(name, sizes, p_model, always_on):
+    """Return a two-stage buffer X = A: logic-row on VPWR with VPB and VNB, or always-on on KAPWR with its own ties."""
+    n1, p1, n2, p2, fingers = sizes
+    if always_on:
+        supply, n_body, p_body = "KAPWR", "VGND", "KAPWR"
+        power = [("KAPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND"), ("VPWR", "INOUT", "POWER")]
+    else:
+        supply, n_body, p_body = "VPWR", "VNB", "VPB"
+        power = LOGIC_POWER
+    return Circuit(name, [("A", "INPUT", "SIGNAL")] + power + [("X", "OUTPUT", "SIGNAL")], [
+        Device("MN1", "nfet_01v8", "N1", "A", "VGND", n_body, n1, GATE_L),
+        Device("MP1", p_model, "N1", "A", supply, p_body, p1, GATE_L),
+        Device("MN2", "nfet_01v8", "X", "N1", "VGND", n_body, n2, GATE_L, fingers),
+        Device("MP2", p_model, "X", "N1", supply, p_body, p2, GATE_L, fingers),
+    ], row="switch" if always_on else "logic", always_on=always_on, function="A")
+
+
+def buf_2():
+    return buffer("buf_2", BUF_2, "pfet_01v8", always_on=False)
+
+
 def aobuf_4():
-    return Circuit("aobuf_4", [("A", "INPUT", "SIGNAL"), ("KAPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND"),
-                               ("VPWR", "INOUT", "POWER"), ("X", "OUTPUT", "SIGNAL")], [
-        Device("MN1", "nfet_01v8", "N1", "A", "VGND", "VGND", 0.65, GATE_L),
-        Device("MP1", "pfet_01v8_hvt", "N1", "A", "KAPWR", "KAPWR", 1.0, GATE_L),
-        Device("MN2", "nfet_01v8", "X", "N1", "VGND", "VGND", 0.65, GATE_L, 4),
-        Device("MP2", "pfet_01v8_hvt", "X", "N1", "KAPWR", "KAPWR", 1.26, GATE_L, 4),
-    ], row="switch", always_on=True, function="A")
+    return buffer("aobuf_4", AOBUF_4, "pfet_01v8_hvt", always_on=True)
+
+
+def tie(level):
+    """Return a tie cell: a diode-connected device holds the other device's gate, so no gate meets a rail."""
+    if level == "hi":
+        devices = [Device("MN", "nfet_01v8", "N", "N", "VGND", "VNB", 0.42, GATE_L),
+                   Device("MP", "pfet_01v8", "HI", "N", "VPWR", "VPB", 0.42, GATE_L)]
+        return Circuit("tiehi", [("HI", "OUTPUT", "SIGNAL")] + LOGIC_POWER, devices, function="1")
+    if level == "lo":
+        devices = [Device("MN", "nfet_01v8", "LO", "N", "VGND", "VNB", 0.42, GATE_L),
+                   Device("MP", "pfet_01v8", "N", "N", "VPWR", "VPB", 0.42, GATE_L)]
+        return Circuit("tielo", [("LO", "OUTPUT", "SIGNAL")] + LOGIC_POWER, devices, function="0")
+    raise RuleError(f"a tie cell gives hi or lo, not {level!r}")
+
+
+FILL_SITES = (1, 2, 4)
+
+
+def fill(sites, switch_row=False):
+    """Return a fill of a logic row, or with switch_row the fill of a switch row that carries the KAPWR track."""
+    if sites not in FILL_SITES:
+        raise RuleError(f"fills are {', '.join(map(str, FILL_SITES))} sites wide, not {sites!r}")
+    if switch_row:
+        return Circuit(f"fillkapwr_{sites}", list(POWER), row="switch", always_on=True)
+    return Circuit(f"fill_{sites}", list(LOGIC_POWER))
 
 
 BUILDERS = {
@@ -121,6 +166,11 @@ BUILDERS = {
     "header_x4": lambda: header(4),
     "mmhead_2m": mmhead_2m,
     "aobuf_4": aobuf_4,
+    "buf_2": buf_2,
+    "tiehi": lambda: tie("hi"),
+    "tielo": lambda: tie("lo"),
+    **{f"fill_{sites}": (lambda sites=sites: fill(sites)) for sites in FILL_SITES},
+    **{f"fillkapwr_{sites}": (lambda sites=sites: fill(sites, switch_row=True)) for sites in FILL_SITES},
 }
 
 CELLS = list(BUILDERS)

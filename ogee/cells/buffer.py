@@ -1,4 +1,4 @@
-"""Always-on buffer."""
+"""Two-stage buffers: buf_2 in a logic row and the always-on aobuf_4."""
 
 from ogee import layers
 from ogee.cells.stack import column_pitch, contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li
@@ -10,7 +10,7 @@ from ogee.rules import KIT, TEMPLATE, snap
 T = TEMPLATE
 
 
-def aobuf(circuit):
+def buffer(circuit):
     n1 = circuit.device("MN1")
     p1 = circuit.device("MP1")
     n2 = circuit.device("MN2")
