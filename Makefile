@@ -3,7 +3,6 @@ PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/ogee.toml
-CELLS := inv_1 tap header_x4 mmhead_2m aobuf_4
 TIMED := sh tools/timed.sh
 
 # the block that make block routes; the second block of make test is the minimal test case
@@ -11,7 +10,7 @@ NETLIST ?= block/gated_block.v
 TOP ?= gated_block
 MIN_NETLIST := tests/cases/block/min_block.v
 
-.PHONY: all setup cells extract lib verilog study block min-block signoff test pytest check-supply views clean
+.PHONY: all setup cells extract lib verilog study block min-block signoff test pytest check-supply compare views clean
 
 all: verilog
 
@@ -22,13 +21,13 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 cells: setup
-	$(TIMED) cells $(PY) -m ogee.build --out build $(CELLS)
+	$(TIMED) cells $(PY) -m ogee.build --out build
 
 extract: cells
 	$(TIMED) extract signoff extract $(CONFIG)
 
 lib: extract
-	$(TIMED) lib $(PY) -m ogee.char.run --out build $(CELLS)
+	$(TIMED) lib $(PY) -m ogee.char.run --out build
 
 verilog: lib
 	$(TIMED) verilog $(PY) -m ogee.views.verilog --lib build/lib/ogee_tt.lib --out build/verilog
@@ -53,13 +52,17 @@ min-block: cells
 check-supply: cells
 	$(PY) -m ogee.checks.supply_track build/gds
 
+# hold aobuf_4 to the kit's lpflow_clkbufkapwr_4 in the tt Liberty
+compare: lib
+	$(TIMED) compare $(PY) -m ogee.checks.kit_compare build/lib/ogee_tt.lib
+
 signoff: verilog block study
 	$(TIMED) signoff signoff run $(CONFIG)
 
 pytest: verilog block study
 	$(TIMED) pytest $(PY) -m pytest -v tests
 
-test: signoff pytest min-block
+test: signoff compare pytest min-block
 
 # copy the rebuilt views over the committed ones
 views: verilog study

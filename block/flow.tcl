@@ -35,11 +35,14 @@ set out_dir [env_or OGEE_BLOCK_OUT build/block/$top]
 file mkdir $out_dir
 
 set tech_lef $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-set cells {inv_1 tap header_x4 mmhead_2m aobuf_4}
+set cell_lefs [lsort [glob -nocomplain $lef_dir/ogee__*.lef]]
+if {[llength $cell_lefs] == 0} {
+  stop_flow "no cell LEF in $lef_dir; run make cells"
+}
 
 # read the kit's technology and the cells
-step "read $tech_lef and the cells' LEF from $lef_dir"
-foreach path [concat [list $tech_lef $lef_dir/ogee_site.lef] [lmap cell $cells {string cat $lef_dir/ogee__$cell.lef}]] {
+step "read $tech_lef and [llength $cell_lefs] cells' LEF from $lef_dir"
+foreach path [concat [list $tech_lef $lef_dir/ogee_site.lef] $cell_lefs] {
   if {![file exists $path]} {
     stop_flow "missing $path"
   }
@@ -292,9 +295,9 @@ step "detailed placement"
 detailed_placement
 check_placement -verbose
 
-# fill the logic rows' gaps with taps, so that their wells stay whole
-step "fill logic-row gaps with taps"
-filler_placement -prefix fill_tap_ ogee__tap
+# fill the logic rows' gaps, so that their wells and implants stay whole
+step "fill logic-row gaps"
+filler_placement -prefix filler_ {ogee__fill_4 ogee__fill_2 ogee__fill_1}
 global_connect
 check_placement -verbose
 

@@ -7,7 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ["inv_1", "tap", "header_x4", "mmhead_2m", "aobuf_4"]
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ogee.circuits import CELLS  # noqa: E402
 
 # prBoundary, drawn over every cell outline (the DEF's die area is on it too, at the top)
 OUTLINE = (235, 4)

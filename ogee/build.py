@@ -42,7 +42,7 @@ def build(circuit_list, out):
     drawn = []
     for circuit in circuit_list:
         canvas = draw(circuit)
-        drawn.append((circuit, canvas, lef_text(canvas.cell, circuit.ports)))
+        drawn.append((circuit, canvas, lef_text(canvas.cell, circuit.ports, circuit.lef_class)))
 
     for folder in ("gds", "lef", "cdl"):
         (out / folder).mkdir(parents=True, exist_ok=True)

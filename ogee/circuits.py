@@ -31,6 +31,7 @@ class Circuit:
     switched_output: bool = False
     rated_ma: float = 0.0
     function: str = ""
+    lef_class: str = "CORE"
 
     @property
     def full_name(self):
@@ -105,9 +106,11 @@ def mmhead_2m(dream=DREAM, sleep=SLEEP):
     ], row="switch", always_on=True, switched_output=True, rated_ma=0.3)
 
 
-# Two-stage buffers as (first-stage n W, first-stage p W, second-stage n W, second-stage p W, second-stage fingers)
+# Two-stage buffers as (first-stage n W, first-stage p W, second-stage n W, second-stage p W, second-stage fingers).
+# buf_2 takes the widths of the kit's buf_2. aobuf_4 fits 6 sites with three fingers; its wide first stage keeps both
+# delays under lpflow_clkbufkapwr_4's at tt with about the same energy.
 BUF_2 = (0.42, 0.64, 0.65, 1.0, 2)
-AOBUF_4 = (0.65, 1.0, 0.65, 1.26, 4)
+AOBUF_4 = (0.42, 1.33, 0.5, 1.2, 3)
 
 
 def buffer(name, sizes, p_model, always_on):
@@ -156,8 +159,8 @@ def fill(sites, switch_row=False):
     if sites not in FILL_SITES:
         raise RuleError(f"fills are {', '.join(map(str, FILL_SITES))} sites wide, not {sites!r}")
     if switch_row:
-        return Circuit(f"fillkapwr_{sites}", list(POWER), row="switch", always_on=True)
-    return Circuit(f"fill_{sites}", list(LOGIC_POWER))
+        return Circuit(f"fillkapwr_{sites}", list(POWER), row="switch", always_on=True, lef_class="CORE SPACER")
+    return Circuit(f"fill_{sites}", list(LOGIC_POWER), lef_class="CORE SPACER")
 
 
 BUILDERS = {

@@ -85,9 +85,9 @@ def switch_order(netlist):
     """Return the switch row's instances left to right.
 
     Half the headers (the larger half) come first, then the always-on buffers, then the mode
-    cells, then the other headers. Buffers sort by the pins they drive, headers by their rated
-    current, mode cells by cell name, and equal keys keep their order in the netlist; instance
-    names never count.
+    cells, then the fills, then the other headers. Buffers sort by the pins they drive, headers
+    by their rated current, mode cells and fills by cell name, and equal keys keep their order in
+    the netlist; instance names never count.
     """
     loads = {}
     for cell, name, pins in netlist.instances:
@@ -95,21 +95,23 @@ def switch_order(netlist):
         for pin in signal_inputs(circuit):
             if pins.get(pin):
                 loads.setdefault(pins[pin], []).append(pin)
-    headers, buffers, modes = [], [], []
+    headers, buffers, modes, fills = [], [], [], []
     for position, (cell, name, pins) in enumerate(netlist.instances):
         circuit = block_netlist.circuit_of(cell)
         if circuit.row != "switch":
             continue
-        if not circuit.switched_output:
+        if not circuit.devices:
+            fills.append(((cell, position), name))
+        elif not circuit.switched_output:
             driven = [loads.get(net, []) for pin, net in pins.items() if net and pin not in signal_inputs(circuit)]
             buffers.append(((tuple(sorted(pin for group in driven for pin in group)), position), name))
         elif signal_inputs(circuit) == ["SLEEP"]:
             headers.append(((circuit.rated_ma, cell, position), name))
         else:
             modes.append(((cell, position), name))
-    headers, buffers, modes = ([name for _, name in sorted(group)] for group in (headers, buffers, modes))
+    headers, buffers, modes, fills = ([name for _, name in sorted(group)] for group in (headers, buffers, modes, fills))
     left = math.ceil(len(headers) / 2)
-    return headers[:left] + buffers + modes + headers[left:]
+    return headers[:left] + buffers + modes + fills + headers[left:]
 
 
 def logic_rows(area_um2, row_width_um, tap_width_um):

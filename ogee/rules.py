@@ -52,6 +52,7 @@ KIT = {
     "licon.8": 0.05,    # poly around its contact
     "licon.8a": 0.08,   # the same, on one pair of sides
     "licon.11": 0.055,  # diffusion contact to gate
+    "licon.11a": 0.05,  # the same, inside areaid.sc
     "licon.13": 0.09,   # diffusion contact to npc
     "licon.14": 0.19,   # poly contact to diffusion
     "licon.9": 0.235,   # poly contact to p-diffusion (with psd.5a, as Magic checks it)

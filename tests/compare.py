@@ -223,12 +223,12 @@ def model_card(device, w, l, corner):
     if subckt not in models.cards:
         raise ModelError(f"no model cards for {subckt} at {corner}")
 
-    # pick the bin, limits in metres
-    width, length = w * 1e-6, l * 1e-6
+    # Pick the bin in whole nanometres, because 0.42 um in metres falls a rounding step under a wmin of 4.2e-07.
+    width, length = round(w * 1e3), round(l * 1e3)
     chosen = []
     for line in models.cards[subckt]:
         card = {name.lower(): value for name, value in PAIR.findall(line)}
-        limits = [evaluate(card[name], models.params) for name in ("lmin", "lmax", "wmin", "wmax")]
+        limits = [round(evaluate(card[name], models.params) * 1e9) for name in ("lmin", "lmax", "wmin", "wmax")]
         if limits[0] <= length < limits[1] and limits[2] <= width < limits[3]:
             chosen.append((line.split()[1], card))
     if len(chosen) != 1:

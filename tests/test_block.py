@@ -54,7 +54,7 @@ def test_even_logic_rows_pass(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("strap_outside.tcl", "the KAPWR strap at 147.42 um lies outside the core (0 to 148.12 um)"),
+    ("strap_outside.tcl", "the KAPWR strap at 146.5 um lies outside the core (0 to 147.2 um)"),
     ("strap_on_vpwr.tcl", "the KAPWR strap at 5.0 um is within 1.5 um of a VPWR strap"),
 ])
 def test_flow_stops_on_a_misplaced_kapwr_strap(tmp_path, case, message):
@@ -67,7 +67,7 @@ def test_flow_stops_on_a_misplaced_kapwr_strap(tmp_path, case, message):
 def test_flow_takes_the_strap_one_pitch_inside(tmp_path):
     result = floorplan(CASES / "strap_inside.tcl", tmp_path, stop_after="straps")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "KAPWR straps at 147.22 um" in result.stdout
+    assert "KAPWR straps at 146.3 um" in result.stdout
 
 
 # netlist
@@ -117,6 +117,28 @@ def test_mode_pin_from_logic_row_fails():
     failures = netlist_failures("mode_from_logic.v")
     assert len(failures) == 1
     assert "MODE1B" in failures[0] and "mode1b_inv (ogee__inv_1)" in failures[0]
+
+
+def test_mode_pin_from_tiehi_fails():
+    failures = netlist_failures("mode_from_tiehi.v")
+    print(failures)
+    assert failures == ["mmhead (ogee__mmhead_2m) MODE0B: net mode0b is driven by tie cell mode0b_tie (ogee__tiehi), "
+                        "whose level falls with its logic row's supply in sleep; tie it at a block port instead"]
+
+
+def test_sleep_buffer_from_tielo_fails():
+    failures = netlist_failures("sleep_from_tielo.v")
+    print(failures)
+    assert len(failures) == 2
+    assert all("sleep_buf (ogee__aobuf_4) input A: net sleep_low is driven by tie cell sleep_tie (ogee__tielo)"
+               in failure for failure in failures)
+
+
+def test_tie_cells_drive_only_logic_in_the_block():
+    netlist = block_netlist.read_netlist(ROOT / "block" / "gated_block.v")
+    ties = [name for cell, name, _ in netlist.instances if block_netlist.is_tie(block_netlist.circuit_of(cell))]
+    assert sorted(ties) == ["const_hi_tie", "const_lo_tie"]
+    assert block_netlist.check(netlist) == []
 
 
 def test_aobuf_fed_from_logic_row_fails():
@@ -193,12 +215,13 @@ def test_logic_rows_round_up_to_an_even_count(needed, rows):
 
 
 def logic_netlist(path, inverters):
-    """Write the minimal block with a chain of the given number of inv_1."""
+    """Write the minimal block with a chain of the given number of inv_1 between its inv_1 and its buf_2."""
     text = (CASES / "min_block.v").read_text()
     chain = [f"  ogee__inv_1 chain_{index} (.A(n{index}), .Y(n{index + 1}));" for index in range(inverters)]
-    chain.append(f"  ogee__inv_1 last (.A(n{inverters}), .Y(y));")
-    text = text.replace("  ogee__inv_1 inv (.A(a), .Y(y));", "  ogee__inv_1 inv (.A(a), .Y(n0));\n" + "\n".join(chain))
-    text = text.replace("  wire sleep;", "  wire sleep, " + ", ".join(f"n{index}" for index in range(inverters + 1)) + ";")
+    text = text.replace("  ogee__buf_2 out_buf (.A(n), .X(y));",
+                        "\n".join(chain) + f"\n  ogee__buf_2 out_buf (.A(n{inverters}), .X(y));")
+    text = text.replace("  ogee__inv_1 inv (.A(a), .Y(n));", "  ogee__inv_1 inv (.A(a), .Y(n0));")
+    text = text.replace("  wire sleep, n;", "  wire sleep, " + ", ".join(f"n{index}" for index in range(inverters + 1)) + ";")
     path.write_text(text)
     return block_netlist.read_netlist(path)
 
@@ -210,11 +233,11 @@ def test_netlist_logic_sets_the_rows(tmp_path, needed, rows):
     inverter = 1.38 * TEMPLATE["row_height"]
     usable = base["row_width"] - len(base["tap_sites"]) * 0.46
     per_row = plan_module.PLAN["utilisation"] * usable * TEMPLATE["row_height"]
-    inverters = round(needed * per_row / inverter)
-    netlist = logic_netlist(tmp_path / "logic.v", inverters - 2)
+    inverters = round((needed * per_row - base["logic_area"]) / inverter)
+    netlist = logic_netlist(tmp_path / "logic.v", inverters)
     assert block_netlist.check(netlist) == []
     result = plan_module.plan(netlist, "min_block", LEF)
-    print(f"{inverters} inv_1: {result['rows_needed']:.3f} rows needed, {result['logic_rows']} rows")
+    print(f"{inverters} more inv_1: {result['rows_needed']:.3f} rows needed, {result['logic_rows']} rows")
     assert abs(result["rows_needed"] - needed) < 0.05
     assert result["logic_rows"] == rows
 
@@ -255,17 +278,20 @@ def test_switch_row_puts_half_the_headers_each_side_of_the_buffers_and_mode_cell
     need_lef()
     result = planned(block_netlist.read_netlist(ROOT / "block" / "gated_block.v"), "gated_block")
     masters = [cell for cell, _ in instance_order(result)]
-    assert masters == ["ogee__header_x4"] * 6 + ["ogee__aobuf_4"] * 3 + ["ogee__mmhead_2m"] + ["ogee__header_x4"] * 6
+    assert masters == (["ogee__header_x4"] * 6 + ["ogee__aobuf_4"] * 3 + ["ogee__mmhead_2m"]
+                       + ["ogee__fillkapwr_1", "ogee__fillkapwr_2", "ogee__fillkapwr_4"] + ["ogee__header_x4"] * 6)
 
     # the buffers sort by the pins they drive, not by their names
     pins = [dict(pins)["X"] for cell, pins in instance_order(result) if cell == "ogee__aobuf_4"]
     assert pins == ["mode0b", "mode1b", "sleep"]
 
 
-def test_minimal_block_puts_mmhead_at_the_row_end():
+def test_minimal_block_puts_the_fills_at_the_row_end():
     need_lef()
     result = planned(read_case("min_block.v"), "min_block")
-    assert [cell for cell, _ in instance_order(result)] == ["ogee__header_x4", "ogee__aobuf_4", "ogee__mmhead_2m"]
+    assert [cell for cell, _ in instance_order(result)] == ["ogee__header_x4", "ogee__aobuf_4", "ogee__mmhead_2m",
+                                                            "ogee__fillkapwr_1", "ogee__fillkapwr_2",
+                                                            "ogee__fillkapwr_4"]
 
 
 @pytest.mark.parametrize("name, top, message", [

@@ -1,6 +1,7 @@
 """Characteriser tests."""
 
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -8,10 +9,11 @@ import pytest
 
 from ogee import circuits
 from ogee.char import corners as grid
-from ogee.char import decks, run
+from ogee.char import decks, results, run
 from ogee.char.readers import ReadError, figures
 from ogee.char.results import FigureError, Leakage, capacitance, leakage_extremes, leakage_figure
 from ogee.views import liberty, libread
+from ogee.views.cdl import cdl_text
 
 CASES = Path(__file__).parent / "cases" / "char"
 TT = grid.Corner("tt", "tt", 1.8, 25)
@@ -307,3 +309,97 @@ def test_dream_state_leakage_near_snore_at_ss():
     dream = states["!MODE0B&MODE1B&SLEEP"]
     print(f"ss: snore {snore:.4g} nW, dream {dream:.4g} nW")
     assert dream >= 0.1 * snore
+
+
+# cells with no input: leakage only
+
+def tie_run(plan, currents, done=True):
+    """Return the printed leakage of a plan's one state, each source drawing the same current in both runs."""
+    lines = ["Circuit: * a run of the tests"]
+    for run_index in range(2):
+        for label in plan["probes"]:
+            lines.append(f"ogee leak.none.g{run_index}.{label} = {currents.get(label, 0.0):g}")
+    if done:
+        lines.append("ogee done = 1")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name, output", [("tiehi", "HI"), ("tielo", "LO")])
+def test_tie_deck_is_leakage_only(name, output):
+    text, plan = decks.deck(circuits.circuit(name), TT, "cell.spice", "models.lib")
+    print(f"{name}: states {[state['key'] for state in plan['states']]}, probes {plan['probes']}")
+    assert [state["key"] for state in plan["states"]] == ["none"]
+    assert plan["arcs"] == [] and plan["probes"] == ["VGND", "VNB", "VPB", "VPWR"]
+    assert "tran " not in text and "Vi_" not in text
+    assert text.count("\nop\n") == 2
+    assert f"Cl_{output} {output} 0 1f" in text
+
+
+@pytest.mark.parametrize("function", ["A", "1x", "", "!1"])
+def test_cell_without_input_needs_a_constant(function):
+    circuit = circuits.circuit("tiehi")
+    circuit.function = function
+    with pytest.raises(decks.DeckError) as error:
+        decks.deck(circuit, TT, "cell.spice", "models.lib")
+    print(f"function {function!r}: {error.value}")
+
+
+def test_tie_leakage_from_a_printed_run():
+    circuit = circuits.circuit("tielo")
+    _, plan = decks.deck(circuit, TT, "none.spice", "none.lib")
+    text = tie_run(plan, {"VPWR": -2e-12, "VGND": 1.5e-12, "VNB": 0.5e-12})
+    result = results.measure(circuit, TT, plan, text, "printed run")
+    print("tielo:", result.leakage, result.points, "points")
+    assert [(state.when, state.bound) for state in result.leakage] == [("", False)]
+    assert result.leakage[0].nw == pytest.approx(2e-12 * 1.8 * 1e9)
+    assert result.arcs == [] and result.capacitance == {} and result.points == 1
+
+
+@pytest.mark.parametrize("change, error, message", [
+    (lambda text: text.replace("ogee leak.none.g1.VPWR = -2e-12\n", ""), ReadError, "no figure leak.none.g1.VPWR"),
+    (lambda text: text.replace("g0.VGND = 2e-12", "g0.VGND = 2e-l2"), ReadError, "no number"),
+    (lambda text: text.replace("ogee done = 1\n", ""), ReadError, "stopped before its last line"),
+    (lambda text: re.sub(r"g1\.(VPWR|VGND) = (-?)2e-12", r"g1.\1 = \g<2>2.1e-12", text), FigureError,
+     "at ten times gmin"),
+], ids=["missing", "garbled", "truncated", "gmin guard"])
+def test_bad_tie_run_fails(change, error, message):
+    circuit = circuits.circuit("tiehi")
+    _, plan = decks.deck(circuit, TT, "none.spice", "none.lib")
+    text = change(tie_run(plan, {"VPWR": -2e-12, "VGND": 2e-12}))
+    with pytest.raises(error, match=message) as raised:
+        results.measure(circuit, TT, plan, text, "printed run")
+    print(raised.value)
+
+
+def test_tie_deck_runs_in_ngspice(tmp_path):
+    # the tie cells are not drawn yet, so their schematic stands in for the extracted netlist
+    circuit = circuits.circuit("tiehi")
+    netlist = tmp_path / f"{circuit.full_name}.spice"
+    netlist.write_text(cdl_text(circuit))
+    result = run.run_one(circuit, TT, netlist, tmp_path / "run", grid.models())
+    state, = result.leakage
+    print(f"tiehi at tt from its schematic: {state.nw:.4g} nW, bound {state.bound}")
+    assert state.when == "" and state.nw > 0
+    assert "leak.none.g1.VPWR" in (tmp_path / "run" / "char.log").read_text()
+
+
+def stand_in_lef(folder, cell, sites):
+    (folder / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE {0.46 * sites:.2f} BY 4.08 ;\nEND {cell}\n")
+
+
+def test_cells_without_devices_are_not_simulated(tmp_path, capsys):
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    for sites in (1, 2, 4):
+        stand_in_lef(lef, f"ogee__fill_{sites}", sites)
+        stand_in_lef(lef, f"ogee__fillkapwr_{sites}", sites)
+    names = [f"{kind}_{sites}" for kind in ("fill", "fillkapwr") for sites in (1, 2, 4)]
+    status = run.main([*names, "--corners", "tt", "--extracted", str(tmp_path / "none"), "--lef", str(lef),
+                       "--out", str(tmp_path)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert printed.count("has no devices, so it is not simulated") == 6
+    assert not (tmp_path / "char").exists()
+    library = libread.read_liberty(tmp_path / "lib" / "ogee_tt.lib")
+    assert libread.cell_names(library) == [f"ogee__{name}" for name in names]

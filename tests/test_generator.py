@@ -101,3 +101,23 @@ def test_series_two_cell_passes_own_checks(tmp_path):
     problems = supply_track.check_cell(tmp_path / "gds" / f"{circuit.full_name}.gds", circuit.name, True)
     print(f"{circuit.full_name}: supply track {problems or 'clean'}")
     assert problems == []
+
+
+@pytest.mark.parametrize("name, sites", [("buf_2", 4), ("aobuf_4", 6)])
+def test_buffer_width(name, sites):
+    canvas = build.draw(circuits.circuit(name))
+    print(f"{canvas.name}: {canvas.sites} sites")
+    assert canvas.sites == sites
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ((0.42, 1.33, 0.5, 1.2, 1), "at least 2 fingers"),
+    ((0.42, 1.33, 0.8, 1.2, 3), "MN2 W = 0.800 um is past the 0.74 um n-diffusion window"),
+    ((0.42, 1.33, 0.5, 1.6, 3), "MP2 W = 1.600 um leaves no room for the output bar"),
+])
+def test_buffer_past_its_bounds_refused(tmp_path, sizes, message):
+    circuit = circuits.buffer("aobuf_4", sizes, "pfet_01v8_hvt", always_on=True)
+    with pytest.raises(RuleError, match=message) as error:
+        build.build([circuit], tmp_path)
+    print(f"aobuf_4 at {sizes}: {error.value}")
+    assert written(tmp_path) == []

@@ -11,7 +11,9 @@ from ogee.draw import Canvas
 from ogee.rules import EPS, GRID, KIT, TEMPLATE, RuleError, latchup_reach
 
 T = TEMPLATE
-SWITCH_CELLS = [name for name in circuits.CELLS if circuits.circuit(name).row == "switch"]
+# switch-row fills have no diffusion, so LU.3 has nothing to measure in them
+SWITCH_CELLS = [name for name in circuits.CELLS
+                if circuits.circuit(name).row == "switch" and circuits.circuit(name).devices]
 
 # cells of release 1b that the same routine draws
 LATER_CELLS = ["header_x1", "header_x16"]

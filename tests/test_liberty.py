@@ -1,5 +1,7 @@
 """Liberty writer tests."""
 
+from pathlib import Path
+
 import pytest
 
 from ogee import circuits
@@ -220,3 +222,125 @@ def test_inverter_tables_from_a_printed_run_keep_rows_and_columns():
     assert float(pin.attribute("rise_capacitance")) == pytest.approx(0.0023)
     assert float(pin.attribute("fall_capacitance")) == pytest.approx(0.0019)
 
+
+
+# tie and fill cells
+
+FILLS = [f"{kind}_{sites}" for kind in ("fill", "fillkapwr") for sites in (1, 2, 4)]
+
+
+def tie_figures(name, nw):
+    figures = CellFigures(f"ogee__{name}", TT.name)
+    figures.leakage = [Leakage("", nw)]
+    return figures
+
+
+@pytest.fixture(scope="module")
+def lef_folder(tmp_path_factory):
+    """Return a LEF folder with the committed cells and SIZE-only stand-ins for the cells not drawn yet."""
+    folder = tmp_path_factory.mktemp("lef")
+    for path in sorted(Path(LEF).glob("*.lef")):
+        (folder / path.name).write_text(path.read_text())
+    for name, sites in [("tiehi", 3), ("tielo", 3)] + [(name, int(name[-1])) for name in FILLS]:
+        (folder / f"ogee__{name}.lef").write_text(f"MACRO ogee__{name}\n  SIZE {0.46 * sites:.2f} BY 4.08 ;\nEND\n")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def physical(lef_folder):
+    measured = {("tiehi", "tt"): tie_figures("tiehi", 0.0021), ("tielo", "tt"): tie_figures("tielo", 0.0034)}
+    text = liberty.library_text(["tiehi", "tielo", "tap"] + FILLS, TT, measured, lef_folder)
+    print(f"tie and fill library: {len(text.splitlines())} lines")
+    return libread.parse_liberty(text, "tie and fill library")
+
+
+def pg_types(cell):
+    return {pin.args[0]: (pin.attribute("pg_type"), pin.attribute("related_bias_pin"),
+                          pin.attribute("physical_connection")) for pin in cell.groups("pg_pin")}
+
+
+LOGIC_ROW_PG = {"VGND": ("primary_ground", "VNB", None), "VNB": ("pwell", None, "device_layer"),
+                "VPB": ("nwell", None, "device_layer"), "VPWR": ("primary_power", "VPB", None)}
+
+
+@pytest.mark.parametrize("name, output, level, nw", [("tiehi", "HI", "1", 0.0021), ("tielo", "LO", "0", 0.0034)])
+def test_tie_cell_drives_a_constant(physical, name, output, level, nw):
+    cell = cell_of(physical, name)
+    pin = libread.find_pin(cell, output)
+    print(f"{name}: pins {[group.args[0] for group in cell.groups('pin')]}, function {pin.attribute('function')}")
+    assert [group.args[0] for group in cell.groups("pin")] == [output]
+    assert pin.attribute("direction") == "output" and pin.attribute("function") == level
+    assert float(pin.attribute("max_capacitance")) == pytest.approx(grid.UNIT_LOADS_PF[-1])
+    assert pin.attribute("power_down_function") == "(!VPWR + VGND)"
+    assert (pin.attribute("related_power_pin"), pin.attribute("related_ground_pin")) == ("VPWR", "VGND")
+    assert pin.children == []
+    assert float(cell.attribute("cell_leakage_power")) == nw
+    assert cell.groups("leakage_power") == []
+    assert pg_types(cell) == LOGIC_ROW_PG
+    assert float(cell.attribute("area")) == pytest.approx(3 * 0.46 * 4.08)
+
+
+@pytest.mark.parametrize("name", FILLS)
+def test_fill_cell_has_area_and_supplies_only(physical, name):
+    cell = cell_of(physical, name)
+    types = pg_types(cell)
+    print(f"{name}: {types}")
+    assert float(cell.attribute("area")) == pytest.approx(int(name[-1]) * 0.46 * 4.08)
+    assert cell.groups("pin") == [] and cell.attribute("cell_leakage_power") is None
+    assert cell.attribute("always_on") is None
+    if name.startswith("fillkapwr"):
+        assert types == {"KAPWR": ("backup_power", None, None), "VGND": ("primary_ground", None, None),
+                         "VPWR": ("primary_power", None, None)}
+    else:
+        assert types == LOGIC_ROW_PG
+
+
+def test_tap_keeps_its_two_rails(physical):
+    assert pg_types(cell_of(physical, "tap")) == {"VGND": ("primary_ground", None, None),
+                                                  "VPWR": ("primary_power", None, None)}
+
+
+def test_library_declares_its_energy_split(physical):
+    define, = physical.complex("define")
+    print(f"define {define.args}, split {physical.attribute('switching_power_split_model')}")
+    assert define.args == ["switching_power_split_model", "library", "string"]
+    assert physical.attribute("switching_power_split_model") == "false"
+
+
+def tie_with_arc():
+    figures = tie_figures("tiehi", 0.0021)
+    figures.arcs = logic_figures("inv_1", 0.0023, 0.0019, [("A", 0.1)]).arcs
+    return figures
+
+
+def tie_with_two_states():
+    figures = tie_figures("tiehi", 0.0021)
+    figures.leakage.append(Leakage("A", 0.0022))
+    return figures
+
+
+def garbled_tie(monkeypatch):
+    circuit = circuits.circuit("tiehi")
+    circuit.function = "A"
+    monkeypatch.setattr(circuits, "circuit", lambda name: circuit)
+    return tie_figures("tiehi", 0.0021)
+
+
+@pytest.mark.parametrize("figures, message", [
+    (lambda monkeypatch: None, "ogee__tiehi has no figures at tt"),
+    (lambda monkeypatch: tie_with_arc(), "a tie cell has no input, but its figures hold arcs"),
+    (lambda monkeypatch: tie_with_two_states(), "2 leakage states, one of them with no input levels"),
+    (lambda monkeypatch: CellFigures("ogee__tiehi", "tt"), "no leakage state to choose from"),
+    (garbled_tie, "its function must be 0 or 1, not 'A'"),
+], ids=["missing", "arc", "two states", "no state", "garbled function"])
+def test_bad_tie_figures_write_nothing(monkeypatch, lef_folder, figures, message):
+    found = figures(monkeypatch)
+    measured = {} if found is None else {("tiehi", "tt"): found}
+    with pytest.raises((liberty.LibertyWriteError, results.FigureError), match=message) as error:
+        liberty.library_text(["tiehi"], TT, measured, lef_folder)
+    print(error.value)
+
+
+def test_fill_without_lef_writes_nothing(tmp_path):
+    with pytest.raises(liberty.LibertyWriteError, match="ogee__fill_2.lef: no LEF, so no area"):
+        liberty.library_text(["fill_2"], TT, {}, tmp_path)

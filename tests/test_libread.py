@@ -36,7 +36,9 @@ def test_library_header():
     assert template.attribute("variable_1") == "input_net_transition"
     assert template.attribute("variable_2") == "total_output_net_capacitance"
     assert libread.cell_names(library) == [f"ogee__{name}" for name in
-                                           ("inv_1", "tap", "header_x4", "mmhead_2m", "aobuf_4")]
+                                           ("inv_1", "tap", "buf_2", "tiehi", "tielo", "fill_1", "fill_2",
+                                            "fill_4", "header_x4", "mmhead_2m", "aobuf_4", "fillkapwr_1",
+                                            "fillkapwr_2", "fillkapwr_4")]
 
 
 def test_logic_cell():
@@ -115,7 +117,7 @@ def test_every_table_of_the_good_files():
 
 
 @pytest.mark.parametrize("lookup, message", [
-    (lambda library: libread.find_cell(library, "ogee__buf_2"), "no cell ogee__buf_2; its cells are ogee__inv_1"),
+    (lambda library: libread.find_cell(library, "ogee__iso0_1"), "no cell ogee__iso0_1; its cells are ogee__inv_1"),
     (lambda library: libread.find_pin(libread.find_cell(library, "ogee__inv_1"), "B"), "has no pin B"),
     (lambda library: libread.find_pin(libread.find_cell(library, "ogee__tap"), "KAPWR", "pg_pin"),
      "has no pg_pin KAPWR"),

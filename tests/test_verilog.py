@@ -20,9 +20,15 @@ PORTS = {
     "header_x4": (["KAPWR", "SLEEP", "VGND", "VPWR"], ["SLEEP"]),
     "mmhead_2m": (["KAPWR", "MODE0B", "MODE1B", "SLEEP", "VGND", "VPWR"], ["MODE0B", "MODE1B", "SLEEP"]),
     "aobuf_4": (["A", "KAPWR", "VGND", "VPWR", "X"], ["A", "X"]),
+    "buf_2": (["A", "VGND", "VNB", "VPB", "VPWR", "X"], ["A", "X"]),
+    "tiehi": (["HI", "VGND", "VNB", "VPB", "VPWR"], ["HI"]),
+    "tielo": (["LO", "VGND", "VNB", "VPB", "VPWR"], ["LO"]),
+    **{f"fill_{sites}": (["VGND", "VNB", "VPB", "VPWR"], []) for sites in (1, 2, 4)},
+    **{f"fillkapwr_{sites}": (["KAPWR", "VGND", "VPWR"], []) for sites in (1, 2, 4)},
 }
-ARCS = {"inv_1": [("A", "Y")], "aobuf_4": [("A", "X")]}
-GATES = {"inv_1": "not (Y, A);", "aobuf_4": "buf (X, A);"}
+ARCS = {"inv_1": [("A", "Y")], "aobuf_4": [("A", "X")], "buf_2": [("A", "X")]}
+GATES = {"inv_1": "not (Y, A);", "aobuf_4": "buf (X, A);", "buf_2": "buf (X, A);",
+         "tiehi": "assign HI = 1'b1;", "tielo": "assign LO = 1'b0;"}
 SUPPLIES = {
     "header_x4": "assign VPWR = SLEEP ? 1'bz : KAPWR;",
     "mmhead_2m": "assign VPWR = SLEEP ? ((MODE0B & MODE1B) ? 1'bz : 1'bx) : KAPWR;",
@@ -116,6 +122,8 @@ def test_model_text(models, name):
         assert "output VPWR;" in body
     if name not in ARCS:
         assert "specify" not in text
+    if name not in GATES and name not in SUPPLIES:
+        assert not re.search(r"^    (assign|buf|not) ", text, re.MULTILINE)
 
 
 @pytest.mark.parametrize("name", sorted(ARCS))
@@ -151,6 +159,11 @@ def test_specify_delays(models, name):
     ("values_row.lib", ["inv_1"], "values row 2 of 3"),
     ("values_word.lib", ["inv_1"], "'O.060', which is not a number"),
     ("truncated.lib", ["inv_1"], "string is not closed"),
+    ("tie_function.lib", ["tiehi"], r"pin \(HI\) of cell \(ogee__tiehi\) has function 'A', but a cell with no "
+                                    r"input drives 0 or 1"),
+    ("tie_level.lib", ["tiehi"], r"has function '0', but ogee__tiehi drives 1"),
+    ("tie_no_function.lib", ["tiehi"], r"pin \(HI\) has no attribute function"),
+    ("no_cell.lib", ["tap", "tielo"], "library has no cell ogee__tielo"),
     ("absent.lib", ["inv_1"], "no such Liberty file"),
     ("ogee_small.lib", ["inv_1", "inv_2"], "unknown cell 'inv_2'"),
 ])
@@ -218,3 +231,12 @@ def test_mmhead_2m_simulation(models, tmp_path):
         else:
             expected = "x"
         assert state["VPWR"] == expected, state
+
+
+@pytest.mark.parametrize("power", [False, True], ids=["plain", "power pins"])
+def test_tie_simulation(models, tmp_path, power):
+    both = tmp_path / "ties.v"
+    both.write_text((models / "ogee__tiehi.v").read_text() + (models / "ogee__tielo.v").read_text())
+    output = simulate(both, CASES / "tb_tie.v", ["-DUSE_POWER_PINS"] if power else [], tmp_path)
+    print(output)
+    assert states(output) == [{"HI": "1", "LO": "0"}]

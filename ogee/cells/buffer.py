@@ -1,80 +1,215 @@
-"""Two-stage buffers: buf_2 in a logic row and the always-on aobuf_4."""
+"""Two-stage buffers."""
 
 from ogee import layers
-from ogee.cells.stack import column_pitch, contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li
+from ogee.cells.logic import body_pins
+from ogee.cells.stack import contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li, vpwr_strap
 from ogee.cells.switch import first_column, kapwr_ntaps, sites_for
 from ogee.checks import latchup
-from ogee.draw import Canvas, gate, nearest_track, poly_contact, ptap_column, template, vt_region
-from ogee.rules import KIT, TEMPLATE, snap
+from ogee.draw import Canvas, gate, mcon_column, nearest_track, poly_contact, ptap_column, template, vt_region
+from ogee.rules import EPS, KIT, TEMPLATE, RuleError, snap
 
 T = TEMPLATE
 
+# models the routine draws
+N_MODELS = ("nfet_01v8",)
+P_MODELS = ("pfet_01v8", "pfet_01v8_hvt")
+
+# Least bottom of a p contact row, so that its li1 keeps li.3 from the li1 in the contact band
+P_CONTACT_FLOOR = snap(T["band_li_y"][1] + KIT["li.3"] + KIT["li.5"] - KIT["licon.5c"])
+
+
+def contacted_pitch(length):
+    """Distance between contact columns either side of one gate, at the standard-cell licon.11a."""
+    return snap(KIT["licon.1"] + 2 * KIT["licon.11a"] + length)
+
+
+def output_bar_top(p_top):
+    """Return the top of the li1 bar that joins the output columns over p-diffusion reaching p_top."""
+    strip_top = p_top - KIT["licon.5c"] + KIT["li.5"]
+    return snap(strip_top + KIT["li.3"] + KIT["li.1"])
+
+
+def refuse_sizes(circuit, n1, p1, n2, p2):
+    """Refuse a buffer the routine cannot draw."""
+    name = circuit.full_name
+    if len({device.l for device in (n1, p1, n2, p2)}) != 1:
+        raise RuleError(f"{name}: every device of a buffer must share one gate length")
+    if n1.model != n2.model or n1.model not in N_MODELS or p1.model != p2.model or p1.model not in P_MODELS:
+        raise RuleError(f"{name}: a buffer is drawn with {' or '.join(N_MODELS)} and one of {', '.join(P_MODELS)}, "
+                        f"not {n1.model}, {n2.model}, {p1.model} and {p2.model}")
+    if n1.fingers != 1 or p1.fingers != 1:
+        raise RuleError(f"{name}: the first stage is drawn as one finger, not {n1.fingers} and {p1.fingers}")
+    if n2.fingers != p2.fingers:
+        raise RuleError(f"{name}: the second stage needs as many n as p fingers, not {n2.fingers} and {p2.fingers}")
+
+    # The N1 contact sits on the second stage's second source column.
+    if n2.fingers < 2:
+        raise RuleError(f"{name}: the second stage needs at least 2 fingers, not {n2.fingers}")
+
+    # hold the widths to the diffusion windows and leave room for the output bar under the VPWR rail's li1
+    n_room = T["ndiff_y"][1] - T["ndiff_y"][0]
+    for device in (n1, n2):
+        if device.w > n_room + EPS:
+            raise RuleError(f"{name}: {device.name} W = {device.w:.3f} um is past the {n_room:.2f} um "
+                            f"n-diffusion window")
+    p_room = T["pdiff_y"][1] - T["pdiff_y"][0]
+    for device in (p1, p2):
+        if device.w > p_room + EPS:
+            raise RuleError(f"{name}: {device.name} W = {device.w:.3f} um is past the {p_room:.2f} um "
+                            f"p-diffusion window")
+    bar_limit = T["row_height"] - T["li_rail_width"] / 2 - KIT["li.3"]
+    if n2.fingers > 2 and output_bar_top(T["pdiff_y"][0] + p2.w) > bar_limit + EPS:
+        raise RuleError(f"{name}: {p2.name} W = {p2.w:.3f} um leaves no room for the output bar under the VPWR rail")
+
+
+def output_pin(name, outputs, x_n1):
+    """Return the output column and the track of the X pin, the nearest pair that keeps li.3 from the N1 contact."""
+    half = KIT["li.1"] / 2
+    pairs = sorted(((abs(nearest_track(x) - x), x, nearest_track(x)) for x in outputs))
+    for _, x, track in pairs:
+        low, high = min(x, track) - half, max(x, track) + half
+        if high < x_n1 - half - KIT["li.3"] + EPS or low > x_n1 + half + KIT["li.3"] - EPS:
+            return x, track
+    raise RuleError(f"{name}: no li1 track for the X pin clears the N1 contact at x = {x_n1:.3f} um")
+
+
+def contact_column(cv, x, y0, y1, p_side):
+    if p_side:
+        y0 = max(y0, P_CONTACT_FLOOR)
+    return li_strip(cv, x, y0, y1)
+
+
+def diffusion(cv, left, right, first, second, split):
+    """Draw one side's diffusion, the stages' strips meeting at the shared source column.
+
+    first and second are the stages' (bottom, top). Where they differ, the taller strip stops poly.4 short of
+    the other stage's gate. split gives the shared column, the first stage's gate right edge and the
+    second stage's gate left edge.
+    """
+    source, a_right, b_left = split
+    reach = contact_reach()
+    tall_first = first[1] - first[0] > second[1] - second[0] + EPS
+    tall_second = second[1] - second[0] > first[1] - first[0] + EPS
+    first_end = b_left - KIT["poly.4"] if tall_first else source + reach
+    second_start = a_right + KIT["poly.4"] if tall_second else source - reach
+    cv.rect(layers.DIFF, left, first[0], first_end, first[1])
+    cv.rect(layers.DIFF, second_start, second[0], right, second[1])
+    return (max(first[0], second[0]), min(first[1], second[1]))
+
 
 def buffer(circuit):
-    n1 = circuit.device("MN1")
-    p1 = circuit.device("MP1")
-    n2 = circuit.device("MN2")
-    p2 = circuit.device("MP2")
+    n1, p1, n2, p2 = (circuit.device(name) for name in ("MN1", "MP1", "MN2", "MP2"))
+    refuse_sizes(circuit, n1, p1, n2, p2)
+    always_on = circuit.always_on
+    fingers = n2.fingers
     length = n1.l
-    pitch = column_pitch(length)
+    pitch = contacted_pitch(length)
     reach = contact_reach()
-    stage_gap = snap(2 * reach + KIT["difftap.3"])
 
-    # columns: stage one, then stage two after a diffusion break
-    x0 = first_column()
-    first = [x0, snap(x0 + pitch)]
-    second = [snap(first[1] + stage_gap + k * pitch) for k in range(n2.fingers + 1)]
-    tap_left = snap(second[-1] + reach + KIT["difftap.3"])
-    tap_right = snap(tap_left + KIT["licon.1"])
-    cv = Canvas(circuit.full_name, sites_for(tap_right + T["diff_edge"]))
+    # place the columns: N1 drain, the source both stages share, then the second stage
+    x0 = first_column() if always_on else snap(T["diff_edge"] + reach)
+    gate_a = snap(x0 + pitch / 2)
+    stepped = abs(n1.w - n2.w) > EPS or abs(p1.w - p2.w) > EPS
+    gap = KIT["poly.4"] + KIT["poly.7"] if stepped else pitch - length
+    source = snap(gate_a + (length + gap) / 2)
+    gates_b = [snap(gate_a + length + gap + k * pitch) for k in range(fingers)]
+    columns = [x0, source] + [snap(x + pitch / 2) for x in gates_b]
+    left = x0 - reach
+    right = columns[-1] + reach
+    a_right = gate_a + length / 2
+    b_left = gates_b[0] - length / 2
+    edge = max(right + T["diff_edge"], gates_b[-1] + length / 2 + T["gate_edge"])
+    cv = Canvas(circuit.full_name, sites_for(edge))
 
+    # draw the diffusion, n strips hanging from the band and p strips standing on it
     top_n = T["ndiff_y"][1]
     bottom_p = T["pdiff_y"][0]
-    for columns, n, p in ((first, n1, p1), (second, n2, p2)):
-        n_y = (top_n - n.w, top_n)
-        p_y = (bottom_p, bottom_p + p.w)
-        cv.rect(layers.DIFF, columns[0] - reach, n_y[0], columns[-1] + reach, n_y[1])
-        cv.rect(layers.DIFF, columns[0] - reach, p_y[0], columns[-1] + reach, p_y[1])
-        for k in range(len(columns) - 1):
-            gate(cv, columns[k] + pitch / 2, length, n_y[0], p_y[1])
+    n_first, n_second = (top_n - n1.w, top_n), (top_n - n2.w, top_n)
+    p_first, p_second = (bottom_p, bottom_p + p1.w), (bottom_p, bottom_p + p2.w)
+    split = (source, a_right, b_left)
+    n_shared = diffusion(cv, left, right, n_first, n_second, split)
+    p_shared = diffusion(cv, left, right, p_first, p_second, split)
 
-        # sources: n to VGND, p to KAPWR; drains joined through the band
-        for k, x in enumerate(columns):
-            n_strip = li_strip(cv, x, *n_y)
-            p_strip = li_strip(cv, x, *p_y)
-            if k % 2 == 0:
-                to_rail_li(cv, n_strip, top=False)
-                kapwr_strap(cv, x, p_strip)
-            else:
-                cv.rect(layers.LI1, n_strip[0], n_strip[1], n_strip[2], p_strip[3])
+    # draw the gates
+    gate(cv, gate_a, length, n_first[0], p_first[1])
+    for x in gates_b:
+        gate(cv, x, length, n_second[0], p_second[1])
+
+    # contact every column
+    ranges = [(n_first, p_first), (n_shared, p_shared)] + [(n_second, p_second)] * fingers
+    strips = [(contact_column(cv, x, *n_y, False), contact_column(cv, x, *p_y, True))
+              for x, (n_y, p_y) in zip(columns, ranges)]
+    outputs = columns[2::2]
+    p_on_li = not always_on and len(outputs) == 1
+
+    # tie the sources, n to VGND and p to KAPWR or VPWR
+    for x, (n_strip, p_strip) in list(zip(columns, strips))[1::2]:
+        to_rail_li(cv, n_strip, top=False)
+        if always_on:
+            kapwr_strap(cv, x, p_strip)
+        elif p_on_li:
+            to_rail_li(cv, p_strip, top=True)
+        else:
+            vpwr_strap(cv, x, p_strip)
+
+    # join the output drains through the band, and over the p sources where there are several
+    for n_strip, p_strip in strips[2::2]:
+        cv.rect(layers.LI1, n_strip[0], n_strip[1], n_strip[2], p_strip[3])
+    if len(outputs) > 1:
+        bar_bottom = output_bar_top(p_second[1]) - KIT["li.1"]
+        half = KIT["li.1"] / 2
+        for x, (_, p_strip) in zip(outputs, strips[2::2]):
+            cv.rect(layers.LI1, x - half, p_strip[1], x + half, bar_bottom + KIT["li.1"])
+        cv.rect(layers.LI1, outputs[0] - half, bar_bottom, outputs[-1] + half, bar_bottom + KIT["li.1"])
 
     band = T["band_li_y"]
     bar = T["poly_bar_y"]
     half_li = KIT["li.1"] / 2
 
-    # input A on a contact left of the first gate
-    pad = poly_contact(cv, first[0])
-    cv.rect(layers.POLY, first[0], bar[0], first[0] + pitch / 2 + length / 2, bar[1])
-    pin_a = nearest_track(first[0])
-    cv.rect(layers.LI1, min(pin_a, first[0]) - half_li, band[0], max(pin_a, first[0]) + half_li, band[1])
+    # contact input A at the N1 column and pin it on the track by the shared source
+    poly_contact(cv, x0)
+    cv.rect(layers.POLY, x0, bar[0], a_right, bar[1])
+    pin_a = nearest_track(source)
+    cv.rect(layers.LI1, x0 - half_li, band[0], pin_a + half_li, band[1])
     cv.track_pin("A", pin_a, *band)
 
-    # stage one output to the stage two gates
-    poly_contact(cv, second[0])
-    cv.rect(layers.POLY, second[0], bar[0], second[-2] + pitch / 2 + length / 2, bar[1])
-    cv.rect(layers.LI1, first[1] - half_li, band[0], second[0] + half_li, band[1])
+    # contact the second stage's gates on its second source column
+    x_n1 = columns[3]
+    poly_contact(cv, x_n1)
+    cv.rect(layers.POLY, b_left, bar[0], gates_b[-1] + length / 2, bar[1])
 
-    # output X joins the stage two drains
-    drains = second[1::2]
-    cv.rect(layers.LI1, drains[0] - half_li, band[0], drains[-1] + half_li, band[1])
-    cv.track_pin("X", nearest_track((drains[0] + drains[-1]) / 2), *band)
+    # Run N1 on met1 from both first-column drains along the n level to that contact, so that the band stays
+    # free for the A and X pins. The contact's pad is thin in y to keep m1.2 from the p-source straps above.
+    n_pad, _ = mcon_column(cv, x0, strips[0][0][1], strips[0][0][3])
+    p_pad, _ = mcon_column(cv, x0, strips[0][1][1], strips[0][1][3])
+    side = KIT["ct.1"] / 2 + KIT["m1.4"]
+    cv.rect(layers.MET1, x0 - side, n_pad[1], x0 + side, p_pad[3])
+    size = KIT["ct.1"]
+    contact_y = T["pc_y"]
+    cv.rect(layers.MCON, x_n1 - size / 2, contact_y[0], x_n1 + size / 2, contact_y[1])
+    cv.rect(layers.MET1, x_n1 - size / 2 - KIT["m1.5"], contact_y[0] - KIT["m1.4"],
+            x_n1 + size / 2 + KIT["m1.5"], contact_y[1] + KIT["m1.4"])
+    cv.rect(layers.MET1, x0 - side, n_pad[1], x_n1 + side, n_pad[3])
+    cv.rect(layers.MET1, x_n1 - side, n_pad[1], x_n1 + side, contact_y[1] + KIT["m1.4"])
 
-    # body ties, threshold implant and KAPWR
-    cv.ntaps = kapwr_ntaps(cv)
-    ptap_column(cv, tap_left, tap_right)
-    hvt = KIT["hvtp.3"]
-    vt_region(cv, layers.HVTP, first[0] - reach - hvt, second[-1] + reach + hvt)
-    kapwr_track(cv)
-    template(cv)
-    latchup.check(cv)
+    # pin the output X
+    x_out, pin_x = output_pin(cv.name, outputs, x_n1)
+    cv.rect(layers.LI1, min(pin_x, x_out) - half_li, band[0], max(pin_x, x_out) + half_li, band[1])
+    cv.track_pin("X", pin_x, *band)
+
+    # mark the hvt gates
+    if p2.model == "pfet_01v8_hvt":
+        margin = KIT["hvtp.3"]
+        vt_region(cv, layers.HVTP, gate_a - length / 2 - margin, gates_b[-1] + length / 2 + margin)
+
+    # tie the bodies and draw KAPWR in a switch row, or label the bodies in a logic row
+    if always_on:
+        cv.ntaps = kapwr_ntaps(cv)
+        ptap_column(cv, T["diff_edge"], T["diff_edge"] + KIT["licon.1"])
+        kapwr_track(cv)
+        template(cv)
+        latchup.check(cv)
+    else:
+        template(cv)
+        body_pins(cv)
     return cv

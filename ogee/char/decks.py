@@ -95,6 +95,18 @@ def hold_inputs(values, vdd):
     return lines
 
 
+CONSTANTS = {"0": False, "1": True}
+
+
+def constant(circuit):
+    """Return the level of a cell with no input, whose function must be 0 or 1."""
+    level = circuit.function.strip().strip("()").strip()
+    if level not in CONSTANTS:
+        raise DeckError(f"{circuit.name}: a cell with no input drives a constant, so its function must be "
+                        f"0 or 1, not {circuit.function!r}")
+    return CONSTANTS[level]
+
+
 def logic_arcs(circuit, vdd, cell):
     """Return the arcs of a logic cell, each with the side inputs that sensitise it."""
     inputs = pins(circuit, "INPUT")
@@ -103,6 +115,11 @@ def logic_arcs(circuit, vdd, cell):
         raise DeckError(f"{circuit.name}: a logic cell needs an output and a function")
     if len(outputs) != 1:
         raise DeckError(f"{circuit.name}: only single-output cells are characterised")
+
+    # give a tie cell no arc, only its one leakage state
+    if not inputs:
+        constant(circuit)
+        return []
     arcs = []
     for pin in inputs:
         others = [other for other in inputs if other != pin]

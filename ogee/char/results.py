@@ -108,6 +108,7 @@ def measure(circuit, corner, plan, text, source):
         result.points += len(plan["states"])
         return result
 
+    result.points += len(plan["states"])
     for arc in plan["arcs"]:
         size = len(grid.SLEWS_NS), len(grid.loads_pf(circuit.full_name))
         tables = {name: [[0.0] * size[1] for _ in range(size[0])]

@@ -43,6 +43,8 @@ def characterise(cells, corner_list, extracted, out, workers):
             circuit = circuits.circuit(name)
             netlist = Path(extracted) / f"{circuit.full_name}.spice"
             if not circuit.devices:
+                if corner == corner_list[0]:
+                    print(f"char: {circuit.full_name} has no devices, so it is not simulated", flush=True)
                 continue
             if not netlist.is_file():
                 raise RunError(f"{netlist}: no extracted netlist; run signoff extract first")

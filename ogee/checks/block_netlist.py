@@ -95,6 +95,11 @@ def circuit_of(cell):
         raise NetlistError(str(error)) from None
 
 
+def is_tie(circuit):
+    """Return whether a cell drives a constant: a tie cell, with outputs and no input."""
+    return circuit.function in ("0", "1") and not any(direction == "INPUT" for _, direction, _ in circuit.ports)
+
+
 # the flow inserts the logic rows' taps itself
 FLOW_CELLS = (circuits.PREFIX + "tap",)
 
@@ -133,6 +138,9 @@ def check(netlist):
         name, cell, circuit = sources[0]
         if name == "port":
             return None
+        if is_tie(circuit):
+            return (f"net {net} is driven by tie cell {name} ({cell}), whose level falls with its logic row's "
+                    "supply in sleep; tie it at a block port instead")
         if not circuit.always_on or circuit.switched_output:
             return f"net {net} is driven by {name} ({cell}), which loses its supply in sleep"
         if name in seen:

@@ -15,6 +15,10 @@ PREFIX = "ogee__"
 ALWAYS_ON = {name: part.switched_output
              for name, part in ((name, circuits.circuit(name)) for name in circuits.CELLS) if part.always_on}
 
+# switch-row fills, each checked again between two copies of the row neighbour
+ROW_FILLS = [name for name in ALWAYS_ON if not circuits.circuit(name).devices]
+ROW_NEIGHBOUR = "header_x4"
+
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 # labelled drawing layer -> the layers whose texts name its nets
@@ -189,10 +193,11 @@ def check_cell(gds_path, cell, switched_output, template=TEMPLATE):
     if not on_rail.is_empty():
         problems.append(f"{top}: KAPWR met1 reaches a rail band (met1 at {place(on_rail.bbox(), dbu)})")
 
-    # tie every n-tap to KAPWR
+    # tie every n-tap to KAPWR; only a cell with no diffusion at all may leave its nwell to its neighbours
     ntaps = ((extraction.tap & extraction.nsdm) + (extraction.tap & extraction.nwell)).merged()
     stray = ntaps - extraction.shapes(kapwr_net, extraction.tap)
-    if ntaps.is_empty():
+    bare = extraction.diff.is_empty() and extraction.tap.is_empty()
+    if ntaps.is_empty() and not bare:
         problems.append(f"{top}: no n-tap, so nothing ties the nwell to KAPWR")
     elif not stray.is_empty():
         first = next(stray.each()).bbox()
@@ -212,10 +217,87 @@ def check_cell(gds_path, cell, switched_output, template=TEMPLATE):
     return problems
 
 
+def kapwr_points(layout, cell, top):
+    """Return the places of a flattened cell's KAPWR labels on met2, in um."""
+    points = []
+    for pair in LABEL_TEXTS["met2"]:
+        for shape in cell.shapes(layout.layer(*pair)).each():
+            if shape.is_text() and shape.text_string == "KAPWR":
+                points.append(kdb.DPoint(shape.dtext.x, shape.dtext.y))
+    if not points:
+        raise SupplyTrackError(f"{top}: no KAPWR label on met2")
+    return points
+
+
+def outline_box(layout, cell, top):
+    box = cell.dbbox(layout.layer(*layers.PR_BOUNDARY))
+    if box.empty():
+        raise SupplyTrackError(f"{top}: no PR boundary on {layers.PR_BOUNDARY[0]}/{layers.PR_BOUNDARY[1]}")
+    return box
+
+
+def check_row(gds_dir, fill, neighbour=ROW_NEIGHBOUR):
+    """Abut a switch-row fill between two copies of a neighbour; return the problems of KAPWR across it.
+
+    Raises SupplyTrackError when a layout cannot be read.
+    """
+    fill_top = top_name(fill)
+    neighbour_top = top_name(neighbour)
+    row_name = f"{neighbour_top} | {fill_top} | {neighbour_top}"
+
+    # read both cells
+    parts = {}
+    for top in (neighbour_top, fill_top):
+        layout, cell = read_cell(Path(gds_dir) / f"{top}.gds", top)
+        parts[top] = (layout, cell, outline_box(layout, cell, top), kapwr_points(layout, cell, top))
+
+    # place them side by side in one layout, at the finest grid of the two
+    row = kdb.Layout()
+    row.dbu = min(layout.dbu for layout, _, _, _ in parts.values())
+    row_cell = row.create_cell("kapwr_row")
+    copies = {}
+    for top, (_, cell, _, _) in parts.items():
+        copies[top] = row.create_cell(top)
+        copies[top].copy_tree(cell)
+    x = 0.0
+    probes = []
+    for place_index, top in enumerate((neighbour_top, fill_top, neighbour_top)):
+        _, _, box, points = parts[top]
+        shift = kdb.DVector(x - box.left, -box.bottom)
+        row_cell.insert(kdb.DCellInstArray(copies[top].cell_index(), kdb.DTrans(shift)))
+        probes += [(place_index, top, point + shift) for point in points]
+        x += box.width()
+    row_cell.flatten(-1, True)
+
+    # extract met2 alone and probe each KAPWR label
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(row, row_cell, []))
+    met2 = l2n.make_polygon_layer(row.layer(*layers.MET2), "met2")
+    l2n.connect(met2)
+    l2n.extract_netlist()
+    problems = []
+    nets = {}
+    for place_index, top, point in probes:
+        net = l2n.probe_net(met2, point)
+        if net is None:
+            problems.append(f"{row_name}: KAPWR label of {top} at {point.x:.3f},{point.y:.3f} lies on no met2")
+            continue
+        nets.setdefault(place_index, set()).add(net.cluster_id)
+
+    # hold both neighbours and the fill to one KAPWR net
+    left, middle, right = (nets.get(index, set()) for index in range(3))
+    if not left or not right or len(left | right) > 1:
+        problems.append(f"{row_name}: KAPWR track broken across {fill_top} "
+                        f"({len(left | right)} nets between the two {neighbour_top})")
+    elif not middle <= left:
+        problems.append(f"{row_name}: KAPWR label of {fill_top} is not on the neighbours' KAPWR net")
+    return problems
+
+
 def check_library(gds_dir, cells=None, report=print):
     """Check each always-on cell's GDS in a directory; return all problems and report as it goes.
 
-    cells maps a cell name to whether it has a switched output, and defaults to ALWAYS_ON.
+    cells maps a cell name to whether it has a switched output, and defaults to ALWAYS_ON. Each switch-row fill
+    among them is also placed between two copies of ROW_NEIGHBOUR, read from the same directory.
     """
     cells = ALWAYS_ON if cells is None else cells
     problems = []
@@ -228,6 +310,18 @@ def check_library(gds_dir, cells=None, report=print):
         for problem in found:
             report(problem)
         report(f"{top}: {'pass' if not found else f'FAIL ({len(found)} problems)'}")
+        problems.extend(found)
+
+    # abut each switch-row fill between two neighbours
+    for fill in (name for name in cells if name in ROW_FILLS):
+        row = f"{top_name(fill)} between two {top_name(ROW_NEIGHBOUR)}"
+        try:
+            found = check_row(gds_dir, fill)
+        except SupplyTrackError as error:
+            found = [str(error)]
+        for problem in found:
+            report(problem)
+        report(f"{row}: {'KAPWR connected' if not found else f'FAIL ({len(found)} problems)'}")
         problems.extend(found)
     if not cells:
         problems.append("supply-track: no always-on cells to check")

@@ -189,7 +189,7 @@ def shape_lines(shapes, indent):
     return lines
 
 
-def lef_text(cell, ports):
+def lef_text(cell, ports, macro_class="CORE"):
     """Return the LEF text of one cell's abstract."""
     ports = [tuple(port) for port in ports]
     check_ports(ports)
@@ -211,7 +211,7 @@ def lef_text(cell, ports):
     lines += [
         "",
         f"MACRO {cell.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {macro_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {number(width)} BY {number(height)} ;",

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from ogee import circuits
 from ogee.char import corners as grid
+from ogee.char import decks
 from ogee.char.results import leakage_extremes
 from ogee.views.lef import macro_size
 
@@ -12,6 +13,7 @@ INDENT = "    "
 MAX_TRANSITION_NS = grid.SLEWS_NS[-1]
 BIAS = {"VPWR": "VPB", "VGND": "VNB"}
 LOAD_VARIABLE = "total_output_net_capacitance"
+SPLIT_MODEL = "switching_power_split_model"
 
 
 class LibertyWriteError(ValueError):
@@ -101,6 +103,11 @@ def header(writer, corner):
         writer.attribute(f"slew_upper_threshold_pct_{edge}", number(percent["high"]), quote=False)
     writer.attribute("slew_derate_from_library", "1", quote=False)
 
+    # Declare where the load's energy is taken out, in the kit's own terms. The kit's "true" takes
+    # half of C*VDD^2 from each output edge; ours takes all of it from the rising edge, which charges it.
+    writer.line(f"define ({SPLIT_MODEL}, library, string);")
+    writer.attribute(SPLIT_MODEL, "false")
+
     # templates; every table states its own index
     placeholder = ", ".join(str(k + 1) for k in range(len(grid.SLEWS_NS)))
     for kind, name, variables in (("lu_table_template", "del_1_7_7", ("input_net_transition", LOAD_VARIABLE)),
@@ -116,7 +123,14 @@ def header(writer, corner):
 def leakage(writer, figures):
     worst, _ = leakage_extremes(figures.leakage)
     writer.attribute("cell_leakage_power", number(worst.nw), quote=False)
+
+    # give the one state of a cell with no input as cell_leakage_power alone
     for state in figures.leakage:
+        if not state.when:
+            if len(figures.leakage) > 1:
+                raise LibertyWriteError(f"{figures.cell} has {len(figures.leakage)} leakage states, "
+                                        f"one of them with no input levels")
+            continue
         writer.open("leakage_power ()")
         writer.attribute("value", number(state.nw), quote=False)
         writer.attribute("when", state.when)
@@ -162,23 +176,37 @@ def power_type(circuit, name):
     return "primary_power"
 
 
+def pg_pins(writer, circuit):
+    """Write the supply pins of a logic, tie or fill cell, with the wells on the device layer."""
+    port_names = [name for name, _, _ in circuit.ports]
+    for name, _, kind in circuit.ports:
+        if kind not in ("POWER", "GROUND"):
+            continue
+        if name in ("VPB", "VNB"):
+            pg_pin(writer, name, "nwell" if name == "VPB" else "pwell", physical_connection="device_layer")
+            continue
+        extra = {"related_bias_pin": BIAS[name]} if BIAS.get(name) in port_names else {}
+        pg_pin(writer, name, power_type(circuit, name) if kind == "POWER" else "primary_ground", **extra)
+
+
+def output_head(writer, name, function, max_load, power, ground):
+    writer.open(f'pin ("{name}")')
+    writer.attribute("direction", "output")
+    writer.attribute("function", function)
+    writer.attribute("max_capacitance", number(max_load), quote=False)
+    writer.attribute("power_down_function", f"(!{power} + {ground})")
+    writer.attribute("related_power_pin", power)
+    writer.attribute("related_ground_pin", ground)
+
+
 def logic_cell(writer, circuit, figures, cell_area):
     power, ground = supplies_of(circuit)
-    port_names = [name for name, _, _ in circuit.ports]
     writer.open(f'cell ("{circuit.full_name}")')
     writer.attribute("area", number(cell_area), quote=False)
     if circuit.always_on:
         writer.attribute("always_on", "true", quote=False)
     leakage(writer, figures)
-    for name, _, kind in circuit.ports:
-        if kind == "GROUND":
-            extra = {"related_bias_pin": BIAS[name]} if BIAS.get(name) in port_names else {}
-            pg_pin(writer, name, "pwell" if name == "VNB" else "primary_ground",
-                   **({"physical_connection": "device_layer"} if name == "VNB" else extra))
-        elif kind == "POWER":
-            extra = {"related_bias_pin": BIAS[name]} if BIAS.get(name) in port_names else {}
-            pg_pin(writer, name, power_type(circuit, name),
-                   **({"physical_connection": "device_layer"} if name == "VPB" else extra))
+    pg_pins(writer, circuit)
     for name, direction, kind in circuit.ports:
         if kind == "SIGNAL" and direction == "INPUT":
             input_pin(writer, name, figures.capacitance[name], power, ground)
@@ -187,13 +215,7 @@ def logic_cell(writer, circuit, figures, cell_area):
     for name, direction, kind in circuit.ports:
         if kind != "SIGNAL" or direction != "OUTPUT":
             continue
-        writer.open(f'pin ("{name}")')
-        writer.attribute("direction", "output")
-        writer.attribute("function", f"({circuit.function})")
-        writer.attribute("max_capacitance", number(loads[-1]), quote=False)
-        writer.attribute("power_down_function", f"(!{power} + {ground})")
-        writer.attribute("related_power_pin", power)
-        writer.attribute("related_ground_pin", ground)
+        output_head(writer, name, f"({circuit.function})", loads[-1], power, ground)
         arcs = [arc for arc in figures.arcs if arc["output"] == name]
         if not arcs:
             raise LibertyWriteError(f"{circuit.full_name}: output {name} has no characterised arc")
@@ -237,11 +259,33 @@ def switch_cell(writer, circuit, figures, cell_area):
     writer.close()
 
 
-def tap_cell(writer, circuit, cell_area):
+def tie_cell(writer, circuit, figures, cell_area):
+    """Write a cell with no input: its constant output, its supplies and its one leakage state."""
+    power, ground = supplies_of(circuit)
+    outputs = [name for name, direction, kind in circuit.ports if kind == "SIGNAL" and direction == "OUTPUT"]
+    if len(outputs) != 1:
+        raise LibertyWriteError(f"{circuit.full_name}: a tie cell needs exactly one output, not {len(outputs)}")
+    if figures.arcs or figures.capacitance:
+        raise LibertyWriteError(f"{circuit.full_name}: a tie cell has no input, but its figures hold arcs or "
+                                f"pin capacitances")
+    try:
+        level = decks.constant(circuit)
+    except decks.DeckError as error:
+        raise LibertyWriteError(str(error)) from None
     writer.open(f'cell ("{circuit.full_name}")')
     writer.attribute("area", number(cell_area), quote=False)
-    for name, _, kind in circuit.ports:
-        pg_pin(writer, name, "primary_power" if kind == "POWER" else "primary_ground")
+    leakage(writer, figures)
+    pg_pins(writer, circuit)
+    output_head(writer, outputs[0], str(int(level)), grid.loads_pf(circuit.full_name)[-1], power, ground)
+    writer.close()
+    writer.close()
+
+
+def physical_cell(writer, circuit, cell_area):
+    """Write a cell with no devices (tap or fill): its area and supply pins, and nothing to simulate."""
+    writer.open(f'cell ("{circuit.full_name}")')
+    writer.attribute("area", number(cell_area), quote=False)
+    pg_pins(writer, circuit)
     writer.close()
 
 
@@ -254,13 +298,15 @@ def library_text(cells, corner, measured, lef_folder):
         circuit = circuits.circuit(name)
         cell_area = area(circuit.full_name, lef_folder)
         if not circuit.devices:
-            tap_cell(writer, circuit, cell_area)
+            physical_cell(writer, circuit, cell_area)
             continue
         figures = measured.get((name, corner.name))
         if figures is None:
             raise LibertyWriteError(f"{circuit.full_name} has no figures at {corner.name}")
         if circuit.switched_output:
             switch_cell(writer, circuit, figures, cell_area)
+        elif not decks.pins(circuit, "INPUT"):
+            tie_cell(writer, circuit, figures, cell_area)
         else:
             logic_cell(writer, circuit, figures, cell_area)
     writer.close()

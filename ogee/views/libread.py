@@ -76,6 +76,7 @@ class Table:
     index_2: list
     values: list
     where: str
+    variables: list = field(default_factory=list)
 
     def at(self, slew, load):
         return self.values[slew][load]
@@ -350,12 +351,16 @@ def read_table(timing, name):
         raise LibertyError(f"{found[1].where()}: {owner} has two {name} tables")
     table = found[0]
 
-    # Find the template
+    # Find the template; power tables take theirs from the power templates
     template_name = table.args[0] if table.args else "scalar"
     template = None
     if template_name != "scalar":
-        templates = named(table.root().groups("lu_table_template"), template_name)
+        kind = "power_lut_template" if name.endswith("_power") else "lu_table_template"
+        templates = named(table.root().groups(kind), template_name)
         template = templates[0] if templates else None
+    variables = []
+    if template is not None:
+        variables = [template.attribute(f"variable_{k}") for k in (1, 2) if template.attribute(f"variable_{k}")]
 
     # Read the indices and values
     index_1 = index(table, template, "index_1")
@@ -381,4 +386,4 @@ def read_table(timing, name):
         if len(row) != expected_columns:
             raise LibertyError(f"{table.source}:{line}: values row {number} of {len(rows)} in {table.label} "
                                f"of {owner} has {len(row)} numbers, but its index has {expected_columns} points")
-    return Table(name, template_name, index_1, index_2, rows, table.where())
+    return Table(name, template_name, index_1, index_2, rows, table.where(), variables)

@@ -18,6 +18,7 @@ GRID = 7
 
 TIME_UNITS = {"1ps": 1e-3, "10ps": 1e-2, "100ps": 0.1, "1ns": 1.0, "10ns": 10.0, "100ns": 100.0}
 PRIMITIVES = {"": "buf", "!": "not"}
+CONSTANTS = {"0": "1'b0", "1": "1'b1"}
 
 
 def header(liberty_name):
@@ -120,6 +121,23 @@ def logic_lines(circuit):
     return [f"    {PRIMITIVES[match.group(1)]} ({outputs[0]}, {match.group(2)});"]
 
 
+def tie_lines(circuit, cell):
+    """Return the constant driver of a cell with no input, from its Liberty function."""
+    outputs = [name for name, way, kind in circuit.ports if kind == "SIGNAL" and way == "OUTPUT"]
+    if len(outputs) != 1:
+        raise RuleError(f"{circuit.full_name}: a tie cell needs exactly one output, not {len(outputs)}")
+    pin = libread.find_pin(cell, outputs[0])
+    function = pin.require("function")
+    level = function.replace(" ", "").strip("()")
+    if level not in CONSTANTS:
+        raise LibertyError(f"{pin.where()}: {pin.label} of {cell.label} has function {function!r}, "
+                           f"but a cell with no input drives 0 or 1")
+    if level != circuit.function.strip("()"):
+        raise LibertyError(f"{pin.where()}: {pin.label} of {cell.label} has function {function!r}, "
+                           f"but {circuit.full_name} drives {circuit.function}")
+    return [f"    assign {outputs[0]} = {CONSTANTS[level]};"]
+
+
 def switch_lines(circuit):
     """Return the supply model of a header, with its mode pins active low."""
     names = [name for name, _, _ in circuit.ports]
@@ -142,8 +160,11 @@ def verilog_text(circuit, library, liberty_name):
     cell = libread.find_cell(library, circuit.full_name)
     signals = [port for port in circuit.ports if not is_power(port)]
     powers = [port for port in circuit.ports if is_power(port)]
+    inputs = [name for name, way, kind in circuit.ports if kind == "SIGNAL" and way == "INPUT"]
     if circuit.switched_output:
         body = switch_lines(circuit)
+    elif circuit.function and not inputs:
+        body = tie_lines(circuit, cell)
     elif circuit.function:
         body = logic_lines(circuit)
     else:

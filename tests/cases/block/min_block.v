@@ -1,13 +1,24 @@
-// Test case: the minimal routed block, one instance of each row cell; the order rule puts mmhead_2m at the switch row's right end
-module min_block (sleep_in, mode0b, mode1b, a, y);
+// Test case: the minimal routed block, one instance of each row cell; the order rule puts the switch-row fills at the row's right end
+module min_block (sleep_in, mode0b, mode1b, a, y, hi, lo);
   input sleep_in;
   input mode0b;
   input mode1b;
   input a;
   output y;
-  wire sleep;
+  output hi;
+  output lo;
+  wire sleep, n;
   ogee__mmhead_2m mmhead (.SLEEP(sleep), .MODE0B(mode0b), .MODE1B(mode1b));
   ogee__aobuf_4 sleep_buf (.A(sleep_in), .X(sleep));
   ogee__header_x4 header (.SLEEP(sleep));
-  ogee__inv_1 inv (.A(a), .Y(y));
+  ogee__fillkapwr_1 switch_fill_1 ();
+  ogee__fillkapwr_2 switch_fill_2 ();
+  ogee__fillkapwr_4 switch_fill_4 ();
+  ogee__inv_1 inv (.A(a), .Y(n));
+  ogee__buf_2 out_buf (.A(n), .X(y));
+  ogee__tiehi hi_tie (.HI(hi));
+  ogee__tielo lo_tie (.LO(lo));
+  ogee__fill_1 logic_fill_1 ();
+  ogee__fill_2 logic_fill_2 ();
+  ogee__fill_4 logic_fill_4 ();
 endmodule

@@ -1,14 +1,25 @@
 // Test case: as small_ok, with no tap
-module small (sleep_in, mode0b, mode1b_in, a, y);
+module small (sleep_in, mode0b, mode1b_in, a, y, hi, lo);
   input sleep_in;
   input mode0b;
   input mode1b_in;
   input a;
   output y;
-  wire sleep, mode1b;
+  output hi;
+  output lo;
+  wire sleep, mode1b, n;
   ogee__aobuf_4 sleep_buf (.A(sleep_in), .X(sleep));
   ogee__aobuf_4 mode1b_buf (.A(mode1b_in), .X(mode1b));
   ogee__header_x4 header (.SLEEP(sleep));
   ogee__mmhead_2m mmhead (.SLEEP(sleep), .MODE0B(mode0b), .MODE1B(mode1b));
-  ogee__inv_1 inv (.A(a), .Y(y));
+  ogee__inv_1 inv (.A(a), .Y(n));
+  ogee__buf_2 out_buf (.A(n), .X(y));
+  ogee__tiehi hi_tie (.HI(hi));
+  ogee__tielo lo_tie (.LO(lo));
+  ogee__fill_1 logic_fill_1 ();
+  ogee__fill_2 logic_fill_2 ();
+  ogee__fill_4 logic_fill_4 ();
+  ogee__fillkapwr_1 switch_fill_1 ();
+  ogee__fillkapwr_2 switch_fill_2 ();
+  ogee__fillkapwr_4 switch_fill_4 ();
 endmodule

@@ -1,10 +1,21 @@
 // Test case: the minimal block with no mmhead_2m; the netlist check notes the missing row cell
-module min_block (sleep_in, a, y);
+module min_block (sleep_in, a, y, hi, lo);
   input sleep_in;
   input a;
   output y;
-  wire sleep;
+  output hi;
+  output lo;
+  wire sleep, n;
   ogee__aobuf_4 sleep_buf (.A(sleep_in), .X(sleep));
   ogee__header_x4 header (.SLEEP(sleep));
-  ogee__inv_1 inv (.A(a), .Y(y));
+  ogee__inv_1 inv (.A(a), .Y(n));
+  ogee__buf_2 out_buf (.A(n), .X(y));
+  ogee__tiehi hi_tie (.HI(hi));
+  ogee__tielo lo_tie (.LO(lo));
+  ogee__fill_1 logic_fill_1 ();
+  ogee__fill_2 logic_fill_2 ();
+  ogee__fill_4 logic_fill_4 ();
+  ogee__fillkapwr_1 switch_fill_1 ();
+  ogee__fillkapwr_2 switch_fill_2 ();
+  ogee__fillkapwr_4 switch_fill_4 ();
 endmodule

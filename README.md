@@ -36,27 +36,60 @@ Every package named by the library's requirements is served, so none is replaced
 `signoff run` prints `SIGNOFF OPEN` while every failing item stands in `signoff/pending` with its reason.
 That is not a sign-off, and no release is cut while the list holds a row.
 The specification bounds the area of each planned cell in sites, as a goal.
-A goal on a cell that is not drawn yet fails, because the run measures no area for it, so each such cell stands in the list under `ogee:goals:` with a plain reason: `buf_2`, `tiehi`, `tielo` and the fills of release 1b, and the isolation cells `iso0_1` and `iso1_1` and the retention flip-flop `rdff_1` of later releases.
-`aobuf_4` stands there too, because it is 9 sites wide against its bound of 7 until release 1b draws it again.
+A goal on a cell that is not drawn yet fails, because the run measures no area for it, so each such cell stands in the list under `ogee:goals:` with a plain reason: the isolation cells `iso0_1` and `iso1_1` and the retention flip-flop `rdff_1` of later releases.
 
 ## Cells
 
 Cells are named `ogee__<cell>`.
-This landing holds release 1a's five central cells.
+This landing holds release 1a's five central cells and release 1b's buffer, ties and fills.
+Sizes are from the built LEF, and the nearest kit cell is the `sky130_fd_sc_hd` cell of the same function.
 
-| Cell | Function | Devices | Pins | Row | Size (µm) |
-|---|---|---|---|---|---|
-| `ogee__inv_1` | Y = !A | nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15 | A, Y | logic | 1.38 × 4.08 |
-| `ogee__tap` | ties nwell to VPWR and substrate to VGND | | | logic | 0.46 × 4.08 |
-| `ogee__header_x4` | KAPWR to VPWR while SLEEP is low, rated 0.3 mA | pfet_01v8_hvt, 16 × 1.91/0.15 | SLEEP, KAPWR | switch | 8.28 × 4.08 |
-| `ogee__mmhead_2m` | the header_x4 switch plus dream (MODE0B) and sleep (MODE1B) mode devices | pfet_01v8_hvt, pfet_01v8_lvt 2 × 0.42/11.43 in series and 0.42/3.3 | SLEEP, MODE0B, MODE1B, KAPWR | switch | 36.34 × 4.08 |
-| `ogee__aobuf_4` | X = A, powered from KAPWR | nfet_01v8, pfet_01v8_hvt | A, X, KAPWR | switch | 4.14 × 4.08 |
+| Cell | Function | Devices (W/L in µm) | Pins | Row | Size (µm) | Nearest kit cell |
+|---|---|---|---|---|---|---|
+| `ogee__inv_1` | Y = !A | nfet_01v8 0.65/0.15, pfet_01v8 1.0/0.15 | A, Y | logic | 1.38 × 4.08 | `inv_1` |
+| `ogee__buf_2` | X = A | nfet_01v8 0.42 and 2 × 0.65, pfet_01v8 0.64 and 2 × 1.0 | A, X | logic | 1.84 × 4.08 | `buf_2` |
+| `ogee__tiehi` | HI = 1 | nfet_01v8 0.42, pfet_01v8 0.42 | HI | logic | 1.38 × 4.08 | `conb_1` |
+| `ogee__tielo` | LO = 0 | nfet_01v8 0.42, pfet_01v8 0.42 | LO | logic | 1.38 × 4.08 | `conb_1` |
+| `ogee__fill_1`, `_2`, `_4` | rails, wells and implants of a logic row | | | logic | 0.46, 0.92, 1.84 × 4.08 | `fill_1`, `_2`, `_4` |
+| `ogee__tap` | ties nwell to VPWR and substrate to VGND | | | logic | 0.46 × 4.08 | `tapvpwrvgnd_1` |
+| `ogee__header_x4` | KAPWR to VPWR while SLEEP is low, rated 0.3 mA | pfet_01v8_hvt, 16 × 1.91/0.15 | SLEEP, KAPWR | switch | 8.28 × 4.08 | none; `sky130_fd_sc_hd` has no power switch |
+| `ogee__mmhead_2m` | the header_x4 switch plus dream (MODE0B) and sleep (MODE1B) mode devices | pfet_01v8_hvt, pfet_01v8_lvt 2 × 0.42/11.43 in series and 0.42/3.3 | SLEEP, MODE0B, MODE1B, KAPWR | switch | 36.34 × 4.08 | none |
+| `ogee__aobuf_4` | X = A, powered from KAPWR | nfet_01v8 0.42 and 3 × 0.5, pfet_01v8_hvt 1.33 and 3 × 1.2 | A, X, KAPWR | switch | 2.76 × 4.08 | `lpflow_clkbufkapwr_4` |
+| `ogee__fillkapwr_1`, `_2`, `_4` | rails, wells, implants and the KAPWR track of a switch row | | KAPWR | switch | 0.46, 0.92, 1.84 × 4.08 | `fill_1`, `_2`, `_4` |
+
+The two sets of fills are named by their row.
+`fill_1`, `_2` and `_4` belong in logic rows, and their nwell follows VPWR through the row's taps.
+`fillkapwr_1`, `_2` and `_4` belong in the switch row, where they carry the KAPWR met2 track over their full width and tie nothing to VPWR, so that the track runs unbroken and the nwell stays on KAPWR through the n-taps of their neighbours.
+Never place a `fillkapwr` cell in a logic row or a `fill` cell in the switch row.
+Both sets have LEF class CORE SPACER.
+
+The tie cells hold their output through a second device, so that no gate is tied straight to a rail.
+In `tiehi` a diode-connected nfet holds the gate of the pfet that drives HI at VGND, and `tielo` is its mirror.
+A tie cell sits in a logic row, so its level falls with VPWR in sleep, and it must never drive a mode, trim or SLEEP pin (see Checks of the block).
+
+`buf_2` and `aobuf_4` are drawn by one routine, `buffer` in `ogee/cells/buffer.py`, from the sizes `BUF_2` and `AOBUF_4` in `ogee/circuits.py` (first-stage n and p W, second-stage n and p W, and second-stage fingers).
+The first stage's drain column is at the left and both stages share the next source column, so a cell is as wide as its gates at contacted pitch, with the 0.05 µm contact-to-gate spacing that the kit allows inside areaid.sc (licon.11a).
+Where the stages' widths differ, the two gates beside the shared column stand 0.325 µm apart (poly.4 plus poly.7) instead of 0.27 µm.
+The net between the stages runs on met1, so the contact band stays free for the A and X pins.
+The routine refuses a second stage of fewer than 2 fingers, an n device wider than the 0.74 µm window, and a p device too wide to leave room for the li1 that joins the outputs.
+`aobuf_4` has the left-edge KAPWR n-tap of every switch cell, with its VGND p-tap below it, and its three second-stage fingers are what fit 6 sites.
+
+`aobuf_4` is sized against the kit's `lpflow_clkbufkapwr_4`, which is 6 sites wide with no ties of its own.
+`make compare` prints the table below from the tt Liberty of both, at an input slew of 0.0531 ns, with the kit's energies moved to this library's split (see Checks of the project's own).
+The figures are from the `make test` run of this landing.
+
+| Figure at tt | `aobuf_4`, 5 fF | kit, 5 fF | ratio | `aobuf_4`, 50 fF | kit, 50 fF | ratio | Limit |
+|---|---|---|---|---|---|---|---|
+| cell_rise (ps) | 116.49 | 123.00 | 0.947 | 214.34 | 220.38 | 0.973 | 1.0 |
+| cell_fall (ps) | 118.35 | 135.49 | 0.874 | 192.99 | 211.06 | 0.914 | 1.0 |
+| rise_power (fJ) | 19.09 | 20.27 | 0.941 | 20.50 | 20.96 | 0.978 | 1.1 |
+| fall_power (fJ) | 26.12 | 24.23 | 1.078 | 27.94 | 27.53 | 1.015 | 1.1 |
 
 The mode pins are active low.
 With SLEEP high, MODE0B low selects dream, MODE1B low selects sleep, and both high give snore.
 Each mode is a series stack of equal lvt devices, whose W, L and number in series are `DREAM` and `SLEEP` in `ogee/circuits.py`. The mode study's size command set them for the rated domain at the centres of the tt bands (see Mode study below). The generator draws a stack as gates on one diffusion strip with no contact between them, all tied to the mode pin through one poly contact.
 
-Release 1b adds `buf_2`, `tiehi`, `tielo`, `fill_1`, `fill_2`, `fill_4`, `header_x1`, `header_x16`, `mmhead_4m`, `mmhead_2r` and `footer_x4`.
+Release 1b adds `header_x1`, `header_x16`, `mmhead_4m`, `mmhead_2r` and `footer_x4`.
 The mode bench of `mmhead_2m` (see Mode bench below) meets every row of the cell at tt and ss.
 
 ## Template
@@ -114,6 +147,15 @@ This is the case for the on and mode states of the switch cells, whose devices t
 Note that a mode state's figure is therefore the cell's leakage with the rail at KAPWR's level, not at the level the mode parks it at, which at ss reads far below the cell's real leakage (design review, row 18).
 The mode bench now gives each mode's settled rail, but the characteriser does not measure the mode states there yet.
 
+A cell with no input (`tiehi`, `tielo`) is run for leakage alone, in its one state, with the same gmin guard and floor.
+Its Liberty cell gives that state as `cell_leakage_power` with no `leakage_power` group, as the kit's `conb_1` does, and its output pin has the function `"1"` or `"0"`, the `max_capacitance` of a drive-1 cell (0.181 pF), related pins and a `power_down_function`, but no arc.
+Cells with no devices (`tap` and the fills) are not simulated, and their Liberty cell holds only the area from the LEF and the pg_pins.
+A logic-row fill types VPB as `nwell` and VNB as `pwell` on the device layer, as the logic cells do.
+`fillkapwr_1`, `_2` and `_4` give KAPWR as `backup_power` and VPWR as `primary_power`, as the kit's `lpflow_decapkapwr` cells do, and carry no `always_on`, because they hold no logic to keep powered.
+
+Every Liberty file declares its internal energy split with the kit's own attribute, `switching_power_split_model : "false"`, which here means that the load's whole C·VDD² is taken out of the rising output edge.
+The kit's libraries declare `"true"` and take half of it out of each edge, so their `fall_power` goes negative at large loads.
+
 Every ngspice run reads the kit's start-up lines (`set ngbehavior=hsa`, `set ng_nomodcheck`), which `signoff` sets for its own runs too, from a `.spiceinit` in `spiceinit/` beside its deck, and a run whose log lacks the kit's compatibility mode fails.
 Without them the leakage at ss read about 4 % below `signoff`'s (design review, row 25).
 
@@ -121,6 +163,7 @@ Without them the leakage at ss read about 4 % below `signoff`'s (design review, 
 Each specify delay is the table's value at the third slew and the third load (index 2 of 0 to 6), and power pins sit under `USE_POWER_PINS`.
 A switch cell drives VPWR from KAPWR while SLEEP is low and leaves it at z in snore.
 In `mmhead_2m` a mode state drives VPWR to x, because the rail is parked between the rails.
+A tie cell's model drives its Liberty function as a constant (`assign HI = 1'b1;`) with no specify block, and a fill's model, like the tap's, declares only its power pins, under `USE_POWER_PINS`.
 
 `aobuf_4` is `always_on`, with KAPWR as its `backup_power` pg_pin and VPWR as `primary_power`, as in the kit's lpflow cells, and both its pins are related to KAPWR.
 The switch cells carry `switch_cell_type : coarse_grain`, VPWR as an `internal_power` pg_pin with `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, and `switch_pin : true` on SLEEP and the mode pins.
@@ -186,6 +229,8 @@ Your netlist must be one flat module of structural Verilog, with scalar nets and
 Leave the supply pins out, because the flow connects VPWR, VGND, KAPWR, VPB and VNB by name.
 Leave the taps out as well, because the flow inserts the logic rows' taps itself, and it refuses a netlist that places `ogee__tap`.
 Every SLEEP, MODE0B and MODE1B pin must be driven by a block port, either straight or through `aobuf_4` cells, and so must the input of every `aobuf_4`, whatever it drives. Each net must have one driver.
+A tie cell may drive logic and output ports, but never one of these pins, because it sits in a logic row and its level falls with VPWR in sleep. To hold a mode pin at a constant level, tie it at a block port.
+To widen the switch row, add switch-row fills (`fillkapwr_*`) to the netlist, and the order rule places them after the mode cells. The flow fills the logic rows' gaps itself, but if your block must use every row cell, as signoff's routed check asks, add one logic-row fill of each width as well.
 
 `block/run.sh`, which `make block` calls, runs these steps and stops at the first that fails.
 
@@ -206,9 +251,9 @@ The number of logic rows must be even, so that the switch row is R0 and faces a 
 
 | Item | Rule |
 |---|---|
-| Switch row order | the larger half of the headers, then the `aobuf_4` cells, then the mode cells, then the other headers. `aobuf_4` cells sort by the pins they drive, headers by their rated current and mode cells by cell name, and equal keys keep their order in the netlist. Instance names never count. |
+| Switch row order | the larger half of the headers, then the `aobuf_4` cells, then the mode cells, then the switch-row fills, then the other headers. `aobuf_4` cells sort by the pins they drive, headers by their rated current, and mode cells and fills by cell name, and equal keys keep their order in the netlist. Instance names never count. |
 | Logic rows | the logic cells' area over half the area of one row less its taps (a utilisation of 0.5), rounded up to an even count, and at least 2 |
-| Taps | n = ceil(W / 28 µm) in each logic row of width W, tap k at the site nearest (k + 0.5) × W / n. Every gap left after detailed placement is filled with `ogee__tap`, so that each logic row's nwell stays whole. |
+| Taps | n = ceil(W / 28 µm) in each logic row of width W, tap k at the site nearest (k + 0.5) × W / n. Every gap left after detailed placement is filled with `fill_4`, `fill_2` and `fill_1`, so that each logic row's nwell and implants stay whole. |
 | VPWR and VGND straps | met4, 3.2 µm wide at a 20.24 µm pitch, centred 5.0 µm (VPWR) and 9.7 µm (VGND) from the core's left edge, with met1 followpins and met1-to-met4 via stacks. The plan counts the VPWR straps that lie wholly inside the core and gives pdngen that count, because pdngen otherwise lays one more that starts inside the core and ends past it |
 | KAPWR straps | met4, 1.6 µm wide, over the die's full height with a port at each end, each centred in a gap between a VGND strap and the next VPWR strap, at least 1.5 µm from either |
 | KAPWR line | met2 over the cells' KAPWR track across the switch row, with a met3 pad and 8 via2 and 8 via3 cuts under each KAPWR strap |
@@ -230,13 +275,14 @@ The first is `gated_block`, whose netlist `block/gated_block.v` is written by `b
 
 | Row | Cells |
 |---|---|
-| switch row (top, R0) | six `header_x4`, three `aobuf_4`, one `mmhead_2m` and six more `header_x4`, 148.12 µm |
-| logic rows (4) | eight chains of 20 `inv_1`, six taps in each row, and a tap in every remaining gap |
+| switch row (top, R0) | six `header_x4`, three `aobuf_4`, one `mmhead_2m`, `fillkapwr_1`, `_2` and `_4`, and six more `header_x4`, 147.20 µm |
+| logic rows (4) | eight chains of 20 `inv_1`, each ending in a `buf_2` that drives its output, one `tiehi` and one `tielo`, one `fill_1`, `fill_2` and `fill_4` from the netlist, six taps in each row, and fills in every remaining gap |
 
 | Port | Direction | Meaning |
 |---|---|---|
 | `sleep_in`, `mode0b_in`, `mode1b_in` | input | from the power controller outside the block; each is buffered by one `aobuf_4`, which drives every SLEEP, MODE0B or MODE1B pin |
 | `in0` to `in7`, `out0` to `out7` | input, output | ends of the inverter chains |
+| `const_hi`, `const_lo` | output | constant 1 from the `tiehi` and 0 from the `tielo`, valid only in the active mode |
 | `KAPWR` | power | always-on supply, met4 at the top and bottom edges |
 | `VGND` | ground | met4 at the top and bottom edges |
 
@@ -247,15 +293,15 @@ In sleep they fall towards ground, and in dream and snore they are parked at lev
 Release 1 has no isolation cell, so the parent must clamp them.
 The twelve headers and the mmhead are the rated domain of the mode study, 13 × 0.3 mA = 3.9 mA.
 
-The second is `min_block` (`tests/cases/block/min_block.v`), the least block that holds every row cell: one `header_x4`, one `aobuf_4` that drives SLEEP, one `mmhead_2m` whose mode pins come straight from ports, and one `inv_1`, in two logic rows.
-The order rule puts `mmhead_2m` at the right end of its switch row, where no neighbour's n-tap lies within reach of its p-diffusion.
+The second is `min_block` (`tests/cases/block/min_block.v`), the least block that holds every row cell: one `header_x4`, one `aobuf_4` that drives SLEEP, one `mmhead_2m` whose mode pins come straight from ports, one of each switch-row fill, and in two logic rows one `inv_1` feeding a `buf_2`, one `tiehi`, one `tielo` and one of each logic-row fill.
+The order rule puts the switch-row fills at the right end of its switch row, after `mmhead_2m`, whose own right-edge n-tap keeps its p-diffusion within LU.3's reach.
 After the whole run of `gated_block`, `make test` routes it with `make min-block`, which runs `make block NETLIST=tests/cases/block/min_block.v TOP=min_block` and `signoff run signoff/ogee.toml --only routed -D block=min_block`.
 
 ### Checks of the block
 
 | Check | What it holds |
 |---|---|
-| `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) and of an `aobuf_4` is driven by a block port, either straight or through `aobuf_4` cells, with one driver on each net; it notes each row cell that the block does not use |
+| `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) and of an `aobuf_4` is driven by a block port, either straight or through `aobuf_4` cells, with one driver on each net. A net of these driven by a tie cell fails with a message that names the tie cell. It notes each row cell that the block does not use |
 | `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
@@ -271,9 +317,17 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 
 | Command | What it holds |
 |---|---|
-| `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR |
+| `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR. Only a cell with no diffusion at all (a switch-row fill) may have no n-tap. Each switch-row fill is also placed between two `header_x4` from the built GDS, and the two headers' KAPWR tracks must extract as one met2 net |
 | `make pytest` | the rule table, the generator's input errors, the switch cells' latch-up reach (on hand-built layouts just inside and past it), the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations and equation (7) against its wake-up from sleep (`tests/test_study.py`), and the mode study's fits against synthetic sweeps, its sweep reader, equations (1), (5) and (7) against hand calculations and the size command's range, stacks and refusals (`tests/test_mode_study.py`) |
 | `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
+
+`make compare` holds `aobuf_4` to the kit's `sky130_fd_sc_hd__lpflow_clkbufkapwr_4` in the tt Liberty that `make lib` writes (`build/lib/ogee_tt.lib`), and `make test` runs it after `make signoff`.
+It interpolates the arc A to X of both cells at an input slew of 0.0531329 ns, the third point of both grids, and at loads of 5 fF and 50 fF, bilinearly over each table's own index.
+Each `cell_rise` and `cell_fall` must be at most the kit's, and each internal energy per output edge at most 1.1 times the kit's.
+The energies are compared as ours are written, so the kit's are moved by half of C·VDD² from its split, as its `switching_power_split_model` says.
+The tool converts the time, load and voltage units, and it refuses to compare when the thresholds, the supply level or the temperature differ, when a library names no split that it knows, when a file, cell, pin, arc or table is missing, and when a slew or load lies outside a table's index.
+Any failure or refusal exits non-zero.
+`tests/test_kit_compare.py` runs it on hand-written cases in `tests/cases/kit/`.
 
 The rule table names every kit rule as the kit's periphery rules name it (poly.1a, licon.5c, nwell.2a).
 A drawn value under a kit minimum, or a device size outside the kit's models, stops the generator with a message naming the rule, and nothing is written.
