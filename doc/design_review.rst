@@ -655,6 +655,115 @@ exists in this landing, or which part of release 1 brings it.
      - ``test_plan_counts_the_vgnd_straps_wholly_inside_the_row``,
        ``test_vpwr_worst_span_is_found_in_either_order``
      - Exists
+   * - 51
+     - The first ``aobuf_4`` was 9 sites wide, and against the kit's
+       ``lpflow_clkbufkapwr_4`` its fall delay was 1.14 times and its
+       internal energy per edge 1.24 to 1.33 times the kit's at 5 and 50 fF.
+     - medium
+     - ``buf_2`` and ``aobuf_4`` are drawn by one buffer routine that shares
+       a source column between the stages and runs the inner net on met1.
+       ``aobuf_4`` is 6 sites with three second-stage fingers.
+     - ``make compare``
+     - Exists
+   * - 52
+     - The kit's Liberty takes half of the load's C·VDD² off each output
+       edge (``switching_power_split_model : "true"``, fall energy below
+       zero at large loads), while this library takes all of it off the
+       rising edge, so a per-edge comparison of the raw tables is wrong.
+     - medium
+     - The comparison moves the kit's figures to this library's split, and
+       every Liberty file of the library declares its own split.
+     - ``tests/test_kit_compare.py``
+     - Exists
+   * - 53
+     - A tie cell that drives a mode or SLEEP pin, or the input of an
+       ``aobuf_4``, falls with VPWR in sleep and changes the mode.
+     - high
+     - The block's netlist check names a tie cell that drives such a net,
+       and refuses any logic-row driver, through logic cells too.
+     - ``test_mode_pin_from_tiehi_fails``,
+       ``test_sleep_buffer_from_tielo_fails``,
+       ``test_sleep_buffer_from_a_tie_through_a_logic_buffer_fails``
+     - Exists
+   * - 54
+     - A switch-row fill whose KAPWR track stops short of its edge cuts the
+       track between two switch cells.
+     - medium
+     - The switch row has its own fills, ``fillkapwr_1``, ``_2`` and ``_4``,
+       and ``make check-supply`` places each between two ``header_x4`` and
+       requires one KAPWR net.
+     - the ``fill_track_short`` fault
+     - Exists
+   * - 55
+     - Every output's ``max_capacitance`` was the grid's greatest load, at
+       which ``aobuf_4``'s rise transition is 2.9 ns at ss. The gated
+       block's one SLEEP buffer drove 0.435 pF of SLEEP pins, 1.72 ns at ss,
+       past the 1.5 ns max transition of the SLEEP pins.
+     - high
+     - ``max_capacitance`` is the load where a transition reaches 1.5 ns
+       (0.378 pF for ``aobuf_4`` at ss). The netlist check holds each net's
+       input pins to its driver's ``max_capacitance`` at tt and ss, and the
+       gated block splits SLEEP over two ``aobuf_4``.
+     - ``test_max_load_takes_the_least_crossing_of_either_table``,
+       ``test_twelve_headers_load_an_aobuf_past_its_max_capacitance_at_ss_alone``
+     - Exists; the wire is not counted
+   * - 56
+     - signoff simulates the sum of a pin's rise and fall energy only, so
+       energy moved from one edge to the other, or a factor of 2 within the
+       1.35 band, would pass it.
+     - medium
+     - A second deck gives ``aobuf_4``'s energy on each output edge at
+       0.0531 ns and 50 fF, held to the Liberty within 10 %.
+     - ``test_buffer_edge_energy_against_liberty``
+     - Exists
+   * - 57
+     - The kit's Liberty is not its layout under this library's method. The
+       review extracted ``lpflow_clkbufkapwr_4`` with Magic and simulated
+       it: rise delay 0.93 to 0.95 and fall 0.97 to 1.06 of its own
+       Liberty, and energy per edge 1.02 to 1.09, so part of the margin of
+       ``aobuf_4`` is the method's.
+     - medium
+     - None in this landing. The bar is the kit's Liberty, as the release
+       states it. Characterising the kit cell's own extraction with this
+       library's characteriser would compare like with like.
+     - a run of the characteriser on the extracted kit cell
+     - Open
+   * - 58
+     - At loads of 164 to 522 fF the three-finger ``aobuf_4`` is 1.07 to
+       1.09 times the kit cell's rise delay in the review's run on
+       schematics.
+     - low
+     - None; the bar is at 5 and 50 fF. Row 55 bounds its load, and a
+       larger net is split over more buffers.
+     - the review's run
+     - Open
+   * - 59
+     - The tie outputs follow VPWR through a transistor while it ramps. In
+       the review's runs LO rose to 0.31 to 0.67 V and HI lagged VPWR by up
+       to 0.67 V, at every corner, where the kit's ``conb_1`` ties through
+       resistors.
+     - low
+     - None to the cells. The guide says the outputs are valid once VPWR
+       has settled, and row 53 keeps ties off always-on pins.
+     - the review's run
+     - Open
+   * - 60
+     - The tie cells' leakage reads under the floor and is written as the
+       bound, so a deck whose supply were cut off would read the same.
+     - low
+     - None in this landing. A loaded point (HI through 1 MΩ to VGND)
+       would show the deck is live.
+     - a loaded tie point in the deck
+     - Open
+   * - 61
+     - A pattern such as ``ogee__fill*`` in a user's flow also takes the
+       switch-row fills, whose KAPWR stub would then float in a logic row.
+     - low
+     - None. The guide tells you to take the logic-row fills by
+       ``ogee__fill_*``, which does not match ``fillkapwr``, and this flow
+       lists them by name.
+     - reasoning
+     - Open
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
@@ -700,3 +809,16 @@ from the review of the mode study, which read the brief, the plan and a summary
 of the study as built, not the code. It ran ngspice on kit devices and on a
 stand-in domain of kit-model inverter chains, which gave the bench's rails
 within 0.004 of VDD, and reasoned rows 49 and 50 without a run.
+
+Rows 51 to 56 came from this landing's own runs of release 1b's cells: the
+characterisation of ``aobuf_4`` as first drawn, ``make compare`` against the
+kit's tt Liberty, the routed block, and the Liberty of ``aobuf_4`` read at the
+gated block's SLEEP load. Rows 55 and 57 to 61 came from the review of the
+release 1b cells, which read the brief, the plan and a summary of the cells as
+built, not the code. It ran ngspice on schematics of both buffers and of the
+tie cells at the kit's corners, and Magic on the kit's ``fill_1`` and
+``lpflow_clkbufkapwr_4``. It also raised cases that hold as built: a 0.46 µm
+fill keeps nwell.1 because its nwell runs 0.19 µm past each edge, the switch
+row has no gap for a logic cell because the core is as wide as the row, a
+switch-row fill's KAPWR short to a rail is caught by the supply-track check,
+and each logic row's end lies within half a tap pitch of its first tap.

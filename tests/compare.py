@@ -385,6 +385,38 @@ def inverter_timing(folder, slew=INV_SLEW_NS, load=INV_LOAD_PF, step_ps=0.2, net
     return {key: value * 1e9 for key, value in seconds.items()}
 
 
+# the third slew of the grid and a load of 50 fF, between the grid's points for aobuf_4
+BUFFER_SLEW_NS = INV_SLEW_NS
+BUFFER_LOAD_PF = 0.05
+
+
+def buffer_edge_energy(folder, slew=BUFFER_SLEW_NS, load=BUFFER_LOAD_PF, netlist=None):
+    """Simulate aobuf_4 at tt with a ramp input; return its internal energy on the output's rise and fall in pJ.
+
+    The energy is what KAPWR gives over each edge and its settling, less the load's C * VDD^2 on the rise.
+    """
+    netlist = Path(netlist) if netlist else extracted("aobuf_4")
+    if not netlist.is_file():
+        raise MissingInput(f"no extracted netlist at {netlist}")
+    vdd = CORNERS["tt"]["vdd"]
+    ramp = slew / 0.6
+    rise_start, fall_start, stop = 0.5, 4.0, 7.5
+    deck = fill_case("buffer_energy.cir", models=model_library(), netlist=netlist, options=SPICE_OPTIONS,
+                     vdd=vdd, temp=CORNERS["tt"]["temp"], load=load,
+                     rise_start=rise_start, rise_end=rise_start + ramp,
+                     fall_start=fall_start, fall_end=fall_start + ramp, step=1.0, stop=stop)
+    figures = run_spice(deck, folder, "buffer_energy", ["q_rise", "q_fall", "x_high", "x_low"])
+
+    # refuse a run whose output did not swing rail to rail
+    if figures["x_high"] < 0.95 * vdd or figures["x_low"] > 0.05 * vdd:
+        raise SpiceError(f"aobuf_4 output reached {figures['x_high']:.3f} V and {figures['x_low']:.3f} V")
+
+    # a supply that delivers charge reads a negative current
+    rise = -figures["q_rise"] * vdd - load * 1e-12 * vdd ** 2
+    fall = -figures["q_fall"] * vdd
+    return {"rise_power": rise * 1e12, "fall_power": fall * 1e12}
+
+
 # Liberty
 
 def library(corner, build=BUILD):

@@ -54,7 +54,7 @@ def test_even_logic_rows_pass(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("strap_outside.tcl", "the KAPWR strap at 146.5 um lies outside the core (0 to 147.2 um)"),
+    ("strap_outside.tcl", "the KAPWR strap at 0.7 um lies outside the core (0 to 149.96 um)"),
     ("strap_on_vpwr.tcl", "the KAPWR strap at 5.0 um is within 1.5 um of a VPWR strap"),
 ])
 def test_flow_stops_on_a_misplaced_kapwr_strap(tmp_path, case, message):
@@ -67,7 +67,7 @@ def test_flow_stops_on_a_misplaced_kapwr_strap(tmp_path, case, message):
 def test_flow_takes_the_strap_one_pitch_inside(tmp_path):
     result = floorplan(CASES / "strap_inside.tcl", tmp_path, stop_after="straps")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "KAPWR straps at 146.3 um" in result.stdout
+    assert "KAPWR straps at 0.9 um" in result.stdout
 
 
 # netlist
@@ -132,6 +132,14 @@ def test_sleep_buffer_from_tielo_fails():
     assert len(failures) == 2
     assert all("sleep_buf (ogee__aobuf_4) input A: net sleep_low is driven by tie cell sleep_tie (ogee__tielo)"
                in failure for failure in failures)
+
+
+def test_sleep_buffer_from_a_tie_through_a_logic_buffer_fails():
+    failures = netlist_failures("sleep_from_tie_through_buf.v")
+    print(failures)
+    assert len(failures) == 2
+    assert all("sleep_buf (ogee__aobuf_4) input A: net sleep_buffered is driven by sleep_logic_buf (ogee__buf_2), "
+               "which loses its supply in sleep" in failure for failure in failures)
 
 
 def test_tie_cells_drive_only_logic_in_the_block():
@@ -278,12 +286,12 @@ def test_switch_row_puts_half_the_headers_each_side_of_the_buffers_and_mode_cell
     need_lef()
     result = planned(block_netlist.read_netlist(ROOT / "block" / "gated_block.v"), "gated_block")
     masters = [cell for cell, _ in instance_order(result)]
-    assert masters == (["ogee__header_x4"] * 6 + ["ogee__aobuf_4"] * 3 + ["ogee__mmhead_2m"]
+    assert masters == (["ogee__header_x4"] * 6 + ["ogee__aobuf_4"] * 4 + ["ogee__mmhead_2m"]
                        + ["ogee__fillkapwr_1", "ogee__fillkapwr_2", "ogee__fillkapwr_4"] + ["ogee__header_x4"] * 6)
 
     # the buffers sort by the pins they drive, not by their names
     pins = [dict(pins)["X"] for cell, pins in instance_order(result) if cell == "ogee__aobuf_4"]
-    assert pins == ["mode0b", "mode1b", "sleep"]
+    assert pins == ["mode0b", "mode1b", "sleep_b", "sleep_a"]
 
 
 def test_minimal_block_puts_the_fills_at_the_row_end():
@@ -619,3 +627,48 @@ def test_aobuf_to_a_port_from_a_logic_row_fails():
 def test_aobuf_with_open_input_fails():
     failures = netlist_failures("aobuf_open_input.v")
     assert failures and all("sleep_buf (ogee__aobuf_4) input A: not connected" in failure for failure in failures)
+
+
+# loads of the nets on their drivers' max_capacitance
+
+LIBERTY = [ROOT / "lib" / "ogee_tt.lib", ROOT / "lib" / "ogee_ss.lib"]
+
+
+def fanout_netlist(path, headers):
+    """Write a block whose one aobuf_4 drives the SLEEP pins of the given number of header_x4."""
+    lines = ["module fanout (sleep_in);", "  input sleep_in;", "  wire sleep;",
+             "  ogee__aobuf_4 sleep_buf (.A(sleep_in), .X(sleep));"]
+    lines += [f"  ogee__header_x4 header_{index} (.SLEEP(sleep));" for index in range(headers)]
+    path.write_text("\n".join(lines + ["endmodule", ""]))
+    return block_netlist.read_netlist(path)
+
+
+def test_eleven_headers_load_an_aobuf_within_its_max_capacitance(tmp_path):
+    assert block_netlist.check_loads(fanout_netlist(tmp_path / "fanout.v", 11), LIBERTY) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_twelve_headers_load_an_aobuf_past_its_max_capacitance_at_ss_alone(tmp_path, order):
+    failures = block_netlist.check_loads(fanout_netlist(tmp_path / "fanout.v", 12), LIBERTY[::order])
+    print(failures)
+    assert len(failures) == 1
+    assert failures[0].startswith("net sleep loads sleep_buf (ogee__aobuf_4) with 0.40")
+    assert "in ogee_ss, past its max_capacitance of 0.3" in failures[0]
+
+
+def test_committed_block_keeps_every_net_within_its_max_capacitance():
+    netlist = block_netlist.read_netlist(ROOT / "block" / "gated_block.v")
+    assert block_netlist.check_loads(netlist, LIBERTY) == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the Liberty"),
+    ("library (ogee_tt) {\n  cell (ogee__aobuf_4) {\n", "cannot read the Liberty"),
+    ("library (ogee_tt) {\n  cell (ogee__inv_1) {\n  }\n}\n", "has no cell ogee__aobuf_4"),
+])
+def test_load_check_refuses_a_missing_or_garbled_liberty(tmp_path, text, message):
+    path = tmp_path / "case.lib"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(block_netlist.NetlistError, match=message):
+        block_netlist.check_loads(fanout_netlist(tmp_path / "fanout.v", 1), [path])

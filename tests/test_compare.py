@@ -6,6 +6,7 @@ import pytest
 
 import compare
 from ogee import circuits
+from ogee.checks import kit_compare
 from ogee.views import libread
 
 # The hand gate capacitance takes Cox over the whole swing, so it stands above the
@@ -342,3 +343,31 @@ def test_sleep_edge_energy_against_gate_charge():
         ratio, inside = capacitance_ratio(value, hand)
         print(f"ratio {ratio:.3f}, band {CAPACITANCE_BAND}")
         assert inside
+
+
+# internal energy per output edge of aobuf_4, which signoff simulates only as the sum of both edges
+
+ENERGY_TOLERANCE = 0.10
+
+
+@pytest.fixture(scope="module")
+def buffer_run(tmp_path_factory):
+    return compare.buffer_edge_energy(tmp_path_factory.mktemp("buffer_energy"))
+
+
+def test_simulated_buffer_edges_differ(buffer_run):
+    print(f"aobuf_4: rise {buffer_run['rise_power']:.5f} pJ, fall {buffer_run['fall_power']:.5f} pJ")
+    assert not compare.matches(buffer_run["rise_power"], buffer_run["fall_power"], ENERGY_TOLERANCE)
+    assert not compare.matches(buffer_run["fall_power"], buffer_run["rise_power"], ENERGY_TOLERANCE)
+
+
+def test_buffer_edge_energy_against_liberty(buffer_run):
+    pin = libread.find_pin(libread.find_cell(compare.library("tt"), "ogee__aobuf_4"), "X")
+    groups = [group for group in pin.groups("internal_power") if group.attribute("related_pin") == "A"]
+    assert len(groups) == 1
+    for name in ("rise_power", "fall_power"):
+        value = kit_compare.interpolate(libread.read_table(groups[0], name), compare.BUFFER_SLEW_NS,
+                                        compare.BUFFER_LOAD_PF)
+        print(f"{name} at {compare.BUFFER_SLEW_NS} ns, {compare.BUFFER_LOAD_PF} pF: Liberty {value:.5f} pJ, "
+              f"simulated {buffer_run[name]:.5f} pJ")
+        assert compare.matches(value, buffer_run[name], ENERGY_TOLERANCE)

@@ -1,12 +1,15 @@
 """Cell generator tests."""
 
+import math
 from dataclasses import replace
 
+import gdstk
 import pytest
 
-from ogee import build, circuits
+from ogee import build, circuits, layers
 from ogee.checks import latchup, supply_track
-from ogee.rules import EPS, RuleError, latchup_reach
+from ogee.draw import nearest_track
+from ogee.rules import EPS, KIT, TEMPLATE, RuleError, latchup_reach
 from ogee.views.cdl import cdl_text
 
 
@@ -121,3 +124,41 @@ def test_buffer_past_its_bounds_refused(tmp_path, sizes, message):
         build.build([circuit], tmp_path)
     print(f"aobuf_4 at {sizes}: {error.value}")
     assert written(tmp_path) == []
+
+
+def via_places(canvas, net):
+    """Return the met1 track and half-track points of a pin where an L1M1 via of either orientation keeps m1.2."""
+    polygons = canvas.cell.get_polygons()
+    metal = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == layers.MET1]
+    labels = [label.origin for label in canvas.cell.get_labels()
+              if (label.layer, label.texttype) == layers.LI1_LABEL and label.text == net]
+    pins = [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == layers.LI1_PIN
+            and any(polygon.contain(origin) for origin in labels)]
+    cut = KIT["ct.1"] / 2
+    step = TEMPLATE["track_pitch"] / 2
+    edge = TEMPLATE["met_edge"]
+    keep = KIT["m1.2"] - EPS
+    pads = ((cut + KIT["m1.5"], cut + KIT["m1.4"]), (cut + KIT["m1.4"], cut + KIT["m1.5"]))
+    places = set()
+    for pin in pins:
+        (x0, y0), (x1, y1) = pin.bounding_box()
+        track = nearest_track((x0 + x1) / 2)
+        x = track if x0 + cut < track + EPS and track + cut < x1 + EPS else (x0 + x1) / 2
+        for row in range(math.ceil((y0 + cut) / step - EPS), math.floor((y1 - cut) / step + EPS) + 1):
+            y = row * step
+            for wide, high in pads:
+                if x - wide < edge - EPS or x + wide > canvas.width - edge + EPS:
+                    continue
+                zone = gdstk.rectangle((x - wide - keep, y - high - keep), (x + wide + keep, y + high + keep))
+                if not gdstk.boolean(zone, metal, "and"):
+                    places.add((round(x, 3), round(y, 3)))
+    return sorted(places)
+
+
+@pytest.mark.parametrize("name", ["buf_2", "aobuf_4"])
+def test_buffer_pins_take_a_via_in_two_places(name):
+    canvas = build.draw(circuits.circuit(name))
+    for net in ("A", "X"):
+        places = via_places(canvas, net)
+        print(f"{canvas.name} {net}: an L1M1 via lands at {places}")
+        assert len(places) >= 2

@@ -22,8 +22,12 @@ OFFSETS = {"cell_rise": 100, "cell_fall": 200, "rise_transition": 300, "fall_tra
 POINTS = [(1, 4), (4, 1), (0, 6), (6, 0), (2, 5)]
 
 
-def grid_table(offset):
-    return [[offset + 10 * i + j for j in range(SIZE[1])] for i in range(SIZE[0])]
+# Transition tables are scaled to ns under the max transition, so that the max load stays the last load
+SCALES = {"rise_transition": 1e-3, "fall_transition": 1e-3}
+
+
+def grid_table(offset, scale=1.0):
+    return [[(offset + 10 * i + j) * scale for j in range(SIZE[1])] for i in range(SIZE[0])]
 
 
 def logic_figures(name, rise_pf, fall_pf, states):
@@ -32,7 +36,7 @@ def logic_figures(name, rise_pf, fall_pf, states):
     figures.leakage = [Leakage(when, nw) for when, nw in states]
     figures.capacitance["A"] = (rise_pf, fall_pf)
     figures.arcs = [dict(input="A", output="Y" if name == "inv_1" else "X", positive=name != "inv_1",
-                         tables={table: grid_table(offset) for table, offset in OFFSETS.items()})]
+                         tables={table: grid_table(offset, SCALES.get(table, 1.0)) for table, offset in OFFSETS.items()})]
     return figures
 
 
@@ -76,7 +80,7 @@ def test_delay_tables_keep_rows_and_columns(library, name, output):
         assert read.index_1 == list(grid.SLEWS_NS)
         assert read.index_2 == pytest.approx(grid.loads_pf(f"ogee__{name}"))
         for i, j in POINTS:
-            assert read.at(i, j) == offset + 10 * i + j
+            assert read.at(i, j) == pytest.approx((offset + 10 * i + j) * SCALES.get(table, 1.0))
 
 
 @pytest.mark.parametrize("name, output", [("inv_1", "Y"), ("aobuf_4", "X")])
@@ -191,7 +195,7 @@ def printed_run(plan, vdd):
         for point in arc.points:
             i, j = (int(part) for part in point.key.split(".")[-2:])
             figures = {"delay_inrise": 1000 + 10 * i + j, "delay_infall": 2000 + 10 * i + j,
-                       "slew_outrise": 3000 + 10 * i + j, "slew_outfall": 4000 + 10 * i + j}
+                       "slew_outrise": 300 + 10 * i + j, "slew_outfall": 400 + 10 * i + j}
             for name, value in figures.items():
                 lines.append(f"ogee {point.key}.{name} = {value * 1e-12:g}")
             for pin in plan["supplies"]:
@@ -212,7 +216,7 @@ def test_inverter_tables_from_a_printed_run_keep_rows_and_columns():
     timing = libread.find_timing(libread.find_pin(cell_of(library, "inv_1"), "Y"), "A")
 
     # inv_1 falls on the input's rise, so its cell_fall is the rising input's delay
-    expected = {"cell_fall": 1000, "cell_rise": 2000, "rise_transition": 3000, "fall_transition": 4000}
+    expected = {"cell_fall": 1000, "cell_rise": 2000, "rise_transition": 300, "fall_transition": 400}
     for table, base in expected.items():
         read = libread.read_table(timing, table)
         print(f"{table}: at (1, 4) {read.at(1, 4)} ns, at (4, 1) {read.at(4, 1)} ns")
@@ -344,3 +348,48 @@ def test_bad_tie_figures_write_nothing(monkeypatch, lef_folder, figures, message
 def test_fill_without_lef_writes_nothing(tmp_path):
     with pytest.raises(liberty.LibertyWriteError, match="ogee__fill_2.lef: no LEF, so no area"):
         liberty.library_text(["fill_2"], TT, {}, tmp_path)
+
+
+# max load of an output
+
+LOADS = [0.1, 0.2, 0.4]
+
+
+def transition_arc(rise_rows, fall_rows):
+    rows = len(grid.SLEWS_NS)
+    return dict(input="A", output="X", positive=True,
+                tables={"rise_transition": rise_rows + [[0.1, 0.2, 0.3]] * (rows - len(rise_rows)),
+                        "fall_transition": fall_rows + [[0.1, 0.2, 0.3]] * (rows - len(fall_rows))})
+
+
+def test_max_load_is_the_last_load_under_the_max_transition():
+    assert liberty.max_load(LOADS, [transition_arc([], [])], "cell X") == 0.4
+
+
+@pytest.mark.parametrize("rise, fall, expected", [
+    ([[1.0, 1.4, 1.6]], [[1.0, 1.2, 2.2]], 0.26),
+    ([[1.0, 1.2, 2.2]], [[1.0, 1.4, 1.6]], 0.26),
+    ([[0.5, 1.0, 2.0]], [], 0.3),
+    ([], [[0.5, 1.0, 2.0]], 0.3),
+])
+def test_max_load_takes_the_least_crossing_of_either_table(rise, fall, expected):
+    got = liberty.max_load(LOADS, [transition_arc(rise, fall)], "cell X")
+    print(f"rise {rise}, fall {fall}: max load {got}")
+    assert got == pytest.approx(expected)
+
+
+def test_max_load_takes_the_crossing_of_a_slow_input_row():
+    slow = [[0.1, 0.2, 0.3]] * (len(grid.SLEWS_NS) - 1) + [[1.4, 1.45, 1.6]]
+    arc = transition_arc([], [])
+    arc["tables"]["rise_transition"] = slow
+    assert liberty.max_load(LOADS, [arc], "cell X") == pytest.approx(0.2 + 0.05 / 0.15 * 0.2)
+
+
+def test_max_load_just_under_and_just_past_the_max_transition():
+    assert liberty.max_load(LOADS, [transition_arc([[1.0, 1.2, 1.4999]], [])], "cell X") == 0.4
+    assert liberty.max_load(LOADS, [transition_arc([[1.0, 1.2, 1.5001]], [])], "cell X") < 0.4
+
+
+def test_max_load_refuses_a_least_load_past_the_max_transition():
+    with pytest.raises(liberty.LibertyWriteError, match="1.6 ns at the least load"):
+        liberty.max_load(LOADS, [transition_arc([[1.6, 1.7, 1.8]], [])], "cell X")

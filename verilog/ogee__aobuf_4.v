@@ -19,7 +19,7 @@ module ogee__aobuf_4 (A, X);
 
     specify
         // cell_rise, cell_fall at slew index 2 (0.0531329 ns) and load index 2 (0.0142613 pf)
-        (A => X) = (0.1392, 0.1372);
+        (A => X) = (0.1391, 0.1370);
     endspecify
 endmodule
 `endcelldefine

@@ -20,7 +20,7 @@ module ogee__buf_2 (A, X);
 
     specify
         // cell_rise, cell_fall at slew index 2 (0.0531329 ns) and load index 2 (0.00713066 pf)
-        (A => X) = (0.1012, 0.1206);
+        (A => X) = (0.1013, 0.1207);
     endspecify
 endmodule
 `endcelldefine

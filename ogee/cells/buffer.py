@@ -1,5 +1,7 @@
 """Two-stage buffers."""
 
+import math
+
 from ogee import layers
 from ogee.cells.logic import body_pins
 from ogee.cells.stack import contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li, vpwr_strap
@@ -16,6 +18,12 @@ P_MODELS = ("pfet_01v8", "pfet_01v8_hvt")
 
 # Least bottom of a p contact row, so that its li1 keeps li.3 from the li1 in the contact band
 P_CONTACT_FLOOR = snap(T["band_li_y"][1] + KIT["li.3"] + KIT["li.5"] - KIT["licon.5c"])
+
+# Lowest mcon of a p-source strap. The strap then keeps m1.2 from a wire on the first met1 track over the band, which
+# a router needs to leave the X pin sideways.
+FIRST_TRACK = snap(T["track_pitch"] / 2
+                   + T["track_pitch"] * math.ceil((T["band_li_y"][1] - T["track_pitch"] / 2) / T["track_pitch"]))
+STRAP_FLOOR = snap(FIRST_TRACK + KIT["m1.1"] / 2 + KIT["m1.2"] + KIT["m1.5"])
 
 
 def contacted_pitch(length):
@@ -62,15 +70,33 @@ def refuse_sizes(circuit, n1, p1, n2, p2):
         raise RuleError(f"{name}: {p2.name} W = {p2.w:.3f} um leaves no room for the output bar under the VPWR rail")
 
 
-def output_pin(name, outputs, x_n1):
-    """Return the output column and the track of the X pin, the nearest pair that keeps li.3 from the N1 contact."""
+def output_pin(name, outputs, columns):
+    """Return the output column and the track of the X pin, the nearest pair that keeps li.3 from the other columns."""
     half = KIT["li.1"] / 2
     pairs = sorted(((abs(nearest_track(x) - x), x, nearest_track(x)) for x in outputs))
     for _, x, track in pairs:
         low, high = min(x, track) - half, max(x, track) + half
-        if high < x_n1 - half - KIT["li.3"] + EPS or low > x_n1 + half + KIT["li.3"] - EPS:
+        others = [other for other in columns if other != x]
+        if all(high < other - half - KIT["li.3"] + EPS or low > other + half + KIT["li.3"] - EPS for other in others):
             return x, track
-    raise RuleError(f"{name}: no li1 track for the X pin clears the N1 contact at x = {x_n1:.3f} um")
+    raise RuleError(f"{name}: no li1 track for the X pin keeps li.3 from the columns beside it")
+
+
+def band_reach(x, strips, band):
+    """Return the span about the band that a li1 piece on x can fill, li.3 clear of the strips above and below."""
+    half = KIT["li.1"] / 2
+    near = [strip for strip in strips
+            if strip[0] < x + half + KIT["li.3"] - EPS and strip[2] > x - half - KIT["li.3"] + EPS]
+    low = max([strip[3] + KIT["li.3"] for strip in near if strip[3] <= band[0]], default=band[0])
+    high = min([strip[1] - KIT["li.3"] for strip in near if strip[1] >= band[1]], default=band[1])
+    return snap(min(low, band[0])), snap(max(high, band[1]))
+
+
+def strap_span(strip):
+    """Return the part of a p-source strip that its strap contacts: above STRAP_FLOOR where a cut fits there."""
+    if strip[3] - STRAP_FLOOR < KIT["ct.1"] - EPS:
+        return strip
+    return (strip[0], max(strip[1], STRAP_FLOOR), strip[2], strip[3])
 
 
 def contact_column(cv, x, y0, y1, p_side):
@@ -146,32 +172,39 @@ def buffer(circuit):
     for x, (n_strip, p_strip) in list(zip(columns, strips))[1::2]:
         to_rail_li(cv, n_strip, top=False)
         if always_on:
-            kapwr_strap(cv, x, p_strip)
+            kapwr_strap(cv, x, strap_span(p_strip))
         elif p_on_li:
             to_rail_li(cv, p_strip, top=True)
         else:
-            vpwr_strap(cv, x, p_strip)
+            vpwr_strap(cv, x, strap_span(p_strip))
 
     # join the output drains through the band, and over the p sources where there are several
     for n_strip, p_strip in strips[2::2]:
         cv.rect(layers.LI1, n_strip[0], n_strip[1], n_strip[2], p_strip[3])
+    output_top = max(p_strip[3] for _, p_strip in strips[2::2])
     if len(outputs) > 1:
         bar_bottom = output_bar_top(p_second[1]) - KIT["li.1"]
+        output_top = bar_bottom + KIT["li.1"]
         half = KIT["li.1"] / 2
         for x, (_, p_strip) in zip(outputs, strips[2::2]):
-            cv.rect(layers.LI1, x - half, p_strip[1], x + half, bar_bottom + KIT["li.1"])
-        cv.rect(layers.LI1, outputs[0] - half, bar_bottom, outputs[-1] + half, bar_bottom + KIT["li.1"])
+            cv.rect(layers.LI1, x - half, p_strip[1], x + half, output_top)
+        cv.rect(layers.LI1, outputs[0] - half, bar_bottom, outputs[-1] + half, output_top)
 
     band = T["band_li_y"]
     bar = T["poly_bar_y"]
     half_li = KIT["li.1"] / 2
 
-    # contact input A at the N1 column and pin it on the track by the shared source
+    # contact input A at the N1 column
     poly_contact(cv, x0)
     cv.rect(layers.POLY, x0, bar[0], a_right, bar[1])
     pin_a = nearest_track(source)
     cv.rect(layers.LI1, x0 - half_li, band[0], pin_a + half_li, band[1])
-    cv.track_pin("A", pin_a, *band)
+
+    # Pin A on the track by the shared source, stretched out of the band as far as li.3 from the source strips
+    # lets it go, so that a router's via has more than one row of the met1 grid to land on.
+    reach_a = band_reach(pin_a, [strip for pair in strips for strip in pair], band)
+    cv.rect(layers.LI1, pin_a - half_li, reach_a[0], pin_a + half_li, reach_a[1])
+    cv.track_pin("A", pin_a, *reach_a)
 
     # contact the second stage's gates on its second source column
     x_n1 = columns[3]
@@ -179,7 +212,8 @@ def buffer(circuit):
     cv.rect(layers.POLY, b_left, bar[0], gates_b[-1] + length / 2, bar[1])
 
     # Run N1 on met1 from both first-column drains along the n level to that contact, so that the band stays
-    # free for the A and X pins. The contact's pad is thin in y to keep m1.2 from the p-source straps above.
+    # free for the A and X pins. The contact's pad is narrow in x and long in y, so that a via pad of either
+    # orientation on the X pin beside it keeps m1.2.
     n_pad, _ = mcon_column(cv, x0, strips[0][0][1], strips[0][0][3])
     p_pad, _ = mcon_column(cv, x0, strips[0][1][1], strips[0][1][3])
     side = KIT["ct.1"] / 2 + KIT["m1.4"]
@@ -187,15 +221,23 @@ def buffer(circuit):
     size = KIT["ct.1"]
     contact_y = T["pc_y"]
     cv.rect(layers.MCON, x_n1 - size / 2, contact_y[0], x_n1 + size / 2, contact_y[1])
-    cv.rect(layers.MET1, x_n1 - size / 2 - KIT["m1.5"], contact_y[0] - KIT["m1.4"],
-            x_n1 + size / 2 + KIT["m1.5"], contact_y[1] + KIT["m1.4"])
     cv.rect(layers.MET1, x0 - side, n_pad[1], x_n1 + side, n_pad[3])
-    cv.rect(layers.MET1, x_n1 - side, n_pad[1], x_n1 + side, contact_y[1] + KIT["m1.4"])
+    riser_top = snap(contact_y[1] + KIT["m1.5"])
+    cv.rect(layers.MET1, x_n1 - side, n_pad[1], x_n1 + side, riser_top)
 
-    # pin the output X
-    x_out, pin_x = output_pin(cv.name, outputs, x_n1)
-    cv.rect(layers.LI1, min(pin_x, x_out) - half_li, band[0], max(pin_x, x_out) + half_li, band[1])
-    cv.track_pin("X", pin_x, *band)
+    # refuse a p-source strap that would come within m1.2 of the contact's pad
+    strap_bottom = strap_span(strips[3][1])[1] - KIT["m1.5"]
+    if (always_on or not p_on_li) and riser_top + KIT["m1.2"] > strap_bottom + EPS:
+        raise RuleError(f"{cv.name}: the N1 contact pad at y = {riser_top:.3f} um is within m1.2 of the "
+                        f"p-source strap above it")
+
+    # pin X over the whole output column, widened to cover its track
+    x_out, pin_x = output_pin(cv.name, outputs, columns)
+    column = strips[columns.index(x_out)][0]
+    pin_left = min(column[0], pin_x - half_li)
+    pin_right = max(column[2], pin_x + half_li)
+    cv.rect(layers.LI1, pin_left, column[1], pin_right, output_top)
+    cv.pin(layers.LI1, "X", pin_left, column[1], pin_right, output_top)
 
     # mark the hvt gates
     if p2.model == "pfet_01v8_hvt":

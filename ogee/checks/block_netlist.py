@@ -9,9 +9,11 @@ from pathlib import Path
 
 from ogee import circuits
 from ogee.checks import verdict
+from ogee.views import libread
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "ogee.toml"
+LIBERTY = [ROOT / "lib" / "ogee_tt.lib", ROOT / "lib" / "ogee_ss.lib"]
 
 NAME = r"[A-Za-z_][A-Za-z0-9_$]*"
 
@@ -177,16 +179,64 @@ def check(netlist):
     return failures
 
 
+def pin_number(pin, attribute):
+    value = pin.attribute(attribute)
+    if value is None:
+        raise NetlistError(f"{pin.where()}: {pin.label} has no {attribute}")
+    try:
+        return float(value)
+    except ValueError:
+        raise NetlistError(f"{pin.where()}: {pin.label} gives {attribute} as {value!r}") from None
+
+
+def check_loads(netlist, liberty_paths):
+    """Return one message per net whose input pins load its driver past its max_capacitance in a Liberty file.
+
+    The wire is not counted, so a net near its limit may still be past it once routed.
+    """
+    failures = []
+    for path in liberty_paths:
+        try:
+            library = libread.read_liberty(path)
+        except (OSError, libread.LibertyError) as error:
+            raise NetlistError(f"{path}: cannot read the Liberty: {error}") from None
+        corner = library.args[0] if library.args else str(path)
+
+        # sum the input pins on each net, and find its driver
+        loads, drivers = {}, {}
+        for cell, name, pins in netlist.instances:
+            circuit = circuit_of(cell)
+            directions = {port: direction for port, direction, use in circuit.ports if use == "SIGNAL"}
+            for pin, net in pins.items():
+                if not net or pin not in directions:
+                    continue
+                try:
+                    found = libread.find_pin(libread.find_cell(library, cell), pin)
+                except libread.LibertyError as error:
+                    raise NetlistError(f"{path}: {error}") from None
+                if directions[pin] == "INPUT":
+                    loads[net] = loads.get(net, 0.0) + pin_number(found, "capacitance")
+                else:
+                    drivers[net] = (name, cell, pin_number(found, "max_capacitance"))
+        for net, (name, cell, limit) in sorted(drivers.items()):
+            if loads.get(net, 0.0) > limit:
+                failures.append(f"net {net} loads {name} ({cell}) with {loads[net]:.4f} pF of input pins in {corner}, "
+                                f"past its max_capacitance of {limit:.4f} pF")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ogee.checks.block_netlist",
                                      description="Check the gated block's netlist.")
     parser.add_argument("netlist", help="structural Verilog of the block")
     parser.add_argument("--config", default=str(CONFIG), help="sign-off configuration that lists the library")
+    parser.add_argument("--liberty", nargs="+", default=[str(path) for path in LIBERTY],
+                        help="Liberty files whose max_capacitance bounds each net's input pins")
     args = parser.parse_args(argv)
     try:
         netlist = read_netlist(args.netlist)
         cells = library_cells(args.config)
-        failures = check(netlist)
+        failures = check(netlist) + check_loads(netlist, args.liberty)
     except NetlistError as error:
         print(f"block netlist: {error}", file=sys.stderr)
         return 2

@@ -199,6 +199,28 @@ def output_head(writer, name, function, max_load, power, ground):
     writer.attribute("related_ground_pin", ground)
 
 
+def max_load(loads, arcs, name):
+    """Return the greatest load at which every output transition of an output's arcs stays within the max transition.
+
+    Each table row (one input slew) is followed along its loads, and its crossing of the max transition is
+    found on a straight line between the two loads either side; with no crossing, the greatest load stands.
+    """
+    limit = loads[-1]
+    for arc in arcs:
+        for table in ("rise_transition", "fall_transition"):
+            for slew, row in zip(grid.SLEWS_NS, arc["tables"][table]):
+                if row[0] > MAX_TRANSITION_NS:
+                    raise LibertyWriteError(f"{name}: {table} from {arc['input']} is {row[0]:.4g} ns at the least "
+                                            f"load and {slew} ns input slew, past the {MAX_TRANSITION_NS} ns "
+                                            "max transition")
+                for k in range(1, len(loads)):
+                    if row[k] > MAX_TRANSITION_NS:
+                        share = (MAX_TRANSITION_NS - row[k - 1]) / (row[k] - row[k - 1])
+                        limit = min(limit, loads[k - 1] + share * (loads[k] - loads[k - 1]))
+                        break
+    return limit
+
+
 def logic_cell(writer, circuit, figures, cell_area):
     power, ground = supplies_of(circuit)
     writer.open(f'cell ("{circuit.full_name}")')
@@ -215,10 +237,11 @@ def logic_cell(writer, circuit, figures, cell_area):
     for name, direction, kind in circuit.ports:
         if kind != "SIGNAL" or direction != "OUTPUT":
             continue
-        output_head(writer, name, f"({circuit.function})", loads[-1], power, ground)
         arcs = [arc for arc in figures.arcs if arc["output"] == name]
         if not arcs:
             raise LibertyWriteError(f"{circuit.full_name}: output {name} has no characterised arc")
+        output_head(writer, name, f"({circuit.function})", max_load(loads, arcs, f"{circuit.full_name} {name}"),
+                    power, ground)
         for arc in arcs:
             tables = arc["tables"]
             writer.open("timing ()")

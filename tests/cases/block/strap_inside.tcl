@@ -1,2 +1,2 @@
-# Test case: appended to the committed block's plan, the strap of strap_outside.tcl moved 0.2 um left, so its right edge lies 0.1 um inside the core
-set kapwr_strap_x {146.3}
+# Test case: appended to the committed block's plan, the strap of strap_outside.tcl moved 0.2 um right, so its left edge lies 0.1 um inside the core
+set kapwr_strap_x {0.9}

@@ -61,29 +61,34 @@ The two sets of fills are named by their row.
 `fill_1`, `_2` and `_4` belong in logic rows, and their nwell follows VPWR through the row's taps.
 `fillkapwr_1`, `_2` and `_4` belong in the switch row, where they carry the KAPWR met2 track over their full width and tie nothing to VPWR, so that the track runs unbroken and the nwell stays on KAPWR through the n-taps of their neighbours.
 Never place a `fillkapwr` cell in a logic row or a `fill` cell in the switch row.
+In a flow that takes fills by a pattern, use `ogee__fill_*`, which does not match `fillkapwr`.
 Both sets have LEF class CORE SPACER.
 
 The tie cells hold their output through a second device, so that no gate is tied straight to a rail.
 In `tiehi` a diode-connected nfet holds the gate of the pfet that drives HI at VGND, and `tielo` is its mirror.
 A tie cell sits in a logic row, so its level falls with VPWR in sleep, and it must never drive a mode, trim or SLEEP pin (see Checks of the block).
+While VPWR ramps up, the tie outputs follow it through a transistor and are not held at the rails as a resistor tie would hold them, so treat them as valid only once VPWR has settled.
 
 `buf_2` and `aobuf_4` are drawn by one routine, `buffer` in `ogee/cells/buffer.py`, from the sizes `BUF_2` and `AOBUF_4` in `ogee/circuits.py` (first-stage n and p W, second-stage n and p W, and second-stage fingers).
 The first stage's drain column is at the left and both stages share the next source column, so a cell is as wide as its gates at contacted pitch, with the 0.05 µm contact-to-gate spacing that the kit allows inside areaid.sc (licon.11a).
 Where the stages' widths differ, the two gates beside the shared column stand 0.325 µm apart (poly.4 plus poly.7) instead of 0.27 µm.
 The net between the stages runs on met1, so the contact band stays free for the A and X pins.
+The X pin covers the whole li1 column of the output drain nearest a track, widened to that track, and the A pin reaches out of the band as far as li.3 from the source strips allows.
+The N1 contact's met1 pad is long in y and narrow in x, and the p-source straps start high enough to keep m1.2 from a wire on the first met1 track over the band (y = 1.87 µm).
+A router's L1M1 via therefore lands on each pin at two or more met1 track or half-track points, and it can leave X sideways on that track.
 The routine refuses a second stage of fewer than 2 fingers, an n device wider than the 0.74 µm window, and a p device too wide to leave room for the li1 that joins the outputs.
 `aobuf_4` has the left-edge KAPWR n-tap of every switch cell, with its VGND p-tap below it, and its three second-stage fingers are what fit 6 sites.
 
 `aobuf_4` is sized against the kit's `lpflow_clkbufkapwr_4`, which is 6 sites wide with no ties of its own.
 `make compare` prints the table below from the tt Liberty of both, at an input slew of 0.0531 ns, with the kit's energies moved to this library's split (see Checks of the project's own).
-The figures are from the `make test` run of this landing.
+The figures are from `make compare` at this landing.
 
 | Figure at tt | `aobuf_4`, 5 fF | kit, 5 fF | ratio | `aobuf_4`, 50 fF | kit, 50 fF | ratio | Limit |
 |---|---|---|---|---|---|---|---|
-| cell_rise (ps) | 116.49 | 123.00 | 0.947 | 214.34 | 220.38 | 0.973 | 1.0 |
-| cell_fall (ps) | 118.35 | 135.49 | 0.874 | 192.99 | 211.06 | 0.914 | 1.0 |
-| rise_power (fJ) | 19.09 | 20.27 | 0.941 | 20.50 | 20.96 | 0.978 | 1.1 |
-| fall_power (fJ) | 26.12 | 24.23 | 1.078 | 27.94 | 27.53 | 1.015 | 1.1 |
+| cell_rise (ps) | 116.35 | 123.00 | 0.946 | 214.19 | 220.38 | 0.972 | 1.0 |
+| cell_fall (ps) | 118.23 | 135.49 | 0.873 | 192.82 | 211.06 | 0.914 | 1.0 |
+| rise_power (fJ) | 18.98 | 20.27 | 0.936 | 20.40 | 20.96 | 0.973 | 1.1 |
+| fall_power (fJ) | 26.20 | 24.23 | 1.081 | 28.00 | 27.53 | 1.017 | 1.1 |
 
 The mode pins are active low.
 With SLEEP high, MODE0B low selects dream, MODE1B low selects sleep, and both high give snore.
@@ -99,7 +104,7 @@ The mode bench of `mmhead_2m` (see Mode bench below) meets every row of the cell
 | Row | 4.08 µm, 12 met1 tracks at 0.34 µm |
 | Site | `ogee_site`, 0.46 µm × 4.08 µm, CLASS CORE, SYMMETRY Y (`lef/ogee_site.lef`) |
 | Rails | met1, 0.48 µm, VGND centred on y = 0 and VPWR on y = 4.08 µm, li1 and mcons beneath |
-| Signal pins | li1, centred on x = 0.23 µm + 0.46 µm·k |
+| Signal pins | li1, each covering a li1 track (x = 0.23 µm + 0.46 µm·k) over its full 0.17 µm width |
 | KAPWR | met2 track from y = 2.32 µm to 3.12 µm over the full width, in every always-on cell |
 | nwell | from y = 1.62 µm, 0.19 µm past the top and side edges |
 | Implants | nsdm up to y = 1.225 µm, psdm from y = 1.665 µm, cut out around taps |
@@ -137,6 +142,7 @@ The figures are defined as follows.
 | Pin capacitance | charge from the input's source over one edge and its settling, over VDD, at the third slew (0.0531 ns) and the least load |
 | Internal energy | energy from the supply pins over the edge's window, less leakage, and less the load's C·VDD² on the edge that charges it |
 | Leakage | power from the supply pins at DC, for every input state; `cell_leakage_power` is the greatest state |
+| Max capacitance | the greatest load at which every output transition, at every input slew, stays within the 1.5 ns max transition, found on a straight line between the two loads either side of the crossing; the greatest load of the grid where no transition crosses |
 | Switch leakage | as leakage, with the switched rail held at the far rail (VPWR at 0 V) when every device of the cell is off, and at the level of the supply it switches (KAPWR's) in every other state |
 | Switch pin energy | energy from the supply pins over a gate edge, the switched rail held at the level of the supply it switches; the driver's own charge is left to the pin capacitance |
 
@@ -230,6 +236,7 @@ Leave the supply pins out, because the flow connects VPWR, VGND, KAPWR, VPB and 
 Leave the taps out as well, because the flow inserts the logic rows' taps itself, and it refuses a netlist that places `ogee__tap`.
 Every SLEEP, MODE0B and MODE1B pin must be driven by a block port, either straight or through `aobuf_4` cells, and so must the input of every `aobuf_4`, whatever it drives. Each net must have one driver.
 A tie cell may drive logic and output ports, but never one of these pins, because it sits in a logic row and its level falls with VPWR in sleep. To hold a mode pin at a constant level, tie it at a block port.
+No net may load its driver past the driver's `max_capacitance` at tt or ss. One `aobuf_4` drives at most eleven SLEEP pins of `header_x4` (0.0335 pF each at ss against its 0.378 pF), so split a larger SLEEP net over more `aobuf_4` cells fed from the same port.
 To widen the switch row, add switch-row fills (`fillkapwr_*`) to the netlist, and the order rule places them after the mode cells. The flow fills the logic rows' gaps itself, but if your block must use every row cell, as signoff's routed check asks, add one logic-row fill of each width as well.
 
 `block/run.sh`, which `make block` calls, runs these steps and stops at the first that fails.
@@ -275,12 +282,12 @@ The first is `gated_block`, whose netlist `block/gated_block.v` is written by `b
 
 | Row | Cells |
 |---|---|
-| switch row (top, R0) | six `header_x4`, three `aobuf_4`, one `mmhead_2m`, `fillkapwr_1`, `_2` and `_4`, and six more `header_x4`, 147.20 µm |
+| switch row (top, R0) | six `header_x4`, four `aobuf_4`, one `mmhead_2m`, `fillkapwr_1`, `_2` and `_4`, and six more `header_x4`, 149.96 µm |
 | logic rows (4) | eight chains of 20 `inv_1`, each ending in a `buf_2` that drives its output, one `tiehi` and one `tielo`, one `fill_1`, `fill_2` and `fill_4` from the netlist, six taps in each row, and fills in every remaining gap |
 
 | Port | Direction | Meaning |
 |---|---|---|
-| `sleep_in`, `mode0b_in`, `mode1b_in` | input | from the power controller outside the block; each is buffered by one `aobuf_4`, which drives every SLEEP, MODE0B or MODE1B pin |
+| `sleep_in`, `mode0b_in`, `mode1b_in` | input | from the power controller outside the block. `sleep_in` is buffered by two `aobuf_4`, one for the SLEEP pins of the left six headers and `mmhead_2m` and one for the right six, and each mode port by one `aobuf_4` |
 | `in0` to `in7`, `out0` to `out7` | input, output | ends of the inverter chains |
 | `const_hi`, `const_lo` | output | constant 1 from the `tiehi` and 0 from the `tielo`, valid only in the active mode |
 | `KAPWR` | power | always-on supply, met4 at the top and bottom edges |
@@ -301,13 +308,14 @@ After the whole run of `gated_block`, `make test` routes it with `make min-block
 
 | Check | What it holds |
 |---|---|
-| `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) and of an `aobuf_4` is driven by a block port, either straight or through `aobuf_4` cells, with one driver on each net. A net of these driven by a tie cell fails with a message that names the tie cell. It notes each row cell that the block does not use |
+| `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) and of an `aobuf_4` is driven by a block port, either straight or through `aobuf_4` cells, with one driver on each net. A net of these driven by a tie cell fails with a message that names the tie cell. The input pins on each net, by their `capacitance` in the committed tt and ss Liberty, must not load its driver past the driver's `max_capacitance` there, with the wire not counted. It notes each row cell that the block does not use |
 | `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
-In the run of `make test` at this landing (`make block` of `gated_block`), the plan put two KAPWR straps at 37.71 µm and 98.43 µm from the core's left edge.
-The worst KAPWR line span carried 1.8 mA of 2.24 mA, the worst KAPWR strap 2.7 mA against its 3.84 mA of cuts, the worst VPWR rail span 0.9 mA of 1.344 mA and the worst VPWR strap 1.8 mA against its 2.9 mA of via cuts.
-That run placed 928 instances in `gated_block` and 185 in `min_block` (signoff's figure `routed_instances`), and in the clean-clone CI runs of this landing the block stage took 4 to 5 s for `gated_block` and 3 s for `min_block` on 8 cores.
+In the run of `make test` at this landing (`make block` of `gated_block`), the plan put two KAPWR straps at 37.71 µm and 118.67 µm from the core's left edge.
+The worst KAPWR line span carried 1.8 mA of 2.24 mA, the worst KAPWR strap 3.0 mA against its 3.84 mA of cuts, the worst VPWR rail span 0.9 mA of 1.344 mA and the worst VPWR strap 1.8 mA against its 2.9 mA of via cuts.
+That run placed 492 instances in `gated_block` and `make min-block` placed 76 in `min_block` (signoff's figure `routed_instances`), fewer than before this landing because the logic rows' gaps now take fills up to 4 sites wide instead of one tap for each site.
+At this landing the block stage takes 7 to 8 s for `gated_block` and 4 to 5 s for `min_block`, and the detailed router reaches 0 violations within its first three iterations in both.
 
 The block's timing is not checked, because the flow reads no Liberty.
 Antennas are not checked either, since the cells' LEF gives no gate area for OpenROAD's `check_antennas`, and `signoff` does not judge antennas.
@@ -318,8 +326,8 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR. Only a cell with no diffusion at all (a switch-row fill) may have no n-tap. Each switch-row fill is also placed between two `header_x4` from the built GDS, and the two headers' KAPWR tracks must extract as one met2 net |
-| `make pytest` | the rule table, the generator's input errors, the switch cells' latch-up reach (on hand-built layouts just inside and past it), the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations and equation (7) against its wake-up from sleep (`tests/test_study.py`), and the mode study's fits against synthetic sweeps, its sweep reader, equations (1), (5) and (7) against hand calculations and the size command's range, stacks and refusals (`tests/test_mode_study.py`) |
-| `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), and one `inv_1` delay and slew point against a hand-built deck (2 %) |
+| `make pytest` | the rule table, the generator's input errors, the switch cells' latch-up reach (on hand-built layouts just inside and past it), the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist (ties and the loads on each net's driver too) and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations and equation (7) against its wake-up from sleep (`tests/test_study.py`), and the mode study's fits against synthetic sweeps, its sweep reader, equations (1), (5) and (7) against hand calculations and the size command's range, stacks and refusals (`tests/test_mode_study.py`) |
+| `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), one `inv_1` delay and slew point against a hand-built deck (2 %), and `aobuf_4`'s internal energy on each output edge at 0.0531 ns and 50 fF against a second deck that integrates KAPWR's current (10 %) |
 
 `make compare` holds `aobuf_4` to the kit's `sky130_fd_sc_hd__lpflow_clkbufkapwr_4` in the tt Liberty that `make lib` writes (`build/lib/ogee_tt.lib`), and `make test` runs it after `make signoff`.
 It interpolates the arc A to X of both cells at an input slew of 0.0531329 ns, the third point of both grids, and at loads of 5 fF and 50 fF, bilinearly over each table's own index.
