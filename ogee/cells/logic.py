@@ -17,23 +17,37 @@ def body_pins(cv):
     cv.label(layers.PWELL_LABEL, "VNB", x, 0)
 
 
+def device_pair(cv, n, p):
+    """Draw an n and a p device on one gate at the middle track; return the left and right columns and both y spans."""
+    length = n.l
+    x_gate = track_x(1)
+    half_pitch = column_pitch(length) / 2
+    left = snap(x_gate - half_pitch)
+    right = snap(x_gate + half_pitch)
+    reach = contact_reach()
+    n_y = (T["ndiff_y"][1] - n.w, T["ndiff_y"][1])
+    p_y = (T["pdiff_y"][0], T["pdiff_y"][0] + p.w)
+    cv.rect(layers.DIFF, left - reach, n_y[0], right + reach, n_y[1])
+    cv.rect(layers.DIFF, left - reach, p_y[0], right + reach, p_y[1])
+    gate(cv, x_gate, length, n_y[0], p_y[1])
+    return left, right, n_y, p_y
+
+
+def gate_contact(cv, length):
+    """Contact the middle track's gate left of it, in the contact band; return the li1 pad."""
+    x_contact = snap(T["poly_edge"] + KIT["licon.8"] + KIT["licon.1"] / 2)
+    pad = poly_contact(cv, x_contact)
+    cv.rect(layers.POLY, x_contact, T["poly_bar_y"][0], track_x(1) + length / 2, T["poly_bar_y"][1])
+    return pad
+
+
 def inv_1(circuit):
     cv = Canvas(circuit.full_name, 3)
     n = circuit.device("MN")
     p = circuit.device("MP")
-    length = n.l
 
     # devices around the middle track
-    x_gate = track_x(1)
-    half_pitch = column_pitch(length) / 2
-    source = snap(x_gate - half_pitch)
-    drain = snap(x_gate + half_pitch)
-    reach = contact_reach()
-    n_y = (T["ndiff_y"][1] - n.w, T["ndiff_y"][1])
-    p_y = (T["pdiff_y"][0], T["pdiff_y"][0] + p.w)
-    cv.rect(layers.DIFF, source - reach, *n_y[:1], drain + reach, n_y[1])
-    cv.rect(layers.DIFF, source - reach, *p_y[:1], drain + reach, p_y[1])
-    gate(cv, x_gate, length, n_y[0], p_y[1])
+    source, drain, n_y, p_y = device_pair(cv, n, p)
 
     # sources to the rails
     to_rail_li(cv, li_strip(cv, source, *n_y), top=False)
@@ -49,9 +63,7 @@ def inv_1(circuit):
     cv.track_pin("Y", x_out, *band)
 
     # input contact left of the gate
-    x_in = snap(T["poly_edge"] + KIT["licon.8"] + KIT["licon.1"] / 2)
-    pad = poly_contact(cv, x_in)
-    cv.rect(layers.POLY, x_in, T["poly_bar_y"][0], x_gate + length / 2, T["poly_bar_y"][1])
+    pad = gate_contact(cv, n.l)
     x_pin = track_x(0)
     cv.rect(layers.LI1, x_pin - KIT["li.1"] / 2, pad[1], pad[2], pad[3])
     cv.track_pin("A", x_pin, pad[1], pad[3])

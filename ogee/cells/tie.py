@@ -1,10 +1,10 @@
 """Tie cells."""
 
 from ogee import layers
-from ogee.cells.logic import body_pins
-from ogee.cells.stack import column_pitch, contact_reach, li_strip, to_rail_li
-from ogee.draw import Canvas, gate, poly_contact, template, track_x
-from ogee.rules import KIT, TEMPLATE, RuleError, snap
+from ogee.cells.logic import body_pins, device_pair, gate_contact
+from ogee.cells.stack import li_strip, to_rail_li
+from ogee.draw import Canvas, template, track_x
+from ogee.rules import KIT, TEMPLATE, RuleError
 
 T = TEMPLATE
 
@@ -18,19 +18,9 @@ def tie(circuit):
     diode_is_n = n.drain == n.gate
     output = p.drain if diode_is_n else n.drain
     cv = Canvas(circuit.full_name, 3)
-    length = n.l
 
     # devices around the middle track
-    x_gate = track_x(1)
-    half_pitch = column_pitch(length) / 2
-    left = snap(x_gate - half_pitch)
-    right = snap(x_gate + half_pitch)
-    reach = contact_reach()
-    n_y = (T["ndiff_y"][1] - n.w, T["ndiff_y"][1])
-    p_y = (T["pdiff_y"][0], T["pdiff_y"][0] + p.w)
-    cv.rect(layers.DIFF, left - reach, n_y[0], right + reach, n_y[1])
-    cv.rect(layers.DIFF, left - reach, p_y[0], right + reach, p_y[1])
-    gate(cv, x_gate, length, n_y[0], p_y[1])
+    left, right, n_y, p_y = device_pair(cv, n, p)
 
     # contact every column
     n_left = li_strip(cv, left, *n_y)
@@ -54,9 +44,7 @@ def tie(circuit):
         cv.rect(layers.LI1, out[0], out[1], out[2], band[1])
 
     # gate contact left of the gate, joined to the diode's drain
-    x_contact = snap(T["poly_edge"] + KIT["licon.8"] + KIT["licon.1"] / 2)
-    pad = poly_contact(cv, x_contact)
-    cv.rect(layers.POLY, x_contact, T["poly_bar_y"][0], x_gate + length / 2, T["poly_bar_y"][1])
+    pad = gate_contact(cv, n.l)
     cv.rect(layers.LI1, pad[0], band[0], diode[2], band[1])
 
     # output pin on track 2
