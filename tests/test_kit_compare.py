@@ -137,6 +137,14 @@ def test_refused_variants(capsys, tmp_path, old, new, message):
     assert re.search(f"cannot compare: .*{message}", printed)
 
 
+@pytest.mark.parametrize("table", ["fall_power", "cell_rise"])
+def test_our_figure_under_zero_is_refused(capsys, tmp_path, table):
+    # a negative figure would otherwise give a negative ratio, under every limit
+    status, printed = run(capsys, write(tmp_path, scaled(OURS.read_text(), table, -1.0)))
+    assert status == 1
+    assert re.search(f"cannot compare: ogee__aobuf_4 has {table} -", printed)
+
+
 def test_units_are_converted(capsys, tmp_path):
     # the same kit in ps and fF, so its energies are in fJ (fF times V squared)
     text = KIT.read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";')

@@ -219,9 +219,11 @@ def compare(ours_library, kit_library):
     for load_ff in LOADS_FF:
         for name in DELAYS + ENERGIES:
             limit = DELAY_LIMIT if name in DELAYS else ENERGY_LIMIT
-            if theirs[(name, load_ff)] <= 0:
-                raise CompareError(f"{KIT} has {name} {theirs[(name, load_ff)]:g} at {load_ff:g} fF, "
-                                   f"so no ratio can be taken")
+            # refuse a figure at or under zero on either side, which would give no ratio or pass as a small one
+            for cell, values in ((KIT, theirs), (OURS, mine)):
+                if values[(name, load_ff)] <= 0:
+                    raise CompareError(f"{cell} has {name} {values[(name, load_ff)]:g} at {load_ff:g} fF, "
+                                       f"so no ratio can be taken")
             rows.append(Row(name, load_ff, mine[(name, load_ff)], theirs[(name, load_ff)], limit))
     return ours, kit, rows
 
