@@ -10,7 +10,7 @@ NETLIST ?= block/gated_block.v
 TOP ?= gated_block
 MIN_NETLIST := tests/cases/block/min_block.v
 
-.PHONY: all setup cells extract lib verilog study block min-block signoff test pytest check-supply compare views clean
+.PHONY: all setup cells benches extract lib verilog study block min-block signoff test pytest check-supply compare views clean
 
 all: verilog
 
@@ -22,6 +22,10 @@ $(VENV)/.done: requirements.txt
 
 cells: setup
 	$(TIMED) cells $(PY) -m ogee.build --out build
+
+# write the headers' switch benches from their circuits
+benches: setup
+	$(PY) -m ogee.char.switch_bench --out build/benches
 
 extract: cells
 	$(TIMED) extract signoff extract $(CONFIG)
@@ -56,7 +60,7 @@ check-supply: cells
 compare: lib
 	$(TIMED) compare $(PY) -m ogee.checks.kit_compare build/lib/ogee_tt.lib
 
-signoff: verilog block study
+signoff: verilog block study benches
 	$(TIMED) signoff signoff run $(CONFIG)
 
 pytest: verilog block study
@@ -65,13 +69,14 @@ pytest: verilog block study
 test: signoff compare pytest min-block
 
 # copy the rebuilt views over the committed ones
-views: verilog study
+views: verilog study benches
 	mkdir -p lef cdl lib verilog
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/study/rated_domain.sp benches/
+	cp build/benches/header_x*.sp benches/
 	cp build/study/fitted.toml ogee/study/
 
 clean:

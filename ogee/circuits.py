@@ -166,7 +166,9 @@ def fill(sites, switch_row=False):
 BUILDERS = {
     "inv_1": inv_1,
     "tap": tap,
+    "header_x1": lambda: header(1),
     "header_x4": lambda: header(4),
+    "header_x16": lambda: header(16),
     "mmhead_2m": mmhead_2m,
     "aobuf_4": aobuf_4,
     "buf_2": buf_2,
