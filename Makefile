@@ -10,7 +10,7 @@ NETLIST ?= block/gated_block.v
 TOP ?= gated_block
 MIN_NETLIST := tests/cases/block/min_block.v
 
-.PHONY: all setup cells benches extract lib verilog study block min-block signoff test pytest check-supply compare views clean
+.PHONY: all setup cells benches extract lib verilog study block min-block signoff test pytest check-supply check-em compare views clean
 
 all: verilog
 
@@ -56,6 +56,10 @@ min-block: cells
 check-supply: cells
 	$(PY) -m ogee.checks.supply_track build/gds
 
+# count each switch cell's cuts and measure its straps on the built GDS at its rated current
+check-em: cells
+	$(TIMED) check-em $(PY) -m ogee.checks.em build/gds
+
 # hold aobuf_4 to the kit's lpflow_clkbufkapwr_4 in the tt Liberty
 compare: lib
 	$(TIMED) compare $(PY) -m ogee.checks.kit_compare build/lib/ogee_tt.lib
@@ -66,7 +70,7 @@ signoff: verilog block study benches
 pytest: verilog block study
 	$(TIMED) pytest $(PY) -m pytest -v tests
 
-test: signoff compare pytest min-block
+test: signoff check-em compare pytest min-block
 
 # copy the rebuilt views over the committed ones
 views: verilog study benches

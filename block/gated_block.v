@@ -23,18 +23,18 @@ module gated_block (sleep_in, mode0b_in, mode1b_in, in0, in1, in2, in3, in4, in5
   output const_lo;
   wire sleep_a, sleep_b, mode0b, mode1b;
 
-  ogee__header_x4 header_0 (.SLEEP(sleep_a));
-  ogee__header_x4 header_1 (.SLEEP(sleep_a));
-  ogee__header_x4 header_2 (.SLEEP(sleep_a));
-  ogee__header_x4 header_3 (.SLEEP(sleep_a));
-  ogee__header_x4 header_4 (.SLEEP(sleep_a));
-  ogee__header_x4 header_5 (.SLEEP(sleep_a));
+  ogee__header_x16 header_0 (.SLEEP(sleep_a));
+  ogee__header_x4 header_1 (.SLEEP(sleep_b));
+  ogee__header_x4 header_2 (.SLEEP(sleep_b));
+  ogee__header_x4 header_3 (.SLEEP(sleep_b));
+  ogee__header_x4 header_4 (.SLEEP(sleep_b));
+  ogee__header_x4 header_5 (.SLEEP(sleep_b));
   ogee__header_x4 header_6 (.SLEEP(sleep_b));
   ogee__header_x4 header_7 (.SLEEP(sleep_b));
-  ogee__header_x4 header_8 (.SLEEP(sleep_b));
-  ogee__header_x4 header_9 (.SLEEP(sleep_b));
-  ogee__header_x4 header_10 (.SLEEP(sleep_b));
-  ogee__header_x4 header_11 (.SLEEP(sleep_b));
+  ogee__header_x1 header_8 (.SLEEP(sleep_a));
+  ogee__header_x1 header_9 (.SLEEP(sleep_a));
+  ogee__header_x1 header_10 (.SLEEP(sleep_b));
+  ogee__header_x1 header_11 (.SLEEP(sleep_b));
   ogee__aobuf_4 sleep_a_buf (.A(sleep_in), .X(sleep_a));
   ogee__aobuf_4 sleep_b_buf (.A(sleep_in), .X(sleep_b));
   ogee__aobuf_4 mode0b_buf (.A(mode0b_in), .X(mode0b));

@@ -11,13 +11,17 @@ from ogee.circuits import PREFIX  # noqa: E402
 from ogee.views.lef import macro_size  # noqa: E402
 
 MODULE = "gated_block"
-HEADERS = 12
+
+# header drives of the switch row, 3.6 mA in all as from twelve header_x4; the first net of SLEEP takes
+# header_x16 and two header_x1, the second the rest
+HEADERS = [16] + [4] * 7 + [1] * 4
+SLEEP_A = {0, 8, 9}
 CHAINS = 8
 CHAIN_LENGTH = 20
 
 
 # always-on drivers of the switch row: name, block port, net driven. SLEEP is split in two nets,
-# because the SLEEP pins of all thirteen switch cells load one aobuf_4 past its max_capacitance at ss.
+# because the SLEEP pins of all the switch cells load one aobuf_4 past its max_capacitance at ss.
 DRIVERS = [("sleep_a", "sleep_in", "sleep_a"), ("sleep_b", "sleep_in", "sleep_b"),
            ("mode0b", "mode0b_in", "mode0b"), ("mode1b", "mode1b_in", "mode1b")]
 
@@ -30,8 +34,8 @@ FILL_SITES = (4, 2, 1)
 
 def switch_row():
     """Return the switch-row cells as (instance, cell, pins); the flow's plan orders them."""
-    row = [(f"header_{index}", "header_x4", {"SLEEP": "sleep_a" if index < HEADERS // 2 else "sleep_b"})
-           for index in range(HEADERS)]
+    row = [(f"header_{index}", f"header_x{drive}", {"SLEEP": "sleep_a" if index in SLEEP_A else "sleep_b"})
+           for index, drive in enumerate(HEADERS)]
     row += [(f"{name}_buf", "aobuf_4", {"A": port, "X": net}) for name, port, net in DRIVERS]
     row.append(("mmhead", "mmhead_2m", {"SLEEP": "sleep_a", "MODE0B": "mode0b", "MODE1B": "mode1b"}))
     row += [(f"switch_fill_{sites}", f"fillkapwr_{sites}", {}) for sites in FILL_SITES]

@@ -111,11 +111,11 @@ exists in this landing, or which part of release 1 brings it.
        rule table holds the electromigration limits (2.8 mA/µm on met1 and
        met2, 0.36 mA per mcon, 0.29 mA per via). In this landing the KAPWR
        track is 0.8 µm wide, from y = 2.32 µm to 3.12 µm in the 4.08 µm row.
-     - A geometry test of rated current against rail and KAPWR widths and cut
-       counts, and the ``*_drop`` rows
-     - The geometry test exists for ``header_x4`` and ``mmhead_2m``. The
-       ``*_drop`` rows are not built yet (switch benches), and ``header_x16``
-       is not built yet (release 1b).
+     - ``make check-em`` on the built GDS of every rated cell (its mcons,
+       vias and met1 straps column by column, the KAPWR track and the VPWR
+       rail), ``tests/test_em.py``, and the ``*_drop`` rows
+     - Exists for ``header_x1``, ``header_x4``, ``header_x16`` and
+       ``mmhead_2m``. ``header_x16`` uses 89 % of its VPWR rail at 1.2 mA.
    * - 8
      - Equation (7) gives a time constant, but it was to be compared with the
        time to reach 95 % of VDD. This builds in an error of 1.8 to 2.5 times,
@@ -462,11 +462,13 @@ exists in this landing, or which part of release 1 brings it.
        KAPWR span with 2.4 mA wherever the straps stand, so the plan refuses
        a row whose line carries at most 1.2 mA in any span.
      - medium
-     - None yet: spread each cell's current along its width, in the plan and
-       in ``ogee.checks.block_power`` alike, when ``header_x16`` lands.
-     - ``test_two_large_headers_side_by_side_can_be_fed``, a listed miss
-       (xfail)
-     - Open, release 1b
+     - A cell puts its rating on a span in the share of its finger row that
+       the span could hold (overlap over the finger row's width, at most 1),
+       in the plan and in ``ogee.checks.block_power`` alike. The bound holds
+       wherever the finger row lies inside the cell.
+     - ``test_two_large_headers_side_by_side_can_be_fed``,
+       ``test_cell_counts_its_overlap_with_the_line``
+     - Exists
    * - 34
      - The netlist check traced an ``aobuf_4`` input only on the way from a
        switch pin. An ``aobuf_4`` fed from an ``inv_1`` and driving an output
@@ -489,8 +491,9 @@ exists in this landing, or which part of release 1 brings it.
      - Each release grows both CI blocks with its cells, and the landings of
        the fills and of ``footer_x4`` bring their placement and port rules.
      - the routed check of both blocks in ``make test``,
-       ``test_minimal_block_puts_mmhead_at_the_row_end``
-     - Open, release 1b
+       ``test_minimal_block_puts_the_fills_before_the_larger_headers``
+     - Fills, ``header_x1`` and ``header_x16`` exist in both blocks;
+       ``footer_x4`` open, release 1b
    * - 36
      - signoff's cell DRC places every row cell between taps, so a switch
        cell that lacks its own n-tap passes it. In Magic's full rules the
@@ -500,7 +503,7 @@ exists in this landing, or which part of release 1 brings it.
      - medium
      - The generator measures LU.3 in every switch cell as it draws it, at
        the 14.915 µm that Magic grows, and ``min_block`` ends its switch row
-       with ``mmhead_2m``. signoff's configuration has no tap setting for a
+       with ``header_x16``, the longest finger row. signoff's configuration has no tap setting for a
        single cell. An LU.2 measure comes with ``footer_x4``, whose
        n-diffusion is the first to reach far from a p-tap.
      - ``tests/test_latchup.py``, the routed check of ``min_block``

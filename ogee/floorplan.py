@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ogee import circuits
 from ogee.checks import block_netlist
-from ogee.checks.block_power import TOLERANCE, overlap_sum, strap_loads
+from ogee.checks.block_power import TOLERANCE, overlap_sum, strap_loads, switch_load
 from ogee.rules import EM, GRID, TEMPLATE, snap
 from ogee.views.lef import macro_size
 
@@ -201,12 +201,13 @@ def plan(netlist, top, lef_dir):
     cells, x = [], 0.0
     for name in order:
         width, circuit = sizes[masters[name]]
-        cells.append((name, masters[name], x, x + width, circuit.rated_ma))
+        rating, carrying, step = switch_load(masters[name])
+        cells.append((name, masters[name], x, x + width, rating, carrying, step))
         x = snap(x + width)
     row_width = x
-    if not any(rating for *_, rating in cells):
+    if not any(cell[4] for cell in cells):
         raise PlanError(f"the switch row of {top} holds no rated switch")
-    ratings = [(x0, x1, rating) for _, _, x0, x1, rating in cells]
+    ratings = [cell[2:] for cell in cells]
     vpwr_worst = check_vpwr(ratings, row_width)
 
     # logic rows and their taps

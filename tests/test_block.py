@@ -54,7 +54,7 @@ def test_even_logic_rows_pass(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("strap_outside.tcl", "the KAPWR strap at 0.7 um lies outside the core (0 to 149.96 um)"),
+    ("strap_outside.tcl", "the KAPWR strap at 0.7 um lies outside the core (0 to 150.42 um)"),
     ("strap_on_vpwr.tcl", "the KAPWR strap at 5.0 um is within 1.5 um of a VPWR strap"),
 ])
 def test_flow_stops_on_a_misplaced_kapwr_strap(tmp_path, case, message):
@@ -286,20 +286,21 @@ def test_switch_row_puts_half_the_headers_each_side_of_the_buffers_and_mode_cell
     need_lef()
     result = planned(block_netlist.read_netlist(ROOT / "block" / "gated_block.v"), "gated_block")
     masters = [cell for cell, _ in instance_order(result)]
-    assert masters == (["ogee__header_x4"] * 6 + ["ogee__aobuf_4"] * 4 + ["ogee__mmhead_2m"]
-                       + ["ogee__fillkapwr_1", "ogee__fillkapwr_2", "ogee__fillkapwr_4"] + ["ogee__header_x4"] * 6)
+    assert masters == (["ogee__header_x1"] * 4 + ["ogee__header_x4"] * 2 + ["ogee__aobuf_4"] * 4 + ["ogee__mmhead_2m"]
+                       + ["ogee__fillkapwr_1", "ogee__fillkapwr_2", "ogee__fillkapwr_4"] + ["ogee__header_x4"] * 5
+                       + ["ogee__header_x16"])
 
     # the buffers sort by the pins they drive, not by their names
     pins = [dict(pins)["X"] for cell, pins in instance_order(result) if cell == "ogee__aobuf_4"]
-    assert pins == ["mode0b", "mode1b", "sleep_b", "sleep_a"]
+    assert pins == ["mode0b", "mode1b", "sleep_a", "sleep_b"]
 
 
-def test_minimal_block_puts_the_fills_at_the_row_end():
+def test_minimal_block_puts_the_fills_before_the_larger_headers():
     need_lef()
     result = planned(read_case("min_block.v"), "min_block")
-    assert [cell for cell, _ in instance_order(result)] == ["ogee__header_x4", "ogee__aobuf_4", "ogee__mmhead_2m",
-                                                            "ogee__fillkapwr_1", "ogee__fillkapwr_2",
-                                                            "ogee__fillkapwr_4"]
+    assert [cell for cell, _ in instance_order(result)] == ["ogee__header_x1", "ogee__header_x4", "ogee__aobuf_4",
+                                                            "ogee__mmhead_2m", "ogee__fillkapwr_1", "ogee__fillkapwr_2",
+                                                            "ogee__fillkapwr_4", "ogee__header_x16"]
 
 
 @pytest.mark.parametrize("name, top, message", [
@@ -350,13 +351,20 @@ def test_strap_gaps_clear_the_vpwr_and_vgnd_straps():
     assert all(abs(gap - other) >= clear - 1e-9 for gap in gaps for other in others if other - width / 2 < ROW)
 
 
+def spread(x0, x1, rating):
+    """Return a switch-row cell whose current enters the line evenly along its whole width."""
+    return (x0, x1, rating, x1 - x0, 0.0)
+
+
 def headers(count, rating=0.3, width=8.28):
-    return [(index * width, (index + 1) * width, rating) for index in range(count)]
+    """Return a row of header_x4, each with its finger row's width from its circuit."""
+    _, carrying, step = block_power.switch_load("ogee__header_x4")
+    return [(index * width, (index + 1) * width, rating, carrying, step) for index in range(count)]
 
 
 def test_straps_are_added_until_an_even_spread_keeps_the_limits():
-    # twelve headers (3.6 mA) fit one strap's 3.84 mA of cuts; thirteen (3.9 mA) need more, and two
-    # snapped to their nearest gaps leave 2.4 mA on the middle span, so the plan takes three
+    # twelve headers (3.6 mA) fit one strap's 3.84 mA of cuts; thirteen (3.9 mA) need more, and two at the gaps
+    # nearest a quarter and three quarters of the row leave 2.263 mA on the middle span, so the plan takes three
     one, span, strap = plan_module.kapwr_straps(headers(12), 12 * 8.28)
     print(f"12 headers: straps at {one}, worst span {span:.3f} mA, worst strap {strap:.3f} mA")
     assert len(one) == 1 and strap == pytest.approx(3.6) and span <= 2.24
@@ -375,7 +383,7 @@ def test_straps_follow_the_current_not_the_width():
 @pytest.mark.parametrize("rating, refused", [(1.344, False), (1.345, True)])
 def test_vpwr_span_past_its_limit_is_refused(rating, refused):
     # one cell between the first two VPWR straps (6.6 to 23.64 um) loads only that span
-    cells = [(8.0, 20.0, rating), (30.0, 38.0, 0.3)]
+    cells = [spread(8.0, 20.0, rating), spread(30.0, 38.0, 0.3)]
     if refused:
         with pytest.raises(plan_module.PlanError, match="the VPWR rail from 6.60 to 23.64 um carries 1.345 mA"):
             plan_module.check_vpwr(cells, 40.0)
@@ -384,20 +392,21 @@ def test_vpwr_span_past_its_limit_is_refused(rating, refused):
 
 
 def test_vpwr_worst_span_is_found_in_either_order():
-    first = [(8.0, 20.0, 1.0), (28.0, 40.0, 0.5)]
-    second = [(8.0, 20.0, 0.5), (28.0, 40.0, 1.0)]
+    first = [spread(8.0, 20.0, 1.0), spread(28.0, 40.0, 0.5)]
+    second = [spread(8.0, 20.0, 0.5), spread(28.0, 40.0, 1.0)]
     assert plan_module.check_vpwr(first, 44.0) == pytest.approx(1.0)
     assert plan_module.check_vpwr(second, 44.0) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("width, refused", [(12.9, False), (12.85, True)])
 def test_row_too_narrow_for_a_vgnd_strap_is_refused(width, refused):
-    cells = [(0.0, width, 0.3)]
+    cells = [spread(0.0, width, 0.3)]
     if refused:
         with pytest.raises(plan_module.PlanError, match="narrower than the 12.90 um"):
             plan_module.check_vpwr(cells, width)
     else:
-        assert plan_module.check_vpwr(cells, width) == pytest.approx(0.3)
+        # the span right of the strap at 3.4 to 6.6 um holds 6.3 um of the cell
+        assert plan_module.check_vpwr(cells, width) == pytest.approx(0.3 * 6.3 / 12.9)
 
 
 @pytest.mark.parametrize("drives", [(16, 4, 1), (1, 4, 16), (4, 16, 1)])
@@ -410,19 +419,70 @@ def test_headers_sort_by_drive_not_by_name(drives):
     assert plan_module.switch_order(netlist) == ["h1", "h4", "buf", "h16"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, design review row 33: a cell that reaches into a span counts "
-                   "in full, so two 1.2 mA cells side by side load one span with 2.4 mA wherever the straps go")
 def test_two_large_headers_side_by_side_can_be_fed():
-    # two cells of header_x16's rating and width; spread along the line, no span carries more than 1.2 mA
-    cells = [(0.0, 28.98, 1.2), (28.98, 57.96, 1.2)]
+    # two header_x16 side by side; each puts its 1.2 mA on the line along its finger row alone
+    _, carrying, step = block_power.switch_load("ogee__header_x16")
+    cells = [(0.0, 28.98, 1.2, carrying, step), (28.98, 57.96, 1.2, carrying, step)]
     centres, span, strap = plan_module.kapwr_straps(cells, 57.96)
-    assert span <= 2.24
+    print(f"two header_x16: straps at {centres}, worst span {span:.3f} mA, worst strap {strap:.3f} mA")
+    assert span <= 2.24 and strap <= 3.84
+
+
+@pytest.mark.parametrize("name, rating, carrying, step", [
+    ("ogee__header_x1", 0.075, 1.72, 0.86), ("ogee__header_x4", 0.3, 6.88, 0.86), ("ogee__header_x16", 1.2, 27.52, 0.86),
+    ("ogee__mmhead_2m", 0.3, 6.88, 0.86), ("ogee__aobuf_4", 0.0, 0.0, 0.0), ("ogee__fillkapwr_4", 0.0, 0.0, 0.0)])
+def test_switch_load_is_the_rating_over_the_finger_row(name, rating, carrying, step):
+    # the finger row is 4 x drive fingers at 0.43 um (one contact, two contact-to-gate spaces and the gate), and
+    # every other contact column is a source
+    assert block_power.switch_load(name) == pytest.approx((rating, carrying, step))
+
+
+@pytest.mark.parametrize("overlap, share", [(26.66, 1.2), (26.65, 1.2 * 27.51 / 27.52), (12.9, 0.6), (0.01, 1.2 * 0.87 / 27.52),
+                                            (40.0, 1.2)])
+def test_cell_counts_its_overlap_with_the_line(overlap, share):
+    # a piece of header_x16's finger row holds at most one source column more than its width over 0.86 um
+    cells = [(0.0, 28.98, 1.2, 27.52, 0.86)]
+    assert block_power.overlap_sum(cells, 28.98 - overlap, 100.0) == pytest.approx(share)
+
+
+def test_source_column_cut_at_a_span_edge_is_counted():
+    # the piece of a finger row past a strap's edge may hold a whole source column, two fingers' current
+    cells = [(0.0, 6.88, 0.3, 6.88, 0.86)]
+    assert block_power.overlap_sum(cells, 6.87, 20.0) == pytest.approx(0.3 * 0.87 / 6.88)
+    assert block_power.overlap_sum(cells, 6.87, 20.0) > 0.3 * 2 / 16
+
+
+@pytest.mark.parametrize("second, refused", [(0.144, False), (0.145, True)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_switches_summed_between_two_vpwr_straps(second, refused, order):
+    # a cell of header_x16's rating and a small one, both between the straps at 6.6 and 23.64 um
+    ratings = [1.2, second][::order]
+    cells = [spread(8.0, 16.0, ratings[0]), spread(16.0, 20.0, ratings[1])]
+    if refused:
+        with pytest.raises(plan_module.PlanError, match="the VPWR rail from 6.60 to 23.64 um carries 1.345 mA"):
+            plan_module.check_vpwr(cells, 40.0)
+    else:
+        assert plan_module.check_vpwr(cells, 40.0) == pytest.approx(1.344)
+
+
+@pytest.mark.parametrize("second, refused", [(1.119, False), (1.121, True)])
+def test_switches_summed_on_one_kapwr_span(second, refused):
+    # two cells whose finger rows lie in a row of 12 um, which has no gap for a strap between them
+    cells = [(0.0, 6.0, 1.12, 1.0, 0.0), (6.0, 12.0, second, 1.0, 0.0)]
+    if refused:
+        with pytest.raises(plan_module.PlanError, match="no spread of KAPWR straps"):
+            plan_module.kapwr_straps(cells, 12.0)
+    else:
+        centres, span, _ = plan_module.kapwr_straps(cells, 12.0)
+        print(f"straps at {centres}, worst span {span:.3f} mA")
+        assert span == pytest.approx(2.239)
 
 
 def test_row_that_no_straps_can_feed_is_refused():
-    # one cell of 2.5 mA loads every span it reaches past the line's 2.24 mA
+    # one cell of 2.5 mA through a finger row 1 um wide loads every span that holds 1 um of it past the
+    # line's 2.24 mA
     with pytest.raises(plan_module.PlanError, match="no spread of KAPWR straps"):
-        plan_module.kapwr_straps([(0.0, 40.0, 2.5)], 40.0)
+        plan_module.kapwr_straps([(0.0, 40.0, 2.5, 1.0, 0.0)], 40.0)
 
 
 # supply ports, and electromigration along the switch row
@@ -501,15 +561,16 @@ def test_missing_strap_fails():
 
 def test_cell_under_a_strap_counts_on_both_sides(tmp_path):
     text = (CASES / "power_ok.txt").read_text()
-    # move the KAPWR strap into h6, so h6 loads the line on the strap's right as well
+    # move the KAPWR strap into h6, so h6 loads the line on the strap's left with 2.32 um and on its right with
+    # 5.65 um of its 6.88 um finger row, each with one source column (0.86 um) more
     moved = text.replace("wire KAPWR met4 57651 0 57960 12000", "wire KAPWR met4 52000 0 52309 12000")
     moved = moved.replace("via KAPWR via2 57805 6775 5", "via KAPWR via2 52154 6775 5")
     moved = moved.replace("via KAPWR via3 57805 6775 5", "via KAPWR via3 52154 6775 5")
     path = tmp_path / "moved.txt"
     path.write_text(moved)
     lines = block_power.check(block_power.read_report(path))[0]
-    assert "KAPWR met2 0.00-52.00 um: 2.100 mA of 2.100" in lines
-    assert "KAPWR met2 52.31-57.96 um: 0.300 mA of 2.100" in lines
+    assert "KAPWR met2 0.00-52.00 um: 1.939 mA of 2.100" in lines
+    assert "KAPWR met2 52.31-57.96 um: 0.284 mA of 2.100" in lines
 
 
 def test_two_straps_each_carry_the_cells_up_to_the_other():
@@ -517,14 +578,14 @@ def test_two_straps_each_carry_the_cells_up_to_the_other():
     straps = [line for line in lines if line.startswith("KAPWR strap")]
     print("\n".join(straps))
     assert len(straps) == 2
-    assert straps[0].startswith("KAPWR strap at 20.70 um: 1.800 mA;")
-    assert straps[1].startswith("KAPWR strap at 45.54 um: 1.500 mA;")
+    assert straps[0].startswith("KAPWR strap at 20.70 um: 1.711 mA;")
+    assert straps[1].startswith("KAPWR strap at 45.54 um: 1.411 mA;")
     assert failures == []
 
 
 @pytest.mark.parametrize("name, message", [
-    ("kapwr_left_strap_short.txt", "KAPWR strap at 20.70 um: 1.800 mA needs more than its 3 via3 cuts (1.440 mA)"),
-    ("kapwr_right_strap_short.txt", "KAPWR strap at 45.54 um: 1.500 mA needs more than its 3 via2 cuts (1.440 mA)"),
+    ("kapwr_left_strap_short.txt", "KAPWR strap at 20.70 um: 1.711 mA needs more than its 3 via3 cuts (1.440 mA)"),
+    ("kapwr_right_strap_short.txt", "KAPWR strap at 45.54 um: 1.411 mA needs more than its 2 via2 cuts (0.960 mA)"),
 ])
 def test_strap_cut_short_of_the_cells_up_to_the_other_fails(name, message):
     failures = em_failures(CASES / name)

@@ -64,29 +64,44 @@ def hand_ratio_text(sleep, value):
 
 # pin capacitance
 
-def test_hand_sleep_capacitance():
-    hand = compare.hand_pin_capacitance("header_x4", "SLEEP")
-    wiring = compare.wiring_capacitance(compare.extracted("header_x4"), "SLEEP") * 1e12
-    print(f"header_x4 SLEEP by hand: {hand:.5f} pF, of which wiring {wiring:.5f} pF")
+HEADERS = ["header_x1", "header_x4", "header_x16"]
+
+
+@pytest.mark.parametrize("name", HEADERS)
+def test_hand_sleep_capacitance(name):
+    hand = compare.hand_pin_capacitance(name, "SLEEP")
+    wiring = compare.wiring_capacitance(compare.extracted(name), "SLEEP") * 1e12
+    print(f"{name} SLEEP by hand: {hand:.5f} pF, of which wiring {wiring:.5f} pF")
 
     # compare the circuit's gates on SLEEP with the extracted ones
-    main = circuits.circuit("header_x4").device("MMAIN")
+    main = circuits.circuit(name).device("MMAIN")
     expected = Counter({(main.model, main.w, main.l): main.fingers})
-    found = Counter(compare.extracted_gates(compare.extracted("header_x4"), "SLEEP"))
+    found = Counter(compare.extracted_gates(compare.extracted(name), "SLEEP"))
     print(f"gates on SLEEP: circuit {dict(expected)}, extracted {dict(found)}")
     assert found == expected
     assert 0 < wiring < hand
 
 
-def test_sleep_capacitance_against_liberty():
-    hand = compare.hand_pin_capacitance("header_x4", "SLEEP")
-    cell = libread.find_cell(compare.library("tt"), "ogee__header_x4")
+@pytest.mark.parametrize("name", HEADERS)
+def test_sleep_capacitance_against_liberty(name):
+    hand = compare.hand_pin_capacitance(name, "SLEEP")
+    cell = libread.find_cell(compare.library("tt"), f"ogee__{name}")
     value = compare.number(libread.find_pin(cell, "SLEEP"), "capacitance")
 
     # check the ratio against the band
     ratio, inside = capacitance_ratio(value, hand)
-    print(f"SLEEP: Liberty {value:.5f} pF, hand {hand:.5f} pF, ratio {ratio:.3f}, band {CAPACITANCE_BAND}")
+    print(f"{name} SLEEP: Liberty {value:.5f} pF, hand {hand:.5f} pF, ratio {ratio:.3f}, band {CAPACITANCE_BAND}")
     assert inside
+
+
+def test_sleep_capacitance_follows_the_drive():
+    # header_x16 has 16 times header_x1's gate area and 4 times header_x4's
+    tt = compare.library("tt")
+    values = {name: compare.number(libread.find_pin(libread.find_cell(tt, f"ogee__{name}"), "SLEEP"), "capacitance")
+              for name in HEADERS}
+    print("SLEEP at tt: " + ", ".join(f"{name} {value:.5f} pF" for name, value in values.items()))
+    assert values["header_x16"] / values["header_x4"] == pytest.approx(4.0, rel=0.1)
+    assert values["header_x16"] / values["header_x1"] == pytest.approx(16.0, rel=0.1)
 
 
 def test_aobuf_input_against_sleep():

@@ -17,7 +17,7 @@ ONE_PS = 0.001
 PORTS = {
     "inv_1": (["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "Y"]),
     "tap": (["VGND", "VPWR"], []),
-    "header_x4": (["KAPWR", "SLEEP", "VGND", "VPWR"], ["SLEEP"]),
+    **{f"header_x{drive}": (["KAPWR", "SLEEP", "VGND", "VPWR"], ["SLEEP"]) for drive in (1, 4, 16)},
     "mmhead_2m": (["KAPWR", "MODE0B", "MODE1B", "SLEEP", "VGND", "VPWR"], ["MODE0B", "MODE1B", "SLEEP"]),
     "aobuf_4": (["A", "KAPWR", "VGND", "VPWR", "X"], ["A", "X"]),
     "buf_2": (["A", "VGND", "VNB", "VPB", "VPWR", "X"], ["A", "X"]),
@@ -30,7 +30,7 @@ ARCS = {"inv_1": [("A", "Y")], "aobuf_4": [("A", "X")], "buf_2": [("A", "X")]}
 GATES = {"inv_1": "not (Y, A);", "aobuf_4": "buf (X, A);", "buf_2": "buf (X, A);",
          "tiehi": "assign HI = 1'b1;", "tielo": "assign LO = 1'b0;"}
 SUPPLIES = {
-    "header_x4": "assign VPWR = SLEEP ? 1'bz : KAPWR;",
+    **{f"header_x{drive}": "assign VPWR = SLEEP ? 1'bz : KAPWR;" for drive in (1, 4, 16)},
     "mmhead_2m": "assign VPWR = SLEEP ? ((MODE0B & MODE1B) ? 1'bz : 1'bx) : KAPWR;",
 }
 

@@ -185,7 +185,7 @@ def substrate_ptap(cv, x0, x1):
 
 
 def main_switch(cv, device, x_first):
-    """Draw the hvt main switch; return its columns, diffusion right edge and cut counts."""
+    """Draw the hvt main switch; return its columns and diffusion right edge."""
     if device.fingers % 2:
         raise RuleError(f"{cv.name}: the main switch needs an even number of fingers, not {device.fingers}")
     y0 = T["pdiff_y"][0]
@@ -194,18 +194,15 @@ def main_switch(cv, device, x_first):
         raise RuleError(f"{cv.name}: finger width {device.w} um exceeds the p-diffusion window")
     columns = finger_row(cv, x_first, device.fingers, device.l, y0, y1)
     pitch = column_pitch(device.l)
-    counts = {"kapwr_mcon": 0, "kapwr_via": 0, "vpwr_mcon": 0}
 
     # sources to KAPWR, drains to VPWR
     for k, x in enumerate(columns):
         strip = li_strip(cv, x, y0, y1)
         if k % 2 == 0:
-            mcons, vias = kapwr_strap(cv, x, strip)
-            counts["kapwr_mcon"] += mcons
-            counts["kapwr_via"] += vias
+            kapwr_strap(cv, x, strip)
         else:
             to_rail_li(cv, strip, top=True)
-            counts["vpwr_mcon"] += vpwr_strap(cv, x, strip)
+            vpwr_strap(cv, x, strip)
 
     # gates joined by a poly bar in the contact band
     for k in range(device.fingers):
@@ -221,7 +218,7 @@ def main_switch(cv, device, x_first):
     left = columns[0] - reach
     right = columns[-1] + reach
     vt_region(cv, layers.HVTP, left - KIT["hvtp.3"], right + KIT["hvtp.3"])
-    return columns, right, counts
+    return columns, right
 
 
 def main_right_edge(main):
@@ -232,7 +229,7 @@ def main_right_edge(main):
 def switch_cell(circuit, right_edge, modes=(), x_mode=0):
     """Draw a header: main switch, any mode devices, body ties and the KAPWR track."""
     cv = Canvas(circuit.full_name, sites_for(right_edge))
-    _, _, cv.counts = main_switch(cv, circuit.device("MMAIN"), first_column())
+    main_switch(cv, circuit.device("MMAIN"), first_column())
     if modes:
         mode_row(cv, modes, x_mode)
     cv.ntaps = kapwr_ntaps(cv)

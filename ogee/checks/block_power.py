@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ogee import circuits
+from ogee.cells.stack import column_pitch
 from ogee.checks import verdict
 from ogee.rules import EM, TEMPLATE
 
@@ -102,22 +103,41 @@ def read_report(path):
     return report
 
 
-def rated_ma(master):
-    """Return a switch-row cell's rated current from its circuit."""
+def switch_load(master):
+    """Return a switch-row cell's rated current, the width of its main finger row and the pitch of its source columns.
+
+    The current meets the rails along the finger row, at a column every other contact column.
+    """
     if not master.startswith(circuits.PREFIX):
         raise ReportError(f"{master} is not a library cell")
-    return circuits.circuit(master[len(circuits.PREFIX):]).rated_ma
+    circuit = circuits.circuit(master[len(circuits.PREFIX):])
+    if not circuit.rated_ma:
+        return 0.0, 0.0, 0.0
+    main = circuit.device("MMAIN")
+    pitch = column_pitch(main.l)
+    return circuit.rated_ma, main.fingers * pitch, 2 * pitch
 
 
 def overlap_sum(cells, low, high):
-    """Sum the ratings of the cells that reach into the span from low to high."""
-    return sum(rating for x0, x1, rating in cells if x0 < high and x1 > low)
+    """Sum the current that the cells put on the line from low to high.
+
+    A cell is (x0, x1, rating, carrying, step): its current meets the line at columns step apart along a finger row
+    carrying wide, which lies somewhere in the cell. Each column takes rating x step / carrying, and a piece of the
+    cell as wide as the overlap holds at most overlap / step + 1 columns, so it takes at most
+    rating x (overlap + step) / carrying, and never more than the whole rating.
+    """
+    total = 0.0
+    for x0, x1, rating, carrying, step in cells:
+        overlap = min(x1, high) - max(x0, low)
+        if overlap > 0 and rating:
+            total += rating * min(1.0, (overlap + step) / carrying)
+    return total
 
 
 def strap_loads(cells, straps, row_x0, row_x1):
     """Return the rail spans between straps and row ends as (low, high, current), and each strap's (x0, x1, current).
 
-    A cell under a strap counts on both sides, and a strap carries every cell between its neighbours.
+    A cell under a strap counts on both sides, and a strap carries the current put on the line between its neighbours.
     """
     edges = [row_x0] + [x for strap in straps for x in strap] + [row_x1]
     spans = [(low, high, overlap_sum(cells, low, high)) for low, high in zip(edges[0::2], edges[1::2]) if high > low]
@@ -242,8 +262,11 @@ def check_inside(report):
 
 def check(report):
     """Return (lines, failures) for the supply ports, and for KAPWR and VPWR along the switch row."""
-    cells = [(x0, x1, rated_ma(master)) for _, master, x0, x1 in report.cells]
-    if not any(rating for _, _, rating in cells):
+    cells = []
+    for _, master, x0, x1 in report.cells:
+        rating, carrying, step = switch_load(master)
+        cells.append((x0, x1, rating, carrying * report.dbu, step * report.dbu))
+    if not any(cell[2] for cell in cells):
         raise ReportError("the switch row holds no rated switch")
     row_low, row_high = report.switch_row
     scale = report.dbu
@@ -253,7 +276,7 @@ def check(report):
     half_rail = round(TEMPLATE["rail_width"] / 2 * scale)
     vpwr = (row_high - half_rail, row_high + half_rail)
     lines = [f"supply ports: {', '.join(f'{name} ({use})' for name, use in report.ports) or 'none'}",
-             f"switch row: {sum(rating for _, _, rating in cells):.3f} mA rated in {len(cells)} cells"]
+             f"switch row: {sum(cell[2] for cell in cells):.3f} mA rated in {len(cells)} cells"]
     failures = check_ports(report) + check_reach(report) + check_inside(report)
     for net, band in (("KAPWR", kapwr), ("VPWR", vpwr)):
         more_lines, more_failures = check_supply(report, net, band, cells)

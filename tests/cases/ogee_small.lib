@@ -369,6 +369,38 @@ library ("ogee_small") {
     }
 
     /* switch row */
+    cell ("ogee__header_x1") {
+        area : 4.2320000000;
+        switch_cell_type : coarse_grain;
+        cell_leakage_power : 0.0078000000;
+        leakage_power () {
+            value : 0.0078000000;
+            when : "SLEEP";
+        }
+        pg_pin ("KAPWR") {
+            pg_type : "primary_power";
+            voltage_name : "KAPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : internal_power;
+            direction : output;
+            switch_function : "SLEEP";
+            pg_function : "KAPWR";
+            voltage_name : "VPWR";
+        }
+        pin ("SLEEP") {
+            capacitance : 0.0061000000;
+            direction : "input";
+            switch_pin : true;
+            related_ground_pin : "VGND";
+            related_power_pin : "KAPWR";
+        }
+    }
+
     cell ("ogee__header_x4") {
         area : 11.2608000000;
         switch_cell_type : coarse_grain;
@@ -394,6 +426,38 @@ library ("ogee_small") {
         }
         pin ("SLEEP") {
             capacitance : 0.0241000000;
+            direction : "input";
+            switch_pin : true;
+            related_ground_pin : "VGND";
+            related_power_pin : "KAPWR";
+        }
+    }
+
+    cell ("ogee__header_x16") {
+        area : 40.4800000000;
+        switch_cell_type : coarse_grain;
+        cell_leakage_power : 0.1240000000;
+        leakage_power () {
+            value : 0.1240000000;
+            when : "SLEEP";
+        }
+        pg_pin ("KAPWR") {
+            pg_type : "primary_power";
+            voltage_name : "KAPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : internal_power;
+            direction : output;
+            switch_function : "SLEEP";
+            pg_function : "KAPWR";
+            voltage_name : "VPWR";
+        }
+        pin ("SLEEP") {
+            capacitance : 0.0964000000;
             direction : "input";
             switch_pin : true;
             related_ground_pin : "VGND";

@@ -1,4 +1,4 @@
-// Test case: the minimal routed block, one instance of each row cell; the order rule puts the switch-row fills at the row's right end
+// Test case: the minimal routed block, one instance of each row cell; the order rule puts the switch-row fills before the larger half of the headers, header_x16
 module min_block (sleep_in, mode0b, mode1b, a, y, hi, lo);
   input sleep_in;
   input mode0b;
@@ -10,7 +10,9 @@ module min_block (sleep_in, mode0b, mode1b, a, y, hi, lo);
   wire sleep, n;
   ogee__mmhead_2m mmhead (.SLEEP(sleep), .MODE0B(mode0b), .MODE1B(mode1b));
   ogee__aobuf_4 sleep_buf (.A(sleep_in), .X(sleep));
+  ogee__header_x1 small_header (.SLEEP(sleep));
   ogee__header_x4 header (.SLEEP(sleep));
+  ogee__header_x16 large_header (.SLEEP(sleep));
   ogee__fillkapwr_1 switch_fill_1 ();
   ogee__fillkapwr_2 switch_fill_2 ();
   ogee__fillkapwr_4 switch_fill_4 ();

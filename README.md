@@ -41,7 +41,7 @@ A goal on a cell that is not drawn yet fails, because the run measures no area f
 ## Cells
 
 Cells are named `ogee__<cell>`.
-This landing holds release 1a's five central cells and release 1b's buffer, ties and fills.
+This landing holds release 1a's five central cells and release 1b's buffer, ties, fills and headers of drive 1 and 16.
 Sizes are from the built LEF, and the nearest kit cell is the `sky130_fd_sc_hd` cell of the same function.
 
 | Cell | Function | Devices (W/L in µm) | Pins | Row | Size (µm) | Nearest kit cell |
@@ -52,7 +52,9 @@ Sizes are from the built LEF, and the nearest kit cell is the `sky130_fd_sc_hd` 
 | `ogee__tielo` | LO = 0 | nfet_01v8 0.42, pfet_01v8 0.42 | LO | logic | 1.38 × 4.08 | `conb_1` |
 | `ogee__fill_1`, `_2`, `_4` | rails, wells and implants of a logic row | | | logic | 0.46, 0.92, 1.84 × 4.08 | `fill_1`, `_2`, `_4` |
 | `ogee__tap` | ties nwell to VPWR and substrate to VGND | | | logic | 0.46 × 4.08 | `tapvpwrvgnd_1` |
-| `ogee__header_x4` | KAPWR to VPWR while SLEEP is low, rated 0.3 mA | pfet_01v8_hvt, 16 × 1.91/0.15 | SLEEP, KAPWR | switch | 8.28 × 4.08 | none; `sky130_fd_sc_hd` has no power switch |
+| `ogee__header_x1` | KAPWR to VPWR while SLEEP is low, rated 0.075 mA | pfet_01v8_hvt, 4 × 1.91/0.15 | SLEEP, KAPWR | switch | 3.22 × 4.08 | none; `sky130_fd_sc_hd` has no power switch |
+| `ogee__header_x4` | KAPWR to VPWR while SLEEP is low, rated 0.3 mA | pfet_01v8_hvt, 16 × 1.91/0.15 | SLEEP, KAPWR | switch | 8.28 × 4.08 | none |
+| `ogee__header_x16` | KAPWR to VPWR while SLEEP is low, rated 1.2 mA | pfet_01v8_hvt, 64 × 1.91/0.15 | SLEEP, KAPWR | switch | 28.98 × 4.08 | none |
 | `ogee__mmhead_2m` | the header_x4 switch plus dream (MODE0B) and sleep (MODE1B) mode devices | pfet_01v8_hvt, pfet_01v8_lvt 2 × 0.42/11.43 in series and 0.42/3.3 | SLEEP, MODE0B, MODE1B, KAPWR | switch | 36.34 × 4.08 | none |
 | `ogee__aobuf_4` | X = A, powered from KAPWR | nfet_01v8 0.42 and 3 × 0.5, pfet_01v8_hvt 1.33 and 3 × 1.2 | A, X, KAPWR | switch | 2.76 × 4.08 | `lpflow_clkbufkapwr_4` |
 | `ogee__fillkapwr_1`, `_2`, `_4` | rails, wells, implants and the KAPWR track of a switch row | | KAPWR | switch | 0.46, 0.92, 1.84 × 4.08 | `fill_1`, `_2`, `_4` |
@@ -94,8 +96,32 @@ The mode pins are active low.
 With SLEEP high, MODE0B low selects dream, MODE1B low selects sleep, and both high give snore.
 Each mode is a series stack of equal lvt devices, whose W, L and number in series are `DREAM` and `SLEEP` in `ogee/circuits.py`. The mode study's size command set them for the rated domain at the centres of the tt bands (see Mode study below). The generator draws a stack as gates on one diffusion strip with no contact between them, all tied to the mode pin through one poly contact.
 
-Release 1b adds `header_x1`, `header_x16`, `mmhead_4m`, `mmhead_2r` and `footer_x4`.
+Release 1b adds `mmhead_4m`, `mmhead_2r` and `footer_x4` as well.
 The mode bench of `mmhead_2m` (see Mode bench below) meets every row of the cell at tt and ss.
+
+### Headers
+
+Pick a header by the current of your domain: each unit of drive is rated 0.075 mA.
+The three drives are one finger row of 4, 16 or 64 hvt fingers drawn by one routine, so they share the drop at their rated current.
+
+| Figure | `header_x1` | `header_x4` | `header_x16` |
+|---|---|---|---|
+| Rated current | 0.075 mA | 0.3 mA | 1.2 mA |
+| Drop at the rated current, tt / ss | 0.0224 / 0.0340 of VDD | 0.0224 / 0.0340 of VDD | 0.0224 / 0.0340 of VDD |
+| Off current (SLEEP high, VPWR at 0 V), tt / ss | 5.08 / 4.92 pA | 20.3 / 19.7 pA | 81.3 / 78.7 pA |
+| SLEEP capacitance at tt | 8.60 fF | 33.9 fF | 135 fF |
+| Area | 13.14 µm² | 33.78 µm² | 118.24 µm² |
+| Switch width per area | 0.582 µm/µm² | 0.905 µm/µm² | 1.034 µm/µm² |
+| Switch width per area against `header_x4` | 0.64 | 1 | 1.14 |
+
+The drop and off current are from `signoff sim signoff/ogee.toml header_xN --corner tt` (and `ss`) on the extracted netlists of the landing's build, the SLEEP capacitance is from `lib/ogee_tt.lib`, and the area is from the LEF.
+The switch width is the fingers' total W (7.64, 30.56 and 122.24 µm).
+Each cell spends the same width on its edge n-taps, so `header_x1` is the least dense and `header_x16` the densest.
+Use `header_x1` to trim a domain's rating in small steps, and `header_x16` for a large domain with fewer cells.
+`make check-em` finds `header_x16`'s VPWR rail the fullest path at its rating, 89 % of 1.344 mA, and each column's cuts and strap at most 6.5 % of theirs.
+
+The extracted netlists carry no wiring resistance, so the drop leaves out the metal and li1.
+At 1.2 mA the VPWR rail of `header_x16` (0.48 µm of met1, 28.98 µm long, at 0.125 Ω/square) adds about 1.2 mA × 7.5 Ω / 2 = 4.5 mV with the current spread along it and leaving by one end, 0.25 % of VDD at tt, by hand.
 
 ## Template
 
@@ -116,7 +142,7 @@ Always-on cells sit in the switch row and tie their own nwell to KAPWR and their
 The generator measures each switch cell's greatest distance from p-diffusion to an n-tap contact as it draws the cell (`ogee/checks/latchup.py`), and stops if it is past LU.3's reach. `mmhead_2m` has n-taps at both edges and one between its main switch and its mode devices, 13.938 µm from its farthest p-diffusion.
 A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
 Mode, trim and SLEEP pins must be driven by block ports, either straight or through `aobuf_4` cells, and every `aobuf_4` input must trace back to a port the same way, never to a cell in a logic row.
-Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track).
+Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track). A switch's current meets the rails along its finger row (1.72, 6.88 and 27.52 µm wide in `header_x1`, `header_x4` and `header_x16`, and 6.88 µm in `mmhead_2m`), so count the part of a cell between two straps as its rating times that part's width over the finger row's, and at most its whole rating.
 The block flow places its KAPWR straps by this rule, as Floorplan under Routed block describes.
 
 ## Characterisation
@@ -173,12 +199,12 @@ A tie cell's model drives its Liberty function as a constant (`assign HI = 1'b1;
 
 `aobuf_4` is `always_on`, with KAPWR as its `backup_power` pg_pin and VPWR as `primary_power`, as in the kit's lpflow cells, and both its pins are related to KAPWR.
 The switch cells carry `switch_cell_type : coarse_grain`, VPWR as an `internal_power` pg_pin with `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, and `switch_pin : true` on SLEEP and the mode pins.
-signoff replaces their logic and arcs checks with their benches (the deck `benches/header_x4.sp` and the mode bench, `python -m ogee.study bench mmhead_2m`), so their Liberty figures are compared in pytest instead (`tests/test_compare.py`).
+signoff replaces their logic and arcs checks with their benches (the decks `benches/header_x1.sp`, `header_x4.sp` and `header_x16.sp`, which `python -m ogee.char.switch_bench` writes from the circuits' rated currents, and the mode bench, `python -m ogee.study bench mmhead_2m`), so their Liberty figures are compared in pytest instead (`tests/test_compare.py`).
 
 | Bench figure (`signoff sim signoff/ogee.toml BENCH --corner CORNER`) | tt | ss | Limit |
 |---|---|---|---|
-| `header_x4` drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
-| `header_x4` rated over off current | 1.48e7 | 1.53e7 | ≥ 1e5 |
+| `header_x1`, `header_x4`, `header_x16` drop at 0.075, 0.3 and 1.2 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
+| `header_x1`, `header_x4`, `header_x16` rated over off current | 1.48e7 | 1.53e7 | ≥ 1e5 |
 | `mmhead_2m` main switch drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
 | `mmhead_2m` rail in snore, dream, sleep | 0.0072, 0.494, 0.787 of VDD | 0.00007, 0.085, 0.148 of VDD | ≤ 0.15, 0.35–0.65, 0.70–0.88 at tt; ≤ 0.10, 0.04–0.25, 0.12–0.55 at ss |
 
@@ -236,7 +262,7 @@ Leave the supply pins out, because the flow connects VPWR, VGND, KAPWR, VPB and 
 Leave the taps out as well, because the flow inserts the logic rows' taps itself, and it refuses a netlist that places `ogee__tap`.
 Every SLEEP, MODE0B and MODE1B pin must be driven by a block port, either straight or through `aobuf_4` cells, and so must the input of every `aobuf_4`, whatever it drives. Each net must have one driver.
 A tie cell may drive logic and output ports, but never one of these pins, because it sits in a logic row and its level falls with VPWR in sleep. To hold a mode pin at a constant level, tie it at a block port.
-No net may load its driver past the driver's `max_capacitance` at tt or ss. One `aobuf_4` drives at most eleven SLEEP pins of `header_x4` (0.0335 pF each at ss against its 0.378 pF), so split a larger SLEEP net over more `aobuf_4` cells fed from the same port.
+No net may load its driver past the driver's `max_capacitance` at tt or ss. One `aobuf_4` drives at most eleven SLEEP pins of `header_x4` (0.0335 pF each at ss against its 0.378 pF), or two of `header_x16` (0.133 pF each), so split a larger SLEEP net over more `aobuf_4` cells fed from the same port.
 To widen the switch row, add switch-row fills (`fillkapwr_*`) to the netlist, and the order rule places them after the mode cells. The flow fills the logic rows' gaps itself, but if your block must use every row cell, as signoff's routed check asks, add one logic-row fill of each width as well.
 
 `block/run.sh`, which `make block` calls, runs these steps and stops at the first that fails.
@@ -267,8 +293,8 @@ The number of logic rows must be even, so that the switch row is R0 and faces a 
 
 The KAPWR straps follow the strap rule of the template, by the summed rated current of the switch row's cells.
 For n straps, strap k goes to the gap nearest (k + 0.5) × W / n.
-The plan takes the least n for which every span of the KAPWR line (between two straps, or from a row end to its nearest strap) carries at most 2.24 mA (0.8 µm at 2.8 mA/µm), and every strap carries at most 3.84 mA (its 8 via2 and 8 via3 cuts at 0.48 mA) for every cell between its neighbours.
-A cell that reaches into a span counts in full, and a cell under a strap counts on both sides.
+The plan takes the least n for which every span of the KAPWR line (between two straps, or from a row end to its nearest strap) carries at most 2.24 mA (0.8 µm at 2.8 mA/µm), and every strap carries at most 3.84 mA (its 8 via2 and 8 via3 cuts at 0.48 mA) for the line between its neighbours.
+A cell puts its rating on a span in the share of its finger row that the span could hold: its overlap with the span over the finger row's width, at most 1. The plan does not know where the finger row lies inside the cell, so this bound holds wherever it lies, and a cell under a strap counts on both sides.
 If no n meets both limits, the plan stops.
 The VPWR straps stand at their fixed pitch, so the plan only checks them: it stops if a span of the VPWR rail between two of them would carry more than 1.344 mA (0.48 µm at 2.8 mA/µm), or if the switch row is narrower than 12.9 µm, the least on which pdngen lays a VGND strap (its offset of 9.7 µm plus the strap's width) for the block's VGND port.
 The flow stops as well if a KAPWR strap would lie outside the core or within 1.5 µm of a VPWR or VGND strap that pdngen has laid.
@@ -282,12 +308,12 @@ The first is `gated_block`, whose netlist `block/gated_block.v` is written by `b
 
 | Row | Cells |
 |---|---|
-| switch row (top, R0) | six `header_x4`, four `aobuf_4`, one `mmhead_2m`, `fillkapwr_1`, `_2` and `_4`, and six more `header_x4`, 149.96 µm |
+| switch row (top, R0) | four `header_x1`, two `header_x4`, four `aobuf_4`, one `mmhead_2m`, `fillkapwr_1`, `_2` and `_4`, five more `header_x4` and one `header_x16`, 150.42 µm |
 | logic rows (4) | eight chains of 20 `inv_1`, each ending in a `buf_2` that drives its output, one `tiehi` and one `tielo`, one `fill_1`, `fill_2` and `fill_4` from the netlist, six taps in each row, and fills in every remaining gap |
 
 | Port | Direction | Meaning |
 |---|---|---|
-| `sleep_in`, `mode0b_in`, `mode1b_in` | input | from the power controller outside the block. `sleep_in` is buffered by two `aobuf_4`, one for the SLEEP pins of the left six headers and `mmhead_2m` and one for the right six, and each mode port by one `aobuf_4` |
+| `sleep_in`, `mode0b_in`, `mode1b_in` | input | from the power controller outside the block. `sleep_in` is buffered by two `aobuf_4`, one for the SLEEP pins of `header_x16`, two `header_x1` and `mmhead_2m`, and one for the seven `header_x4` and the other two `header_x1`, and each mode port by one `aobuf_4` |
 | `in0` to `in7`, `out0` to `out7` | input, output | ends of the inverter chains |
 | `const_hi`, `const_lo` | output | constant 1 from the `tiehi` and 0 from the `tielo`, valid only in the active mode |
 | `KAPWR` | power | always-on supply, met4 at the top and bottom edges |
@@ -298,10 +324,10 @@ A parent that connects supplies by pin name would otherwise tie it to its own VP
 The outputs `out0` to `out7` come from the switched domain, so they are valid only in the active mode.
 In sleep they fall towards ground, and in dream and snore they are parked at levels between the rails, which draw crowbar current in any receiver.
 Release 1 has no isolation cell, so the parent must clamp them.
-The twelve headers and the mmhead are the rated domain of the mode study, 13 × 0.3 mA = 3.9 mA.
+The headers carry 3.6 mA, as the twelve `header_x4` of the mode study's rated domain do, and with the mmhead's 0.3 mA the row is rated 3.9 mA.
 
-The second is `min_block` (`tests/cases/block/min_block.v`), the least block that holds every row cell: one `header_x4`, one `aobuf_4` that drives SLEEP, one `mmhead_2m` whose mode pins come straight from ports, one of each switch-row fill, and in two logic rows one `inv_1` feeding a `buf_2`, one `tiehi`, one `tielo` and one of each logic-row fill.
-The order rule puts the switch-row fills at the right end of its switch row, after `mmhead_2m`, whose own right-edge n-tap keeps its p-diffusion within LU.3's reach.
+The second is `min_block` (`tests/cases/block/min_block.v`), the least block that holds every row cell: one `header_x1`, one `header_x4` and one `header_x16`, one `aobuf_4` that drives SLEEP, one `mmhead_2m` whose mode pins come straight from ports, one of each switch-row fill, and in two logic rows one `inv_1` feeding a `buf_2`, one `tiehi`, one `tielo` and one of each logic-row fill.
+The order rule puts `header_x16`, the larger half of its headers, at the right end of its switch row, after the switch-row fills, so the row ends with a cell whose own right-edge n-tap keeps its p-diffusion within LU.3's reach.
 After the whole run of `gated_block`, `make test` routes it with `make min-block`, which runs `make block NETLIST=tests/cases/block/min_block.v TOP=min_block` and `signoff run signoff/ogee.toml --only routed -D block=min_block`.
 
 ### Checks of the block
@@ -309,11 +335,11 @@ After the whole run of `gated_block`, `make test` routes it with `make min-block
 | Check | What it holds |
 |---|---|
 | `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) and of an `aobuf_4` is driven by a block port, either straight or through `aobuf_4` cells, with one driver on each net. A net of these driven by a tie cell fails with a message that names the tie cell. The input pins on each net, by their `capacitance` in the committed tt and ss Liberty, must not load its driver past the driver's `max_capacitance` there, with the wire not counted. It notes each row cell that the block does not use |
-| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed rating of every cell that reaches into that span (a cell under a strap counts on both sides); each met4 strap and its cut stack carry every cell between its neighbours |
+| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed share of every cell that reaches into that span, by the plan's rule (a cell under a strap counts on both sides); each met4 strap and its cut stack carry the line between its neighbours |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
-In the run of `make test` at this landing (`make block` of `gated_block`), the plan put two KAPWR straps at 37.71 µm and 118.67 µm from the core's left edge.
-The worst KAPWR line span carried 1.8 mA of 2.24 mA, the worst KAPWR strap 3.0 mA against its 3.84 mA of cuts, the worst VPWR rail span 0.9 mA of 1.344 mA and the worst VPWR strap 1.8 mA against its 2.9 mA of via cuts.
+In a run of `make block` of `gated_block` at this landing, the plan put two KAPWR straps at 37.71 µm and 118.67 µm from the core's left edge.
+`ogee.checks.block_power` then found the worst KAPWR line span at 1.705 mA of 2.24 mA, the worst KAPWR strap at 3.0 mA against its 3.84 mA of cuts, the worst VPWR rail span at 0.743 mA of 1.344 mA and the worst VPWR strap at 1.565 mA against its 2.9 mA of via cuts.
 That run placed 492 instances in `gated_block` and `make min-block` placed 76 in `min_block` (signoff's figure `routed_instances`), fewer than before this landing because the logic rows' gaps now take fills up to 4 sites wide instead of one tap for each site.
 At this landing the block stage takes 7 to 8 s for `gated_block` and 4 to 5 s for `min_block`, and the detailed router reaches 0 violations within its first three iterations in both.
 
@@ -326,8 +352,9 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR. Only a cell with no diffusion at all (a switch-row fill) may have no n-tap. Each switch-row fill is also placed between two `header_x4` from the built GDS, and the two headers' KAPWR tracks must extract as one met2 net |
-| `make pytest` | the rule table, the generator's input errors, the switch cells' latch-up reach (on hand-built layouts just inside and past it), the supply-track check, the electromigration budget of the switch cells, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist (ties and the loads on each net's driver too) and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations and equation (7) against its wake-up from sleep (`tests/test_study.py`), and the mode study's fits against synthetic sweeps, its sweep reader, equations (1), (5) and (7) against hand calculations and the size command's range, stacks and refusals (`tests/test_mode_study.py`) |
-| `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: `header_x4`'s SLEEP capacitance against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2), its SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), one `inv_1` delay and slew point against a hand-built deck (2 %), and `aobuf_4`'s internal energy on each output edge at 0.0531 ns and 50 fF against a second deck that integrates KAPWR's current (10 %) |
+| `make check-em` | `python -m ogee.checks.em build/gds` reads the GDS of every cell with a rated current (`header_x1`, `header_x4`, `header_x16`, `mmhead_2m`) and checks it at that current. Each contact column of p-diffusion takes the current of the gates beside it, split over the gates by W/L, and its mcons (0.36 mA each), its vias to the KAPWR track (0.29 mA each) and its met1 strap's narrowest slice over its cuts (2.8 mA/µm) must carry it. The KAPWR track and the VPWR rail, at their narrowest, and the sums of KAPWR vias, KAPWR mcons and VPWR mcons must each carry the whole current, because it may leave by one end. A layout it cannot read (missing, garbled, no KAPWR track or VPWR rail, a strap on neither net) is an error and exits 2 |
+| `make pytest` | the rule table, the generator's input errors, the switch cells' latch-up reach (on hand-built layouts just inside and past it), the supply-track check, the electromigration check on built cells and on copies with a via removed, a strap narrowed or a track notched, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist (ties and the loads on each net's driver too) and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations and equation (7) against its wake-up from sleep (`tests/test_study.py`), and the mode study's fits against synthetic sweeps, its sweep reader, equations (1), (5) and (7) against hand calculations and the size command's range, stacks and refusals (`tests/test_mode_study.py`) |
+| `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: the SLEEP capacitance of `header_x1`, `header_x4` and `header_x16` against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2, and 4 and 16 times from drive to drive within 10 %), `header_x4`'s SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), one `inv_1` delay and slew point against a hand-built deck (2 %), and `aobuf_4`'s internal energy on each output edge at 0.0531 ns and 50 fF against a second deck that integrates KAPWR's current (10 %) |
 
 `make compare` holds `aobuf_4` to the kit's `sky130_fd_sc_hd__lpflow_clkbufkapwr_4` in the tt Liberty that `make lib` writes (`build/lib/ogee_tt.lib`), and `make test` runs it after `make signoff`.
 It interpolates the arc A to X of both cells at an input slew of 0.0531329 ns, the third point of both grids, and at loads of 5 fF and 50 fF, bilinearly over each table's own index.
