@@ -1,6 +1,6 @@
 # Power structure report of the gated block
 
-# Write the supply ports, the switch row's cells and every shape and via of the supply nets, in database units.
+# Write the supply ports, the placed cells and every shape and via of the supply nets, in database units.
 proc write_power_report {path switch_row supply_nets} {
   set block [ord::get_db_block]
   set out [open $path w]
@@ -27,6 +27,15 @@ proc write_power_report {path switch_row supply_nets} {
     if {[$box yMin] >= [$row_box yMin] && [$box yMax] <= [$row_box yMax]} {
       puts $out "cell [$inst getName] [[$inst getMaster] getName] [$box xMin] [$box xMax]"
     }
+  }
+
+  # list every other placed cell as a load, fills and taps too; the check picks those that draw current
+  foreach inst [$block getInsts] {
+    set box [$inst getBBox]
+    if {![$inst isPlaced] || ([$box yMin] >= [$row_box yMin] && [$box yMax] <= [$row_box yMax])} {
+      continue
+    }
+    puts $out "load [$inst getName] [[$inst getMaster] getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
   }
 
   # special wires and vias, each via with its cut layer and number of cuts

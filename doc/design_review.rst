@@ -767,6 +767,78 @@ exists in this landing, or which part of release 1 brings it.
        lists them by name.
      - reasoning
      - Open
+   * - 62
+     - The VPWR span rule treats each met4 strap as a perfect sink. When the
+       logic draws its current far from the switches, current crosses from
+       strap to strap along every VPWR rail, the switch row's included, and
+       the rule does not count it. The review's network model of the gated
+       block, with the 3.9 mA drawn in the left half, put 1.36 mA on a
+       switch-row span that the rule counted at 0.658 mA.
+     - high
+     - ``ogee.checks.vpwr_grid`` solves the VPWR grid after routing: every
+       followpin, each met4 strap and via stack, resistances from the kit's
+       technology LEF, the switches feeding their drain columns and every
+       logic cell drawing its area's share. Every rail segment, stack and
+       strap piece is held to its limit. On the routed gated block the
+       left-half case of the review was not reproduced (1.08 to 1.10 mA with
+       four logic rows); with two logic rows it gives 1.417 mA and fails.
+     - ``tests/test_vpwr_grid.py`` (a two-rail case by hand, each limit just
+       past and under, ``grid_far_logic.txt``), ``make block``
+     - Exists
+   * - 63
+     - The kit's technology LEF gives its current limits at a junction
+       temperature of 90 °C, while the ss corner of the drop rows is at
+       100 °C. Derated by Black's equation with n = 2 and an assumed
+       activation energy of 0.7 eV (a factor of 0.74), ``header_x16``'s
+       1.2 mA leaving its VPWR rail by one end is 120 % of the limit, and the
+       gated block's worst KAPWR line span and strap are 103 % and 105 %.
+     - medium
+     - None in this landing. The kit states no activation energy, so no
+       derating is applied, and the README states that the ratings hold to a
+       junction temperature of 90 °C.
+     - reasoning
+     - Open
+   * - 64
+     - Counting a cell by the width of its overlap with a span misses part of
+       a source column cut at the span's edge: 0.0275 mA counted against the
+       0.0375 mA of its two fingers.
+     - low
+     - A cell's overlap counts one source column more (0.86 µm) before it is
+       taken over its finger row's width.
+     - ``test_source_column_cut_at_a_span_edge_is_counted``,
+       ``test_cell_counts_its_overlap_with_the_line``
+     - Exists
+   * - 65
+     - The electromigration check first measured a KAPWR strap from its
+       lowest mcon to its highest via. The two mcons above the vias feed
+       their current down the strap, so a notch between them passed.
+     - low
+     - The strap is measured over all its cuts, and on VPWR up to the rail.
+     - ``test_narrowed_strap_fails_past_its_share`` (KAPWR above its vias)
+     - Exists
+   * - 66
+     - The drop rows run on netlists extracted without resistance, so they
+       leave out the metal, li1 and contacts. Extracted with resistance, the
+       headers drop 0.0272 to 0.0284 of VDD at tt and 0.0394 to 0.0409 at ss,
+       against 0.0224 and 0.0340, still within 0.05. The same extraction of
+       ``header_x4`` slows the mode bench's wake-up from sleep to 2.06 against
+       the 1.54 of its hand check, and raises its peak to 53.3 mA against
+       48.1 mA.
+     - medium
+     - None in this landing. The rows stay on the capacitance-only netlists,
+       the README gives both sets of drops, and the extraction with
+       resistance comes with a landing that re-checks the mode bench.
+     - ``signoff sim`` of each header bench with ``parasitics = "rc"``
+     - Open
+   * - 67
+     - Logic placed close together overloads the logic rows' VPWR rails
+       before the switch row's, and the span rule looks only at the switch
+       row. In ``min_block`` the worst logic-rail segment carries 1.104 mA of
+       1.344 mA.
+     - medium
+     - The grid solve of row 62 holds every logic rail to the same limit.
+     - ``tests/test_vpwr_grid.py``, ``make min-block``
+     - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
@@ -825,3 +897,16 @@ fill keeps nwell.1 because its nwell runs 0.19 µm past each edge, the switch
 row has no gap for a logic cell because the core is as wide as the row, a
 switch-row fill's KAPWR short to a rail is caught by the supply-track check,
 and each logic row's end lies within half a tap pitch of its first tap.
+
+Rows 62 to 64 came from the review of ``header_x1``, ``header_x16`` and the
+changed strap rule, which read the brief, the plan and a summary of the change,
+not the code. It ran ngspice on a bare 16-finger hvt pfet of the kit, which
+gave the benches' drops, and solved resistor networks of the switch row and
+the logic rails with assumed via resistances. It also found sound the share
+rule as a bound on the current drawn within a span, the SLEEP loads of both
+``aobuf_4`` (74 % and 56 % of their ``max_capacitance`` with an estimate of the
+wire) and each column's cuts. Rows 65 to 67 came from this landing's own runs:
+the tests of the electromigration check on the GDS, ``signoff sim`` of the
+headers extracted with resistance, ``make study`` and its tests on that
+extraction, and the grid solve on both routed blocks and on a block of two
+logic rows.

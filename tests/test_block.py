@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from ogee import floorplan as plan_module
-from ogee.checks import block_power, block_netlist
+from ogee.checks import block_power, block_netlist, vpwr_grid
 from ogee.rules import TEMPLATE
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -501,6 +501,12 @@ def test_routed_block_carries_its_rated_current():
     assert any(line.startswith("KAPWR strap") for line in lines)
     assert any(line.startswith("VPWR strap") for line in lines)
 
+    # check that the switch-row rail's stacks pass the whole rating to the straps
+    grid = vpwr_grid.build(report, vpwr_grid.read_tech(vpwr_grid.tech_lef()))
+    print("\n".join(line for line in lines if line.startswith("VPWR grid worst")))
+    assert sum(stack.current for stack in grid.stacks if stack.rail is grid.switch_rail) == pytest.approx(3.9)
+    assert grid.loads > 0 and len(grid.rails) == 3
+
 
 def test_case_at_every_limit_passes():
     assert em_failures(CASES / "power_ok.txt") == []
@@ -510,8 +516,6 @@ def test_case_at_every_limit_passes():
     ("kapwr_line_past.txt", "KAPWR: 2.100 mA on the met2 line"),
     ("kapwr_strap_past.txt", "needs more than its met4 strap"),
     ("kapwr_cuts_past.txt", "needs more than its 4 via3 cuts"),
-    ("vpwr_rail_past.txt", "VPWR: 2.100 mA on the met1 line"),
-    ("vpwr_cuts_past.txt", "needs more than its 7 via cuts"),
     ("kapwr_line_short.txt", "does not span the switch row"),
     ("kapwr_narrow_first.txt", "0.745 um"),
     ("kapwr_narrow_second.txt", "0.745 um"),
@@ -526,6 +530,21 @@ def test_case_past_a_limit_fails(name, message):
     failures = em_failures(CASES / name)
     assert len(failures) == 1
     assert message in failures[0]
+
+
+@pytest.mark.parametrize("name, message, solved", [
+    ("vpwr_rail_past.txt", "VPWR: 2.100 mA on the met1 line",
+     "VPWR switch-row rail: 2.100 mA on met1 from 56.83 to 57.26 um needs more than 0.745 um x 2.8 mA/um (2.086 mA)"),
+    ("vpwr_cuts_past.txt", "needs more than its 7 via cuts",
+     "VPWR stack of the strap at 57.26 um on the switch-row rail: 2.100 mA needs more than its 7 via cuts (2.030 mA)"),
+])
+def test_vpwr_case_past_a_limit_fails_by_the_span_rule_and_the_solve(name, message, solved):
+    # the strap at the row's right end takes the whole 2.1 mA, so the solve finds the same fault
+    failures = em_failures(CASES / name)
+    print(failures)
+    assert len(failures) == 2
+    assert message in failures[0]
+    assert failures[1] == solved
 
 
 @pytest.mark.parametrize("name, message", [

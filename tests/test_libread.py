@@ -37,8 +37,8 @@ def test_library_header():
     assert template.attribute("variable_2") == "total_output_net_capacitance"
     assert libread.cell_names(library) == [f"ogee__{name}" for name in
                                            ("inv_1", "tap", "buf_2", "tiehi", "tielo", "fill_1", "fill_2",
-                                            "fill_4", "header_x4", "mmhead_2m", "aobuf_4", "fillkapwr_1",
-                                            "fillkapwr_2", "fillkapwr_4")]
+                                            "fill_4", "header_x1", "header_x4", "header_x16", "mmhead_2m",
+                                            "aobuf_4", "fillkapwr_1", "fillkapwr_2", "fillkapwr_4")]
 
 
 def test_logic_cell():

@@ -33,12 +33,13 @@ class Report:
     core: tuple = ()
     switch_row: tuple = ()
     cells: list = field(default_factory=list)
+    loads: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     vias: list = field(default_factory=list)
     ports: list = field(default_factory=list)
 
 
-FIELDS = {"dbu": 1, "die": 4, "core": 4, "switch_row": 2, "port": 2, "cell": 4, "wire": 6, "via": 5}
+FIELDS = {"dbu": 1, "die": 4, "core": 4, "switch_row": 2, "port": 2, "cell": 4, "load": 6, "wire": 6, "via": 5}
 
 # supply ports a parent connects: the switched VPWR must not be one, or a parent's
 # global connection by pin name would tie it to a supply and bypass the switches
@@ -90,6 +91,11 @@ def read_report(path):
             report.ports.append((values[0], values[1]))
         elif kind == "cell":
             report.cells.append((values[0], values[1], whole(values[2], where), whole(values[3], where)))
+        elif kind == "load":
+            box = tuple(whole(value, where) for value in values[2:])
+            if box[2] <= box[0] or box[3] <= box[1]:
+                raise ReportError(f"{where}: load {values[0]} has an empty box")
+            report.loads.append((values[0], values[1]) + box)
         elif kind == "wire":
             report.wires.append((values[0], values[1]) + tuple(whole(value, where) for value in values[2:]))
         else:
@@ -97,7 +103,7 @@ def read_report(path):
                                 whole(values[4], where)))
     if not ended:
         raise ReportError(f"{path}: no 'end' line; the report is cut short")
-    for kind in ("dbu", "die", "core", "switch_row", "cells"):
+    for kind in ("dbu", "die", "core", "switch_row", "cells", "loads"):
         if not getattr(report, kind):
             raise ReportError(f"{path}: no {kind} in the report")
     return report
@@ -260,8 +266,11 @@ def check_inside(report):
     return failures
 
 
-def check(report):
-    """Return (lines, failures) for the supply ports, and for KAPWR and VPWR along the switch row."""
+def check(report, tech_lef=None):
+    """Return (lines, failures) for the supply ports, KAPWR and VPWR along the switch row, and the VPWR grid.
+
+    The technology LEF gives the grid's resistances; by default it is the kit's under PDK_ROOT.
+    """
     cells = []
     for _, master, x0, x1 in report.cells:
         rating, carrying, step = switch_load(master)
@@ -282,12 +291,17 @@ def check(report):
         more_lines, more_failures = check_supply(report, net, band, cells)
         lines += more_lines
         failures += more_failures
-    return lines, failures
+
+    # solve the VPWR grid; imported here, because vpwr_grid takes its limits from this module
+    from ogee.checks import vpwr_grid
+    more_lines, more_failures = vpwr_grid.check(report, vpwr_grid.read_tech(tech_lef or vpwr_grid.tech_lef()))
+    return lines + more_lines, failures + more_failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ogee.checks.block_power",
-                                     description="Check the gated block's supply ports, and its KAPWR and VPWR straps at rated current.")
+                                     description="Check the gated block's supply ports, its KAPWR and VPWR straps, "
+                                                 "and its solved VPWR grid at rated current.")
     parser.add_argument("report", help="power report written by block/flow.tcl")
     args = parser.parse_args(argv)
     try:
@@ -299,4 +313,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the imported module's main: vpwr_grid raises that module's ReportError, not this copy's
+    from ogee.checks import block_power
+    sys.exit(block_power.main())

@@ -119,9 +119,12 @@ The switch width is the fingers' total W (7.64, 30.56 and 122.24 µm).
 Each cell spends the same width on its edge n-taps, so `header_x1` is the least dense and `header_x16` the densest.
 Use `header_x1` to trim a domain's rating in small steps, and `header_x16` for a large domain with fewer cells.
 `make check-em` finds `header_x16`'s VPWR rail the fullest path at its rating, 89 % of 1.344 mA, and each column's cuts and strap at most 6.5 % of theirs.
+These limits are the kit's at a junction temperature of 90 °C, from its technology LEF, so the ratings hold up to that temperature. The kit gives no derating for the ss corner's 100 °C (design review, row 63).
 
-The extracted netlists carry no wiring resistance, so the drop leaves out the metal and li1.
+The extracted netlists carry no wiring resistance, so the drop leaves out the metal, li1 and contacts.
 At 1.2 mA the VPWR rail of `header_x16` (0.48 µm of met1, 28.98 µm long, at 0.125 Ω/square) adds about 1.2 mA × 7.5 Ω / 2 = 4.5 mV with the current spread along it and leaving by one end, 0.25 % of VDD at tt, by hand.
+A second run, with the headers extracted with resistance (`parasitics = "rc"` on their `[[cell]]` entries, then `signoff sim`), gave drops of 0.0272, 0.0277 and 0.0284 of VDD at tt and 0.0394, 0.0400 and 0.0409 at ss for `header_x1`, `header_x4` and `header_x16`, all within the 0.05 limit, with the off currents unchanged.
+The signed-off rows stay on the capacitance-only netlists because the mode bench reads the same extraction of `header_x4`, and its wake-up figures move with resistance (design review, row 66).
 
 ## Template
 
@@ -272,7 +275,7 @@ To widen the switch row, add switch-row fills (`fillkapwr_*`) to the netlist, an
 3. `block/flow.tcl` places and routes the block in OpenROAD and prints each step as it starts. Its settings are in `block/config.tcl` (the die margin, the routing layers and the seed).
 4. It fails unless the detailed router reports 0 violations.
 5. `block/stream.py` streams the GDS, and refuses placed cells whose outlines overlap, which is the sign of a cell missing from the LEF.
-6. `ogee.checks.block_power` checks the supply ports and the electromigration of the switch row's rails and straps on `power.txt`.
+6. `ogee.checks.block_power` checks the supply ports and the electromigration of the switch row's rails and straps on `power.txt`, then solves the VPWR grid as a resistor network (see Checks of the block).
 
 You can run the flow up to its orientation check alone with `OGEE_STOP_AFTER=floorplan`, or up to its KAPWR strap checks with `OGEE_STOP_AFTER=straps`.
 
@@ -296,10 +299,11 @@ For n straps, strap k goes to the gap nearest (k + 0.5) × W / n.
 The plan takes the least n for which every span of the KAPWR line (between two straps, or from a row end to its nearest strap) carries at most 2.24 mA (0.8 µm at 2.8 mA/µm), and every strap carries at most 3.84 mA (its 8 via2 and 8 via3 cuts at 0.48 mA) for the line between its neighbours.
 A cell puts its rating on a span in the share of its finger row that the span could hold: its overlap with the span over the finger row's width, at most 1. The plan does not know where the finger row lies inside the cell, so this bound holds wherever it lies, and a cell under a strap counts on both sides.
 If no n meets both limits, the plan stops.
-The VPWR straps stand at their fixed pitch, so the plan only checks them: it stops if a span of the VPWR rail between two of them would carry more than 1.344 mA (0.48 µm at 2.8 mA/µm), or if the switch row is narrower than 12.9 µm, the least on which pdngen lays a VGND strap (its offset of 9.7 µm plus the strap's width) for the block's VGND port.
+The VPWR straps stand at their fixed pitch, so the plan only checks them: it stops if a span of the VPWR rail between two of them would carry more than 1.344 mA (0.48 µm at 2.8 mA/µm) by the same share rule, or if the switch row is narrower than 12.9 µm, the least on which pdngen lays a VGND strap (its offset of 9.7 µm plus the strap's width) for the block's VGND port.
 The flow stops as well if a KAPWR strap would lie outside the core or within 1.5 µm of a VPWR or VGND strap that pdngen has laid.
 
 The VGND straps run to the die's edges, where pdngen makes them ports, and the VPWR straps stay inside the core.
+The share rule counts only the current that the switches put on a span. Current that crosses from strap to strap towards logic placed far away flows along every VPWR rail, the switch row's included, and only the grid solve after routing counts it, because the plan does not know where the placer will put the logic.
 
 ### Blocks in CI
 
@@ -335,13 +339,16 @@ After the whole run of `gated_block`, `make test` routes it with `make min-block
 | Check | What it holds |
 |---|---|
 | `ogee.checks.block_netlist` | every input of a switch cell (SLEEP and the mode pins) and of an `aobuf_4` is driven by a block port, either straight or through `aobuf_4` cells, with one driver on each net. A net of these driven by a tie cell fails with a message that names the tie cell. The input pins on each net, by their `capacitance` in the committed tt and ss Liberty, must not load its driver past the driver's `max_capacitance` there, with the wire not counted. It notes each row cell that the block does not use |
-| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed share of every cell that reaches into that span, by the plan's rule (a cell under a strap counts on both sides); each met4 strap and its cut stack carry the line between its neighbours |
+| `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed share of every cell that reaches into that span, by the plan's rule (a cell under a strap counts on both sides); each met4 strap and its cut stack carry the line between its neighbours. Then `ogee.checks.vpwr_grid` solves the VPWR grid as resistors: every met1 VPWR followpin, broken at each met4 strap, joined to the straps by their via stacks, with the sheet and cut resistances read from the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`). Each switch feeds its rating into the switch row's rail at its finger row's drain columns, and every logic cell with devices draws its share of the same total by area at its own x on its row's VPWR rail. Every rail segment must stay within 2.8 mA/µm, every via stack within its cuts, and every strap piece within 6.8 mA/µm. A report without logic cells, a missing technology LEF or a resistance it cannot read is an error |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
 In a run of `make block` of `gated_block` at this landing, the plan put two KAPWR straps at 37.71 µm and 118.67 µm from the core's left edge.
-`ogee.checks.block_power` then found the worst KAPWR line span at 1.705 mA of 2.24 mA, the worst KAPWR strap at 3.0 mA against its 3.84 mA of cuts, the worst VPWR rail span at 0.743 mA of 1.344 mA and the worst VPWR strap at 1.565 mA against its 2.9 mA of via cuts.
-That run placed 492 instances in `gated_block` and `make min-block` placed 76 in `min_block` (signoff's figure `routed_instances`), fewer than before this landing because the logic rows' gaps now take fills up to 4 sites wide instead of one tap for each site.
-At this landing the block stage takes 7 to 8 s for `gated_block` and 4 to 5 s for `min_block`, and the detailed router reaches 0 violations within its first three iterations in both.
+`ogee.checks.block_power` then found the worst KAPWR line span at 1.743 mA of 2.24 mA, the worst KAPWR strap at 3.0 mA against its 3.84 mA of cuts, the worst VPWR rail span at 0.781 mA of 1.344 mA and the worst VPWR strap at 1.64 mA against its 2.9 mA of via cuts.
+Its grid solve put the worst switch-row rail segment at 0.702 mA, the worst logic-rail segment at 0.491 mA and the worst via stack at 0.665 mA of its 2.9 mA.
+In `min_block`, whose four logic cells sit close together, the worst logic-rail segment carried 1.104 mA of 1.344 mA.
+A block of two logic rows with its logic in the left half overloads the switch row's rail (1.417 mA in the test case `tests/cases/block/grid_far_logic.txt`), so place the logic of a large domain evenly under its switches.
+In the run of `make test` at this landing, `gated_block` placed 492 instances and `min_block` 111 (signoff's figure `routed_instances`), more than the 76 before this landing because `header_x16` widens `min_block`'s rows and the flow fills their gaps.
+At this landing the block stage takes 8 to 9 s for `gated_block` and 4 to 5 s for `min_block`, and the detailed router reaches 0 violations within its first three iterations in both.
 
 The block's timing is not checked, because the flow reads no Liberty.
 Antennas are not checked either, since the cells' LEF gives no gate area for OpenROAD's `check_antennas`, and `signoff` does not judge antennas.
