@@ -779,9 +779,11 @@ exists in this landing, or which part of release 1 brings it.
        followpin, each met4 strap and via stack, resistances from the kit's
        technology LEF, the switches feeding their drain columns and every
        logic cell drawing its area's share. Every rail segment, stack and
-       strap piece is held to its limit. On the routed gated block the
-       left-half case of the review was not reproduced (1.08 to 1.10 mA with
-       four logic rows); with two logic rows it gives 1.417 mA and fails.
+       strap piece is held to its limit. A solve of the routed gated block's
+       power report with its logic cells moved to the left half, run while the
+       check was written and not kept as a case, gave 1.08 to 1.10 mA with
+       four logic rows, not the review's 1.36 mA. With two logic rows
+       (``grid_far_logic.txt``) it gives 1.417 mA and fails.
      - ``tests/test_vpwr_grid.py`` (a two-rail case by hand, each limit just
        past and under, ``grid_far_logic.txt``), ``make block``
      - Exists
