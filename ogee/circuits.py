@@ -57,6 +57,16 @@ GATE_L = 0.15
 DREAM = (0.42, 11.43, 2)
 SLEEP = (0.42, 3.3, 1)
 
+# Mode devices of mmhead_4m, set for the rated domain at the centres of the tt bands by
+# python -m ogee.study size --domain-ua 10 --strips 3 --rail dream=0.275 --rail sleep=0.51 --rail slumber=0.71
+# --rail nap=0.86; its stacks are folded into three strips
+MODES_4M = {
+    "DREAM": ("MODE0B", (0.42, 12.1, 6)),
+    "SLEEP": ("MODE1B", (0.42, 7.34, 3)),
+    "SLUMBER": ("MODE2B", (0.42, 6.2, 1)),
+    "NAP": ("MODE3B", (0.42, 1.64, 1)),
+}
+
 
 def inv_1():
     return Circuit("inv_1", [("A", "INPUT", "SIGNAL")] + LOGIC_POWER + [("Y", "OUTPUT", "SIGNAL")], [
@@ -104,6 +114,19 @@ def mmhead_2m(dream=DREAM, sleep=SLEEP):
         *mode_chain("DREAM", "MODE0B", dream),
         *mode_chain("SLEEP", "MODE1B", sleep),
     ], row="switch", always_on=True, switched_output=True, rated_ma=0.3)
+
+
+def mmhead_4m(modes=None):
+    """Return the main switch of header_x4 with four mode devices or stacks, dream, sleep, slumber and nap."""
+    modes = MODES_4M if modes is None else modes
+    main = header(4).devices[0]
+    pins = sorted(pin for pin, _ in modes.values())
+    devices = [main]
+    for mode, (pin, size) in modes.items():
+        devices += mode_chain(mode, pin, size)
+    return Circuit("mmhead_4m", [("KAPWR", "INOUT", "POWER")] + [(pin, "INPUT", "SIGNAL") for pin in pins]
+                   + [("SLEEP", "INPUT", "SIGNAL"), ("VGND", "INOUT", "GROUND"), ("VPWR", "INOUT", "POWER")],
+                   devices, row="switch", always_on=True, switched_output=True, rated_ma=0.3)
 
 
 # Two-stage buffers as (first-stage n W, first-stage p W, second-stage n W, second-stage p W, second-stage fingers).
@@ -170,6 +193,7 @@ BUILDERS = {
     "header_x4": lambda: header(4),
     "header_x16": lambda: header(16),
     "mmhead_2m": mmhead_2m,
+    "mmhead_4m": mmhead_4m,
     "aobuf_4": aobuf_4,
     "buf_2": buf_2,
     "tiehi": lambda: tie("hi"),

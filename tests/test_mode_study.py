@@ -265,10 +265,41 @@ def test_size_takes_a_target_just_inside_its_range():
     assert device.series >= 1
 
 
-def test_size_refuses_a_target_just_past_its_range():
+@pytest.mark.parametrize("side", [-1, 1])
+def test_size_is_continuous_where_the_device_saturates(side):
+    # the flat fit has VTH 0.7 V, so the device saturates at a drop of 1.1 V, a rail of 0.7/1.8 of VDD;
+    # a target just past it is sized from the peak of equation (1) and lands on its target
     fits = fit.load(FLAT)
-    with pytest.raises(size.SizeError, match=r"outside \(0, 1.100\) V .* between 0.389 and 1 of VDD"):
-        size.size(fits["tt"], flat_domain(fits), 0.7 / 1.8 - 0.001)
+    rail = 0.7 / 1.8 + side * 0.001
+    ratio, device = size.size(fits["tt"], flat_domain(fits), rail)
+    _, inside = size.size(fits["tt"], flat_domain(fits), 0.7 / 1.8 + 0.001)
+    found = size.predict(fits["tt"], flat_domain(fits), device)
+    print(side, ratio, device, found)
+    assert found.saturated == (side < 0)
+    assert device.ratio == pytest.approx(inside.ratio, rel=0.05)
+    assert found.rail == pytest.approx(rail, abs=0.01)
+
+
+def test_size_in_saturation_matches_a_hand_calculation():
+    # past VDD - VTH the device carries mu_cox W/L (VDD - VTH)^2 / 2 whatever the drop
+    fits = fit.load(FLAT)
+    corner, domain = fits["tt"], flat_domain(fits)
+    rail = 0.2
+    drop = corner.vdd * (1 - rail)
+    ratio, device = size.size(corner, domain, rail)
+    mu_cox, vth = size.lvt_at(corner, device.l)
+    need = domain.core(corner, corner.vdd - drop) - domain.off_switches(corner, drop)
+    expected = 2 * need / (mu_cox * (corner.vdd - vth) ** 2)
+    print(ratio, expected, device)
+    assert ratio == pytest.approx(expected, rel=1e-9)
+    assert size.predict(corner, domain, device).saturated
+
+
+@pytest.mark.parametrize("rail", [0.0, 1.0, -0.1, 1.1])
+def test_size_refuses_a_rail_at_or_past_either_supply(rail):
+    fits = fit.load(FLAT)
+    with pytest.raises(size.SizeError, match="not between 0 and 1"):
+        size.size(fits["tt"], flat_domain(fits), rail)
 
 
 @pytest.mark.parametrize("rail", ["0", "1", "1.2", "-0.5"])
@@ -283,6 +314,23 @@ def test_weaker_than_the_longest_device_becomes_a_stack():
     assert size.realise(longest) == size.ModeDevice(0.42, 20.2, 1)
     assert size.realise(longest * 0.999).series == 2
     assert size.realise(longest / 3.5).series == 4
+
+
+def test_a_stack_to_fold_has_a_multiple_of_its_strips():
+    longest = 0.42 / 20.2
+    print([size.realise(longest / k, strips=3) for k in (1, 1.5, 3.5)])
+    assert size.realise(longest, strips=3) == size.ModeDevice(0.42, 20.2, 1)
+    assert size.realise(longest / 1.5, strips=3) == size.ModeDevice(0.42, 10.1, 3)
+    assert size.realise(longest / 3.5, strips=3).series == 6
+    assert size.realise(longest / 3.5, strips=2).series == 4
+    device = size.realise(longest / 3.5, strips=3)
+    assert device.ratio == pytest.approx(longest / 3.5, rel=0.01)
+
+
+@pytest.mark.parametrize("strips", [0, -1, 1.5, True, "3"])
+def test_a_stack_refuses_a_strip_count_that_is_not_a_whole_number(strips):
+    with pytest.raises(size.SizeError, match="whole number of strips"):
+        size.realise(0.42 / 50, strips=strips)
 
 
 def test_stronger_than_a_one_micron_device_widens_at_one_micron():
@@ -316,7 +364,8 @@ def run_size(capsys, *words, out=None):
     ("--domain-ua", "ten", "--rail", "dream=0.5"),
     ("--domain-ua", "10", "--rail", "dream=-0.5"),
     ("--domain-ua", "10", "--rail", "dream=half"),
-    ("--domain-ua", "10", "--rail", "dream=0.5", "--rail", "sleep=0.2"),
+    ("--domain-ua", "10", "--rail", "dream=0.5", "--rail", "dream=0.2"),
+    ("--domain-ua", "10", "--rail", "dream=0.5", "--strips", "0"),
 ])
 def test_size_command_fails_and_writes_nothing(capsys, tmp_path, words):
     out = tmp_path / "sizes.toml"

@@ -56,7 +56,7 @@ class Prediction:
     def flags(self):
         words = []
         if self.saturated:
-            words.append("saturated, where equation (5) does not hold")
+            words.append("saturated, where equation (1) stays at its peak and equation (5) does not hold")
         if self.below_fit:
             words.append(f"under the {fit.UNIT_LEAST_RAIL:g} of VDD from which equation (2) is fitted")
         return words
@@ -101,38 +101,45 @@ def step(value):
     return round(round(value / SIZE_STEP) * SIZE_STEP, 6)
 
 
-def realise(ratio):
-    """Return the legal device or series stack nearest a W/L."""
+def realise(ratio, strips=1):
+    """Return the legal device or series stack nearest a W/L.
+
+    A stack that will be folded into strips has a multiple of strips devices, so that every strip carries
+    as many and the folded stack is as short as its total length allows.
+    """
     w_min, l_max = LIMITS["w_min"], LIMITS["l_max"]
     if ratio <= 0 or not math.isfinite(ratio):
         raise SizeError(f"W/L {ratio:g} cannot be drawn")
+    if isinstance(strips, bool) or not isinstance(strips, int) or strips < 1:
+        raise SizeError(f"a stack folds into a whole number of strips, at least 1, not {strips!r}")
     if ratio >= w_min / LEAST_LENGTH:
         return ModeDevice(step(ratio * LEAST_LENGTH), LEAST_LENGTH)
     series = max(1, math.ceil(w_min / (ratio * l_max) - 1e-9))
+    if series > 1:
+        series = strips * math.ceil(series / strips)
     return ModeDevice(w_min, min(l_max, step(w_min / (ratio * series))), series)
 
 
-def drop_range(corner, length):
-    return 0.0, corner.vdd - lvt_at(corner, length)[1]
+def size(corner, domain, rail, strips=1):
+    """Return the W/L and the device that park the rail at a share of VDD.
 
-
-def size(corner, domain, rail):
-    """Return the W/L and the device that park the rail at a share of VDD, by equation (5)."""
+    Under a drop of VDD - VTH equation (5) gives W/L. Past it the device is saturated: its current is the
+    peak of equation (1), and W/L is that which carries the domain's leakage, less the off switches', at
+    that peak. The rail must lie strictly between 0 and VDD.
+    """
+    if not 0 < rail < 1:
+        raise SizeError(f"a rail of {rail:g} of VDD is not between 0 and 1 of VDD")
     drop = corner.vdd * (1 - rail)
     device = ModeDevice(LIMITS["w_min"], LIMITS["l_max"])
     for _ in range(ROUNDS):
         mu_cox, vth = lvt_at(corner, device.l)
-        low, high = drop_range(corner, device.l)
-        if not low < drop < high:
-            raise SizeError(f"a rail of {rail:g} of VDD is a drop of {drop:.3f} V, outside ({low:g}, {high:.3f}) V "
-                            f"where equation (5) holds; give a rail between {1 - high / corner.vdd:.3f} and 1 of VDD")
         core = domain.core(corner, corner.vdd - drop)
         switches = domain.off_switches(corner, drop)
         if core <= switches:
             raise SizeError(f"at a rail of {rail:g} of VDD the off main switches alone carry the domain's leakage "
                             f"({switches:.3e} A against {core:.3e} A); no mode device is needed")
-        ratio = equations.width_over_length(core, switches, drop, corner.vdd, mu_cox, vth)
-        found = realise(ratio)
+        ratio = equations.width_over_length(core, switches, min(drop, corner.vdd - vth), corner.vdd, mu_cox, vth)
+        found = realise(ratio, strips)
         if found == device:
             return ratio, device
         device = found
@@ -202,13 +209,13 @@ def parse_leakage(text):
     return value * 1e-6
 
 
-def table(fits, domain, rails):
+def table(fits, domain, rails, strips=1):
     """Return the printed lines and the sizes of every mode; nothing is printed until all are sized."""
     sizing = fits[SIZE_CORNER]
     lines, sizes = [], {}
     for mode, rail in rails.items():
         try:
-            ratio, device = size(sizing, domain, rail)
+            ratio, device = size(sizing, domain, rail, strips)
         except SizeError as error:
             raise SizeError(f"{mode}: {error}") from None
         sizes[mode] = device
@@ -237,6 +244,8 @@ def main(argv=None):
     parser.add_argument("--domain-ua", required=True, help="the domain's leakage at VDD at tt, worst-leak vector")
     parser.add_argument("--rail", action="append", default=[], help="NAME=SHARE of VDD, as dream=0.50")
     parser.add_argument("--headers", type=int, default=HEADERS, help="off header_x4 beside the mode cell")
+    parser.add_argument("--strips", type=int, default=1,
+                        help="strips a stack is folded into; a stack then has a multiple of this many devices")
     parser.add_argument("--fit", default=str(fit.FIT_FILE), help="the fitted parameters")
     parser.add_argument("--out", help="also write the sizes to this file")
     args = parser.parse_args(argv)
@@ -246,9 +255,11 @@ def main(argv=None):
         rails = parse_rails(args.rail)
         if args.headers < 0:
             raise SizeError(f"--headers {args.headers}: a count cannot be negative")
+        if args.strips < 1:
+            raise SizeError(f"--strips {args.strips}: a stack is drawn in at least one strip")
         fits = fit.load(args.fit)
         domain = Domain.rated(fits, leakage, args.headers)
-        lines, sizes = table(fits, domain, rails)
+        lines, sizes = table(fits, domain, rails, args.strips)
     except (SizeError, fit.FitError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
