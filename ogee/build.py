@@ -16,6 +16,7 @@ DRAWERS = {
     "inv_1": logic.inv_1,
     "tap": logic.tap,
     "mmhead_2m": switch.mmhead_2m,
+    "mmhead_4m": switch.mmhead_4m,
     "aobuf_4": buffer.buffer,
     "buf_2": buffer.buffer,
     "tiehi": tie.tie,

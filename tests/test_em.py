@@ -6,6 +6,7 @@ import gdstk
 import pytest
 
 from ogee import build, circuits, layers
+from ogee.cells import stack
 from ogee.checks import em
 from ogee.rules import EM, KIT, TEMPLATE
 
@@ -88,7 +89,8 @@ def on_column(messages, net, x):
 
 def test_rated_cells_are_the_switches():
     print(f"rated cells: {RATED}")
-    assert RATED == pytest.approx({"header_x1": 0.075, "header_x4": 0.3, "header_x16": 1.2, "mmhead_2m": 0.3})
+    assert RATED == pytest.approx({"header_x1": 0.075, "header_x4": 0.3, "header_x16": 1.2, "mmhead_2m": 0.3,
+                                   "mmhead_4m": 0.3})
 
 
 @pytest.mark.parametrize("name", list(RATED))
@@ -106,6 +108,45 @@ def test_mode_devices_take_a_negligible_share(library):
     print(f"mmhead_2m: main columns {len(main)}, mode columns {[(c.net, c.x, c.share) for c in modes]}")
     assert len(main) == 17 and len(modes) == 3
     assert all(column.share < 1e-3 for column in modes)
+
+
+# folded stacks
+
+def test_stack_jumpers_are_inner_nodes(library):
+    switch = em.read_switch(library / "ogee__mmhead_4m.gds")
+    inner = [column for column in switch.columns if column.net is None]
+    print(f"mmhead_4m: {len(switch.columns)} columns, inner at {[round(column.x, 3) for column in inner]}")
+
+    # each three-strip stack has four contact columns joined by its two li1 jumpers
+    assert len(inner) == 8
+    assert all(column.share == 0 and column.mcons == 0 for column in inner)
+    assert em.check(switch, RATED["mmhead_4m"]) == []
+
+
+def test_jumper_with_an_mcon_is_checked_as_a_supply_column(library, tmp_path):
+    clean = em.read_switch(library / "ogee__mmhead_4m.gds")
+    top_jumper = max((column for column in clean.columns if column.net is None), key=lambda column: column.x)
+
+    # put an mcon on the dream stack's right jumper, at its middle strip, which no met1 strap covers
+    def change(source, top):
+        size = KIT["ct.1"]
+        y = stack.strip_bottoms(3, 0.42)[1] + 0.21
+        top.add(gdstk.rectangle((top_jumper.x - size / 2, y - size / 2), (top_jumper.x + size / 2, y + size / 2),
+                                layer=layers.MCON[0], datatype=layers.MCON[1]))
+
+    path = edited(library, tmp_path, "mmhead_4m", change)
+    with pytest.raises(em.LayoutError, match="lies on no met1 strap"):
+        em.read_switch(path)
+
+
+def test_source_column_without_mcons_is_not_taken_for_a_jumper(library, tmp_path, clean_x1):
+    path = tmp_path / "ogee__header_x1.gds"
+    drop_layer(layers.MCON, INNER_SOURCE)(library, path, clean_x1.columns)
+    switch = em.read_switch(path)
+    column = switch.columns[INNER_SOURCE]
+    print(f"header_x1 without the mcons of x = {column.x:.3f} um: {column.net}, {column.mcons} mcons")
+    assert column.net == "KAPWR" and column.mcons == 0
+    assert on_column(em.check(switch, RATED["header_x1"]), "KAPWR", column.x)
 
 
 # hand calculation

@@ -4,7 +4,7 @@ import math
 
 from ogee import layers
 from ogee.cells.logic import body_pins
-from ogee.cells.stack import contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li, vpwr_strap
+from ogee.cells.fingers import contact_reach, kapwr_strap, kapwr_track, li_strip, to_rail_li, vpwr_strap
 from ogee.cells.switch import first_column, kapwr_ntaps, sites_for
 from ogee.checks import latchup
 from ogee.draw import Canvas, gate, mcon_column, nearest_track, poly_contact, ptap_column, template, vt_region

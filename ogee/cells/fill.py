@@ -1,7 +1,7 @@
 """Fill cells of the logic and switch rows."""
 
 from ogee.cells.logic import body_pins
-from ogee.cells.stack import kapwr_track
+from ogee.cells.fingers import kapwr_track
 from ogee.draw import Canvas, template
 
 

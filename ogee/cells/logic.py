@@ -1,7 +1,7 @@
 """Logic-row cells."""
 
 from ogee import layers
-from ogee.cells.stack import column_pitch, contact_reach, li_strip, to_rail_li
+from ogee.cells.fingers import column_pitch, contact_reach, li_strip, to_rail_li
 from ogee.draw import Canvas, gate, poly_contact, ntap_column, ptap_column, template, track_x
 from ogee.rules import KIT, TEMPLATE, snap
 

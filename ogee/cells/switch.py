@@ -3,8 +3,9 @@
 import math
 
 from ogee import layers
-from ogee.cells.stack import (column_pitch, contact_reach, finger_row, gate_drop, kapwr_strap, kapwr_track,
+from ogee.cells.fingers import (column_pitch, contact_reach, finger_row, gate_drop, kapwr_strap, kapwr_track,
                               li_strip, to_rail_li, vpwr_strap)
+from ogee.cells.stack import MAX_STRIPS, drop_to_contact, gate_contact_x, mode_pin, plan, series_stack
 from ogee.checks import latchup
 from ogee.draw import Canvas, nearest_track, ntap_column, poly_contact, ptap_column, template, vt_region
 from ogee.rules import EPS, GRID, KIT, TEMPLATE, RuleError, latchup_reach, snap
@@ -226,12 +227,12 @@ def main_right_edge(main):
     return first_column() + main.fingers * column_pitch(main.l) + contact_reach()
 
 
-def switch_cell(circuit, right_edge, modes=(), x_mode=0):
+def switch_cell(circuit, right_edge, draw_modes=None):
     """Draw a header: main switch, any mode devices, body ties and the KAPWR track."""
     cv = Canvas(circuit.full_name, sites_for(right_edge))
     main_switch(cv, circuit.device("MMAIN"), first_column())
-    if modes:
-        mode_row(cv, modes, x_mode)
+    if draw_modes:
+        draw_modes(cv)
     cv.ntaps = kapwr_ntaps(cv)
     substrate_ptap(cv, T["diff_edge"], cv.width - T["diff_edge"])
     kapwr_track(cv)
@@ -303,14 +304,10 @@ def mode_row(cv, chains, x_left):
         vpwr_strap(cv, x, strip)
 
     # gates of each chain, tied to one contact
-    half = KIT["licon.1"] / 2 + KIT["licon.8"]
     for chain, gates in zip(chains, spans):
         for g0, g1 in gates:
             cv.rect(layers.POLY, g0, y0 - KIT["poly.8"], g1, y1 + KIT["poly.8"])
-        g0, g1 = gates[0][0], gates[-1][1]
-        x = nearest_track((g0 + g1) / 2)
-        if x - half < g0 or x + half > g1:
-            x = snap((g0 + g1) / 2)
+        x = gate_contact_x(gates)
         poly_contact(cv, x)
         drop_to_contact(cv, gates, x, y0)
         mode_pin(cv, chain[0].gate, x)
@@ -322,35 +319,64 @@ def mode_row(cv, chains, x_left):
     return right
 
 
-def drop_to_contact(cv, gates, x, y_diff):
-    """Join a chain's gates to its poly contact at x: one gate by a drop, more by a poly bar under them all."""
-    if len(gates) == 1:
-        half = KIT["licon.1"] / 2 + KIT["licon.8"]
-        cv.rect(layers.POLY, x - half, T["poly_bar_y"][1] - KIT["licon.8"], x + half, y_diff - KIT["poly.8"])
-        return
-    for g0, g1 in gates:
-        gate_drop(cv, (g0 + g1) / 2, g1 - g0, y_diff)
-    bar = T["poly_bar_y"]
-    cv.rect(layers.POLY, gates[0][0], bar[0], gates[-1][1], bar[1])
-
-
-def mode_pin(cv, net, x):
-    """Pin a mode input whose contact sits off a track, by widening its li1 to the nearest track."""
-    track = nearest_track(x)
-    half = KIT["li.1"] / 2
-    band = T["band_li_y"]
-    cv.rect(layers.LI1, min(x, track) - half, band[0], max(x, track) + half, band[1])
-    cv.track_pin(net, track, *band)
+def mode_start(circuit):
+    """x of the first mode device's diffusion, clear of the hvt region by hvtp and lvtn spacing."""
+    main_right = main_right_edge(circuit.device("MMAIN"))
+    return snap(main_right + KIT["hvtp.3"] + KIT["hvtp.2"] + KIT["lvtn.4b"])
 
 
 def mmhead_2m(circuit):
     chains = mode_chains(circuit)
-
-    # mode devices clear of the hvt region by hvtp and lvtn spacing
-    main_right = main_right_edge(circuit.device("MMAIN"))
-    x_mode = snap(main_right + KIT["hvtp.3"] + KIT["hvtp.2"] + KIT["lvtn.4b"])
+    x_mode = mode_start(circuit)
 
     # size the cell to the mode row's right drain
     (_, _, drain), _ = mode_layout(chains, x_mode)
     right = drain + contact_reach()
-    return switch_cell(circuit, right + KIT["lvtn.4b"] + T["vt_edge"], chains, x_mode)
+    return switch_cell(circuit, right + KIT["lvtn.4b"] + T["vt_edge"], lambda cv: mode_row(cv, chains, x_mode))
+
+
+# Mode pins of mmhead_4m: the two strongest modes share a row, the two stacks follow
+ROW_PINS = ("MODE3B", "MODE2B")
+STACK_PINS = ("MODE1B", "MODE0B")
+
+
+def stack_gap():
+    """Space between two p-diffusions that holds an n-tap difftap.3 from both."""
+    return snap(2 * KIT["difftap.3"] + KIT["licon.1"])
+
+
+def mmhead_4m(circuit, max_strips=MAX_STRIPS):
+    """Draw mmhead_4m: nap and slumber on one strip sharing a source, then the sleep and dream stacks.
+
+    With max_strips 1 every stack lies in a line, which gives the width the cell would need unfolded.
+    """
+    chains = {chain[0].gate: chain for chain in mode_chains(circuit)}
+    missing = [pin for pin in ROW_PINS + STACK_PINS if pin not in chains]
+    if missing or len(chains) != len(ROW_PINS + STACK_PINS):
+        raise RuleError(f"{circuit.name}: mode devices on {sorted(chains)}, not on {sorted(ROW_PINS + STACK_PINS)}")
+    row = [chains[pin] for pin in ROW_PINS]
+    x_mode = mode_start(circuit)
+
+    # place the stacks after the row, an n-tap's room apart
+    (_, _, drain), _ = mode_layout(row, x_mode)
+    right = drain + contact_reach()
+    starts = []
+    for pin in STACK_PINS:
+        starts.append(snap(right + stack_gap()))
+        chain = chains[pin]
+        right = stack_plan(chain, starts[-1], max_strips).right
+
+    def draw_modes(cv):
+        mode_row(cv, row, x_mode)
+        for pin, x_left in zip(STACK_PINS, starts):
+            found = series_stack(cv, chains[pin], x_left, max_strips)
+            if found.strips == 1:
+                leave_tap_room(cv, (found.source, found.far), found.top)
+        vt_region(cv, layers.LVTN, x_mode - KIT["lvtn.4b"], right + KIT["lvtn.4b"])
+
+    return switch_cell(circuit, right + KIT["lvtn.4b"] + T["vt_edge"], draw_modes)
+
+
+def stack_plan(chain, x_left, max_strips):
+    device = chain[0]
+    return plan(len(chain), device.w, device.l, x_left, max_strips)

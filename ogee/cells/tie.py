@@ -2,7 +2,7 @@
 
 from ogee import layers
 from ogee.cells.logic import body_pins, device_pair, gate_contact
-from ogee.cells.stack import li_strip, to_rail_li
+from ogee.cells.fingers import li_strip, to_rail_li
 from ogee.draw import Canvas, template, track_x
 from ogee.rules import KIT, TEMPLATE, RuleError
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ogee import circuits
-from ogee.cells.stack import column_pitch
+from ogee.cells.fingers import column_pitch
 from ogee.checks import verdict
 from ogee.rules import EM, TEMPLATE
 

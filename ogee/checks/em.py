@@ -260,6 +260,25 @@ def chains(cell, diffusion, columns):
     return found
 
 
+def jumpers(columns, li1, mcons):
+    """Return the indices of columns joined by li1 alone to a column on another diffusion strip.
+
+    Such a column is the inner node of a folded series stack. A column whose li1 holds an mcon, or reaches no
+    other strip, is never one, so a supply column that lost its cuts is still checked.
+    """
+    shapes = {}
+    for index, column in enumerate(columns):
+        where = holding(li1, (column["x"], (column["low"] + column["high"]) / 2))
+        if where is not None:
+            shapes.setdefault(where, []).append(index)
+    found = set()
+    for where, indices in shapes.items():
+        strips = {columns[index]["diffusion"] for index in indices}
+        if len(strips) > 1 and not any(li1[where].contain(middle(box)) for box in mcons):
+            found.update(indices)
+    return found
+
+
 def read_switch(path):
     """Read one switch cell's GDS and return its columns with their nets, cuts, straps and shares."""
     path = Path(path)
@@ -282,10 +301,16 @@ def read_switch(path):
     vias = [box for box in boxes(cell, layers.VIA) if track.contain(middle(box))]
 
     diffusion, columns = contact_columns(cell, path)
-    for column in columns:
+    inner = jumpers(columns, li1, mcons)
+    for index, column in enumerate(columns):
         x = column["x"]
         point = (x, (column["low"] + column["high"]) / 2)
         where = f"{path}: column at x = {x:.3f} um"
+
+        # leave out the inner nodes of a folded stack, which carry no supply current
+        if index in inner:
+            column.update(net=None, mcons=[], vias=[], width=0.0)
+            continue
 
         # find the strap over the column and its net
         strap_index = holding(met1, point)
