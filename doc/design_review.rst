@@ -597,11 +597,13 @@ exists in this landing, or which part of release 1 brings it.
        whole dream band of ``mmhead_4m`` (0.15 to 0.40), though 4 × 0.42/20
        in series settled at 0.268 in the review's run.
      - high
-     - None in this landing, where equation (5) holds only inside that range
-       and the refusal is the stated rule. Sizing into saturation with the
-       held peak current comes with ``mmhead_4m``.
-     - a ``size`` case at dream 0.27 against the bench
-     - Open, release 1b
+     - Past VDD − V\ :sub:`TH` the command sizes the device from the peak
+       of equation (1), which it holds at any larger drop. The dream of
+       ``mmhead_4m`` at 0.275 of VDD is sized so.
+     - ``test_size_in_saturation_matches_a_hand_calculation``,
+       ``test_size_is_continuous_where_the_device_saturates``, and the
+       ``mmhead_4m`` mode bench at tt
+     - Exists
    * - 46
      - The size command scales the project's unit block, chains of
        standard-threshold inverters. In the review's run a domain of hvt
@@ -840,6 +842,19 @@ exists in this landing, or which part of release 1 brings it.
      - medium
      - The grid solve of row 62 holds every logic rail to the same limit.
      - ``tests/test_vpwr_grid.py``, ``make min-block``
+     - Exists
+   * - 68
+     - The electromigration check took every contact column on p-diffusion
+       to lie on a met1 strap. A folded stack's jumper columns have none, and
+       the KAPWR strap of a stack's source passes over the jumper column of
+       the strip above, which it would have read as a KAPWR column.
+     - medium
+     - Columns on two strips joined by li1 alone, with no mcon on that li1,
+       are read as a stack's inner nodes. A column on one strip that lost its
+       mcons is still held to its strap.
+     - ``test_stack_jumpers_are_inner_nodes``,
+       ``test_jumper_with_an_mcon_is_checked_as_a_supply_column``,
+       ``test_source_column_without_mcons_is_not_taken_for_a_jumper``
      - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture

@@ -68,6 +68,15 @@ def test_reach_is_the_magic_growth():
     assert reach == pytest.approx(14.915)
 
 
+def test_mmhead_4m_has_a_tap_at_each_edge_and_one_between_its_stacks():
+    canvas = build.draw(circuits.circuit("mmhead_4m"))
+    right = round(canvas.width - T["diff_edge"] - KIT["licon.1"], 4)
+    far, piece = latchup.greatest(canvas.cell)
+    print(f"mmhead_4m: {canvas.sites} sites, n-taps at x {canvas.ntaps}, greatest {far:.3f} um at {piece}")
+    assert canvas.ntaps[0] == LEFT_TAP and canvas.ntaps[-1] == right and len(canvas.ntaps) == 3
+    assert far <= latchup_reach() + EPS
+
+
 def test_mmhead_2m_has_a_tap_at_each_edge_and_one_before_its_modes():
     canvas = build.draw(circuits.circuit("mmhead_2m"))
     right = round(canvas.width - T["diff_edge"] - KIT["licon.1"], 4)

@@ -41,7 +41,7 @@ A goal on a cell that is not drawn yet fails, because the run measures no area f
 ## Cells
 
 Cells are named `ogee__<cell>`.
-This landing holds release 1a's five central cells and release 1b's buffer, ties, fills and headers of drive 1 and 16.
+This landing holds release 1a's five central cells and release 1b's buffer, ties, fills, headers of drive 1 and 16, and `mmhead_4m`.
 Sizes are from the built LEF, and the nearest kit cell is the `sky130_fd_sc_hd` cell of the same function.
 
 | Cell | Function | Devices (W/L in µm) | Pins | Row | Size (µm) | Nearest kit cell |
@@ -56,6 +56,7 @@ Sizes are from the built LEF, and the nearest kit cell is the `sky130_fd_sc_hd` 
 | `ogee__header_x4` | KAPWR to VPWR while SLEEP is low, rated 0.3 mA | pfet_01v8_hvt, 16 × 1.91/0.15 | SLEEP, KAPWR | switch | 8.28 × 4.08 | none |
 | `ogee__header_x16` | KAPWR to VPWR while SLEEP is low, rated 1.2 mA | pfet_01v8_hvt, 64 × 1.91/0.15 | SLEEP, KAPWR | switch | 28.98 × 4.08 | none |
 | `ogee__mmhead_2m` | the header_x4 switch plus dream (MODE0B) and sleep (MODE1B) mode devices | pfet_01v8_hvt, pfet_01v8_lvt 2 × 0.42/11.43 in series and 0.42/3.3 | SLEEP, MODE0B, MODE1B, KAPWR | switch | 36.34 × 4.08 | none |
+| `ogee__mmhead_4m` | the header_x4 switch plus dream (MODE0B), sleep (MODE1B), slumber (MODE2B) and nap (MODE3B) mode devices | pfet_01v8_hvt, pfet_01v8_lvt 6 × 0.42/12.1 and 3 × 0.42/7.34 in series, 0.42/6.2 and 0.42/1.64 | SLEEP, MODE0B to MODE3B, KAPWR | switch | 51.98 × 4.08 | none |
 | `ogee__aobuf_4` | X = A, powered from KAPWR | nfet_01v8 0.42 and 3 × 0.5, pfet_01v8_hvt 1.33 and 3 × 1.2 | A, X, KAPWR | switch | 2.76 × 4.08 | `lpflow_clkbufkapwr_4` |
 | `ogee__fillkapwr_1`, `_2`, `_4` | rails, wells, implants and the KAPWR track of a switch row | | KAPWR | switch | 0.46, 0.92, 1.84 × 4.08 | `fill_1`, `_2`, `_4` |
 
@@ -96,8 +97,43 @@ The mode pins are active low.
 With SLEEP high, MODE0B low selects dream, MODE1B low selects sleep, and both high give snore.
 Each mode is a series stack of equal lvt devices, whose W, L and number in series are `DREAM` and `SLEEP` in `ogee/circuits.py`. The mode study's size command set them for the rated domain at the centres of the tt bands (see Mode study below). The generator draws a stack as gates on one diffusion strip with no contact between them, all tied to the mode pin through one poly contact.
 
-Release 1b adds `mmhead_4m`, `mmhead_2r` and `footer_x4` as well.
+Release 1b adds `mmhead_2r` and `footer_x4` as well.
 The mode bench of `mmhead_2m` (see Mode bench below) meets every row of the cell at tt and ss.
+
+### Four-mode header
+
+`mmhead_4m` gives a domain four intermediate rails, so that an idle period of any length finds a level whose leakage and wake-up suit it.
+Hold SLEEP high and drive one mode pin low at a time.
+
+| Mode | SLEEP | MODE0B | MODE1B | MODE2B | MODE3B |
+|---|---|---|---|---|---|
+| active | 0 | 1 | 1 | 1 | 1 |
+| nap | 1 | 1 | 1 | 1 | 0 |
+| slumber | 1 | 1 | 1 | 0 | 1 |
+| sleep | 1 | 1 | 0 | 1 | 1 |
+| dream | 1 | 0 | 1 | 1 | 1 |
+| snore | 1 | 1 | 1 | 1 | 1 |
+
+The mode devices are `MODES_4M` in `ogee/circuits.py`. The size command set them for the rated domain at the centres of the tt bands with
+
+```
+python -m ogee.study size --domain-ua 10 --strips 3 --rail dream=0.275 --rail sleep=0.51 --rail slumber=0.71 --rail nap=0.86
+```
+
+which gives 6 × 0.42/12.1 in series for dream, 3 × 0.42/7.34 for sleep, 0.42/6.2 for slumber and 0.42/1.64 for nap.
+Dream lies past VDD − V<sub>TH</sub> of its devices, where the command sizes from the saturated current (see Mode study).
+With `--strips 3` a stack has a multiple of three devices, so that it folds into three equal strips.
+
+The generator draws a stack with `series_stack` in `ogee/cells/stack.py`.
+The n devices lie in up to three strips of diffusion of their width, one above another in the p-diffusion window, each strip carrying the same number of them, and li1 jumpers join the strips end to end.
+The current enters at the bottom strip's KAPWR source, runs through every strip and leaves at the top strip's VPWR drain.
+Gates that lie one above another are one poly plate, because they share the mode pin.
+Where an even number of strips brings the drain back to the source's side, the top strip runs 0.39 µm further, so that its VPWR strap clears the KAPWR strap.
+A stack of 5 or 7 devices cannot be shared equally among three strips and stays in one.
+Nap and slumber are single devices that share one strip and its KAPWR source, as the modes of `mmhead_2m` do.
+
+Folded, `mmhead_4m` is 51.98 µm wide.
+The same devices with every stack in a line (`switch.mmhead_4m(circuit, max_strips=1)` in `ogee/cells/switch.py`) need 116.38 µm, and n-taps over the long strips to keep LU.3.
 
 ### Headers
 
@@ -143,6 +179,7 @@ The signed-off rows stay on the capacitance-only netlists because the mode bench
 Logic rows tie their nwell to VPWR through `ogee__tap`, so it follows the switched rail down in sleep.
 Always-on cells sit in the switch row and tie their own nwell to KAPWR and their substrate to VGND, so a switch row needs no tap.
 The generator measures each switch cell's greatest distance from p-diffusion to an n-tap contact as it draws the cell (`ogee/checks/latchup.py`), and stops if it is past LU.3's reach. `mmhead_2m` has n-taps at both edges and one between its main switch and its mode devices, 13.938 µm from its farthest p-diffusion.
+`mmhead_4m` has n-taps at both edges and one between its sleep and dream stacks, 12.820 µm from its farthest p-diffusion, the right end of its nap and slumber strip.
 A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
 Mode, trim and SLEEP pins must be driven by block ports, either straight or through `aobuf_4` cells, and every `aobuf_4` input must trace back to a port the same way, never to a cell in a logic row.
 Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track). A switch's current meets the rails along its finger row (1.72, 6.88 and 27.52 µm wide in `header_x1`, `header_x4` and `header_x16`, and 6.88 µm in `mmhead_2m`), so count the part of a cell between two straps as its rating times that part's width over the finger row's, and at most its whole rating.
@@ -236,6 +273,8 @@ python -m ogee.study size --domain-ua 10 --rail dream=0.50 --rail sleep=0.79
 ```
 
 It prints, for each mode, the W/L, the device or series stack that realises it, and the rail that equation (5) predicts at tt and ss, flagged where the equation does not hold.
+A device that parks the rail more than VDD − V<sub>TH</sub> below VDD is saturated, so its current stays at the peak of equation (1), and the command sizes it from that peak.
+A device weaker than 0.42/20.2 becomes a series stack of equal devices, and `--strips N` gives every stack a multiple of N devices, for a stack that the generator folds into N strips.
 It reads the fits in `ogee/study/fitted.toml`, which `make study` writes again (`python -m ogee.study fit`) and `signoff run` holds equal.
 `make study` also runs `python -m ogee.study check`, which compares equation (5) and equation (7) with the mode bench at tt and ss.
 `doc/mode_study.rst` is the guide, with the fitted parameters and both comparisons.
@@ -359,7 +398,7 @@ Metal density and the electromigration of the logic rows' rails and of VGND are 
 | Command | What it holds |
 |---|---|
 | `make check-supply` | in every always-on cell, KAPWR lies on its met2 track and touches no met1 rail, every n-tap is on KAPWR, and `aobuf_4` has no device terminal on VPWR. Only a cell with no diffusion at all (a switch-row fill) may have no n-tap. Each switch-row fill is also placed between two `header_x4` from the built GDS, and the two headers' KAPWR tracks must extract as one met2 net |
-| `make check-em` | `python -m ogee.checks.em build/gds` reads the GDS of every cell with a rated current (`header_x1`, `header_x4`, `header_x16`, `mmhead_2m`) and checks it at that current. Each contact column of p-diffusion takes the current of the gates beside it, split over the gates by W/L, and its mcons (0.36 mA each), its vias to the KAPWR track (0.29 mA each) and its met1 strap's narrowest slice over its cuts (2.8 mA/µm) must carry it. The KAPWR track and the VPWR rail, at their narrowest, and the sums of KAPWR vias, KAPWR mcons and VPWR mcons must each carry the whole current, because it may leave by one end. A layout it cannot read (missing, garbled, no KAPWR track or VPWR rail, a strap on neither net) is an error and exits 2 |
+| `make check-em` | `python -m ogee.checks.em build/gds` reads the GDS of every cell with a rated current (`header_x1`, `header_x4`, `header_x16`, `mmhead_2m`, `mmhead_4m`) and checks it at that current. A contact column joined by li1 alone to a column on another strip, with no mcon, is the inner node of a folded stack and carries no supply current. Each contact column of p-diffusion takes the current of the gates beside it, split over the gates by W/L, and its mcons (0.36 mA each), its vias to the KAPWR track (0.29 mA each) and its met1 strap's narrowest slice over its cuts (2.8 mA/µm) must carry it. The KAPWR track and the VPWR rail, at their narrowest, and the sums of KAPWR vias, KAPWR mcons and VPWR mcons must each carry the whole current, because it may leave by one end. A layout it cannot read (missing, garbled, no KAPWR track or VPWR rail, a strap on neither net) is an error and exits 2 |
 | `make pytest` | the rule table, the generator's input errors, the switch cells' latch-up reach (on hand-built layouts just inside and past it), the supply-track check, the electromigration check on built cells and on copies with a via removed, a strap narrowed or a track notched, the characteriser's readers and guards, the Liberty writer (on hand-built cells whose every pair of figures differs) and reader, the Verilog models, the block's orientation, netlist (ties and the loads on each net's driver too) and electromigration checks, its floorplan (the rows, the switch row's order and the KAPWR straps) and the flow's refusal of a control pin driven from a logic row, the mode bench's leak table, worst-leak picker, domain check and wake-up measures, with its figures at tt against hand calculations and second simulations and equation (7) against its wake-up from sleep (`tests/test_study.py`), and the mode study's fits against synthetic sweeps, its sweep reader, equations (1), (5) and (7) against hand calculations and the size command's range, stacks and refusals (`tests/test_mode_study.py`) |
 | `tests/test_compare.py` | the Liberty figures that signoff does not simulate again: the SLEEP capacitance of `header_x1`, `header_x4` and `header_x16` against a hand calculation from the model's oxide and overlap capacitance (ratio 0.6 to 1.2, and 4 and 16 times from drive to drive within 10 %), `header_x4`'s SLEEP edge energy against ∓C·VDD² of the same hand gate capacitance (same ratio, and the sign of each edge), its leakage in both states against a second ngspice deck (10 %), one `inv_1` delay and slew point against a hand-built deck (2 %), and `aobuf_4`'s internal energy on each output edge at 0.0531 ns and 50 fF against a second deck that integrates KAPWR's current (10 %) |
 
