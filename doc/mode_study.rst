@@ -24,10 +24,10 @@ which prints::
     size: a domain of 2 uA at VDD at tt (1189.3 unit blocks), 12 off header_x4 and the main switch
     dream: rail 0.5 of VDD at tt, W/L 0.0036687 (1/272.6), 6 x pfet_01v8_lvt 0.42/19.08 in series
       tt: equation (5) gives a rail of 0.500 of VDD, a drop of 0.900 V
-      ss: equation (5) gives a rail of 0.080 of VDD, a drop of 1.471 V; saturated, where equation (5) does not hold
+      ss: equation (5) gives a rail of 0.080 of VDD, a drop of 1.471 V; saturated, where equation (1) stays at its peak and equation (5) does not hold
     sleep: rail 0.79 of VDD at tt, W/L 0.025881 (1/38.64), pfet_01v8_lvt 0.42/16.23
       tt: equation (5) gives a rail of 0.790 of VDD, a drop of 0.378 V
-      ss: equation (5) gives a rail of 0.148 of VDD, a drop of 1.363 V; saturated, where equation (5) does not hold
+      ss: equation (5) gives a rail of 0.148 of VDD, a drop of 1.363 V; saturated, where equation (1) stays at its peak and equation (5) does not hold
 
 Each mode gets the W/L that equation (5) asks for at tt and the legal device
 that realises it. The kit's pfet_01v8_lvt model covers W from 0.42 µm and L
@@ -37,11 +37,20 @@ run of the kit's devices at tt with a 1.75 V drop, 0.42/0.35 leaked 3.0 nA off,
 sixteen times the domain's 208 off main-switch fingers, and 0.42/1 leaked 4.6 pA. One between
 0.42/20.2 and 0.42/1 is a single device of W = 0.42 µm, and a weaker one is the
 least number of equal 0.42 µm devices in series whose lengths stay within 20.2
-µm. Sizes are rounded to 0.01 µm. The command then solves equation (5) the
-other way for that device at tt and at ss, with each corner's fit, and prints
-the rail. Past a drop of VDD − V\ :sub:`THC` the device's current is held at
-its peak and the rail is flagged as saturated, because there equation (5) does
-not hold. A rail under the range of the fit of equation (2) is flagged too.
+µm. Sizes are rounded to 0.01 µm. With ``--strips N`` every stack has a
+multiple of N devices, so that the generator can fold it into N equal strips
+(``mmhead_4m`` uses 3). The command then solves equation (5) the other way for
+that device at tt and at ss, with each corner's fit, and prints the rail. Past
+a drop of VDD − V\ :sub:`THC` the device's current is held at its peak and the
+rail is flagged as saturated, because there equation (5) does not hold. A rail
+under the range of the fit of equation (2) is flagged too.
+
+A target whose drop is past VDD − V\ :sub:`THC` is sized in saturation: the
+device must carry the domain's leakage, less the off switches', at the peak of
+equation (1), µC\ :sub:`ox` (W/L) (VDD − V\ :sub:`THC`)²/2, which does not
+move with the drop. The rail is then set by the domain alone, whose leakage
+falls steeply as the rail falls, so the size still fixes it. For the domain of
+2 µA, dream at 0.3 of VDD takes 16 × 0.42/19.82 in series.
 
 The domain's leakage is scaled from the rated domain's unit block, so the
 command assumes that your domain's leakage follows the rail as that block's
@@ -51,12 +60,6 @@ enters equation (5) with the cell's own main switch. By the fits it is under
 0.01 % of the rated domain's leakage at drops of 0.38, 0.90 and 1.45 V at tt
 and ss, so the count hardly moves the size. Add ``--out sizes.toml`` to have
 the sizes written to a file as well.
-
-A rail whose drop is not in (0, VDD − V\ :sub:`THC`) is refused, with the range
-that you may give::
-
-    $ python -m ogee.study size --domain-ua 2 --rail dream=0.3
-    size: dream: a rail of 0.3 of VDD is a drop of 1.260 V, outside (0, 1.053) V where equation (5) holds; give a rail between 0.415 and 1 of VDD
 
 A leakage or rail that is not a positive number, or a rail outside (0, 1), is
 refused too, and nothing is printed or written. To use the sizes, set ``DREAM``
