@@ -295,6 +295,20 @@ def test_size_in_saturation_matches_a_hand_calculation():
     assert size.predict(corner, domain, device).saturated
 
 
+@pytest.mark.parametrize("side", [-1, 1])
+def test_size_refuses_a_target_under_the_fit_of_equation_2(side):
+    # the domain's fit starts at 0.02 of VDD, and the snore rail of 0.007 at tt lies under it
+    fits = fit.load(FLAT)
+    rail = fit.UNIT_LEAST_RAIL + side * 0.001
+    if side < 0:
+        with pytest.raises(size.SizeError, match=r"under the 0.02 of VDD from which equation \(2\) is fitted"):
+            size.size(fits["tt"], flat_domain(fits), rail)
+    else:
+        ratio, device = size.size(fits["tt"], flat_domain(fits), rail)
+        print(rail, ratio, device)
+        assert device.series >= 1
+
+
 @pytest.mark.parametrize("rail", [0.0, 1.0, -0.1, 1.1])
 def test_size_refuses_a_rail_at_or_past_either_supply(rail):
     fits = fit.load(FLAT)
@@ -385,12 +399,15 @@ def test_size_command_prints_and_writes_each_mode(capsys, tmp_path):
     assert "dream: rail 0.5 of VDD" in printed.out and "tt: equation (5) gives a rail of 0.5" in printed.out
 
 
-def test_size_command_runs_as_the_readme_shows():
-    command = re.search(r"^python -m ogee.study size .*$", Path("README.md").read_text(), re.MULTILINE).group(0)
-    result = subprocess.run([sys.executable, *command.split()[1:]], capture_output=True, text=True)
-    print(command, result.stdout, result.stderr)
-    assert result.returncode == 0
-    assert "dream: rail 0.5 of VDD at tt" in result.stdout and "sleep: rail 0.79 of VDD at tt" in result.stdout
+def test_size_commands_run_as_the_readme_shows():
+    commands = re.findall(r"^python -m ogee.study size .*$", Path("README.md").read_text(), re.MULTILINE)
+    assert len(commands) >= 2
+    for command in commands:
+        result = subprocess.run([sys.executable, *command.split()[1:]], capture_output=True, text=True)
+        print(command, result.stdout, result.stderr)
+        assert result.returncode == 0
+        for name, share in re.findall(r"--rail (\w+)=(\S+)", command):
+            assert f"{name}: rail {float(share):g} of VDD at tt" in result.stdout
 
 
 # the library's sizes

@@ -7,9 +7,10 @@ import pytest
 
 from ogee import build, circuits, layers
 from ogee.cells import stack, switch
+from ogee.checks import latchup
 from ogee.circuits import Circuit
 from ogee.draw import Canvas
-from ogee.rules import KIT, TEMPLATE, RuleError
+from ogee.rules import KIT, TEMPLATE, RuleError, latchup_reach
 from ogee.views.cdl import cdl_text
 
 T = TEMPLATE
@@ -153,3 +154,16 @@ def test_readme_gives_the_drawn_widths_of_mmhead_4m():
     text = open("README.md").read()
     print(f"mmhead_4m: {folded:.2f} um folded, {unfolded:.2f} um unfolded")
     assert f"{folded:.2f} µm" in text and f"{unfolded:.2f} µm" in text
+
+
+def test_stack_left_in_one_strip_gets_n_taps_over_it():
+    # five devices cannot be shared among three strips, so the dream stack lies in a 62 um line, past the
+    # reach of taps at its ends alone; the generator places n-taps over its gates
+    modes = dict(circuits.MODES_4M)
+    modes["DREAM"] = ("MODE0B", (0.42, 12.1, 5))
+    canvas = switch.mmhead_4m(circuits.checked(circuits.mmhead_4m(modes)))
+    far, piece = latchup.greatest(canvas.cell)
+    print(f"dream of 5: {canvas.width:.2f} um, n-taps at {canvas.ntaps}, greatest {far:.3f} um at {piece}")
+    inside = [x for x in canvas.ntaps if 30 < x < canvas.width - 1]
+    assert len(inside) >= 2
+    assert far <= latchup_reach() + 1e-9

@@ -129,6 +129,9 @@ def size(corner, domain, rail, strips=1):
     """
     if not 0 < rail < 1:
         raise SizeError(f"a rail of {rail:g} of VDD is not between 0 and 1 of VDD")
+    if rail < fit.UNIT_LEAST_RAIL:
+        raise SizeError(f"a rail of {rail:g} of VDD is under the {fit.UNIT_LEAST_RAIL:g} of VDD from which "
+                        f"equation (2) is fitted; give a rail of at least {fit.UNIT_LEAST_RAIL:g}")
     drop = corner.vdd * (1 - rail)
     device = ModeDevice(LIMITS["w_min"], LIMITS["l_max"])
     for _ in range(ROUNDS):
