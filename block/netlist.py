@@ -13,17 +13,24 @@ from ogee.views.lef import macro_size  # noqa: E402
 MODULE = "gated_block"
 
 # header drives of the switch row, 3.6 mA in all as from twelve header_x4; the first net of SLEEP takes
-# header_x16 and two header_x1, the second the rest
+# header_x16, two header_x1 and both mmhead cells, the second the rest
 HEADERS = [16] + [4] * 7 + [1] * 4
 SLEEP_A = {0, 8, 9}
 CHAINS = 8
 CHAIN_LENGTH = 20
 
+# mmhead cells of the switch row: instance, cell, mode pins and their nets
+MODE_CELLS = [
+    ("mmhead_2m", "mmhead_2m", {"MODE0B": "mode0b", "MODE1B": "mode1b"}),
+    ("mmhead_4m", "mmhead_4m", {f"MODE{mode}B": f"mode{mode}b_4m" for mode in range(4)}),
+]
 
 # always-on drivers of the switch row: name, block port, net driven. SLEEP is split in two nets,
 # because the SLEEP pins of all the switch cells load one aobuf_4 past its max_capacitance at ss.
-DRIVERS = [("sleep_a", "sleep_in", "sleep_a"), ("sleep_b", "sleep_in", "sleep_b"),
-           ("mode0b", "mode0b_in", "mode0b"), ("mode1b", "mode1b_in", "mode1b")]
+# The mmhead cells go on sleep_a, which leaves it at 0.217 pF and sleep_b at 0.251 pF of the
+# 0.378 pF allowed at ss; mmhead_4m on sleep_b would leave them at 0.184 and 0.285 pF.
+DRIVERS = [("sleep_a", "sleep_in", "sleep_a"), ("sleep_b", "sleep_in", "sleep_b")]
+DRIVERS += [(net, f"{net}_in", net) for _, _, pins in MODE_CELLS for net in pins.values()]
 
 # constant outputs from tie cells of the logic rows: cell, output pin, block port
 TIES = [("tiehi", "HI", "const_hi"), ("tielo", "LO", "const_lo")]
@@ -37,7 +44,7 @@ def switch_row():
     row = [(f"header_{index}", f"header_x{drive}", {"SLEEP": "sleep_a" if index in SLEEP_A else "sleep_b"})
            for index, drive in enumerate(HEADERS)]
     row += [(f"{name}_buf", "aobuf_4", {"A": port, "X": net}) for name, port, net in DRIVERS]
-    row.append(("mmhead", "mmhead_2m", {"SLEEP": "sleep_a", "MODE0B": "mode0b", "MODE1B": "mode1b"}))
+    row += [(name, cell, {"SLEEP": "sleep_a", **pins}) for name, cell, pins in MODE_CELLS]
     row += [(f"switch_fill_{sites}", f"fillkapwr_{sites}", {}) for sites in FILL_SITES]
     return row
 

@@ -54,7 +54,7 @@ def test_even_logic_rows_pass(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("strap_outside.tcl", "the KAPWR strap at 0.7 um lies outside the core (0 to 150.42 um)"),
+    ("strap_outside.tcl", "the KAPWR strap at 0.7 um lies outside the core (0 to 213.44 um)"),
     ("strap_on_vpwr.tcl", "the KAPWR strap at 5.0 um is within 1.5 um of a VPWR strap"),
 ])
 def test_flow_stops_on_a_misplaced_kapwr_strap(tmp_path, case, message):
@@ -172,6 +172,129 @@ def test_aobuf_loop_fails():
     assert "net mode1b is driven by a loop through mode1b_buf" in failures[0]
 
 
+# mode pins of mmhead_4m
+
+MODE_PINS_4M = ["MODE0B", "MODE1B", "MODE2B", "MODE3B"]
+
+
+def modes_case(path, pin, driver):
+    """Write mmhead_4m_modes.v with one mode pin driven from a logic row, from a tie, by nothing, or left open."""
+    net = pin.lower()
+    text = (CASES / "mmhead_4m_modes.v").read_text()
+    buffer = f"  ogee__aobuf_4 {net}_buf (.A({net}_in), .X({net}));\n"
+    assert buffer in text
+    if driver == "open":
+        text = text.replace(f".{pin}({net})", f".{pin}()")
+    else:
+        cells = {"inv": f"  ogee__inv_1 {net}_inv (.A({net}_in), .Y({net}));\n",
+                 "tie": f"  ogee__tiehi {net}_tie (.HI({net}));\n",
+                 "none": ""}
+        text = text.replace(buffer, cells[driver])
+    path.write_text(text)
+    return path
+
+
+def test_mmhead_4m_with_every_mode_pin_buffered_passes():
+    assert netlist_failures("mmhead_4m_modes.v") == []
+
+
+@pytest.mark.parametrize("pin", MODE_PINS_4M)
+@pytest.mark.parametrize("driver, reason", [
+    ("inv", "net {net} is driven by {net}_inv (ogee__inv_1), which loses its supply in sleep"),
+    ("tie", "net {net} is driven by tie cell {net}_tie (ogee__tiehi), whose level falls with its logic row's supply "
+            "in sleep; tie it at a block port instead"),
+    ("none", "net {net} has no driver"),
+    ("open", "not connected"),
+])
+def test_mmhead_4m_mode_pin_not_held_in_sleep_fails(tmp_path, pin, driver, reason):
+    path = modes_case(tmp_path / "modes.v", pin, driver)
+    failures = block_netlist.check(block_netlist.read_netlist(path))
+    print(failures)
+    assert failures == [f"mmhead (ogee__mmhead_4m) {pin}: " + reason.format(net=pin.lower())]
+
+
+@pytest.mark.parametrize("pin", MODE_PINS_4M)
+def test_flow_refuses_an_mmhead_4m_mode_pin_from_a_logic_row(tmp_path, pin):
+    top = f"modes_refused_{pin.lower()}"
+    path = modes_case(tmp_path / "modes.v", pin, "inv")
+    environment = dict(os.environ, NETLIST=str(path), TOP=top)
+    result = subprocess.run(["bash", "block/run.sh"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=120)
+    print(result.stdout + result.stderr)
+    shutil.rmtree(ROOT / "build" / "block" / top, ignore_errors=True)
+    assert result.returncode != 0
+    assert (f"mmhead (ogee__mmhead_4m) {pin}: net {pin.lower()} is driven by {pin.lower()}_inv (ogee__inv_1)"
+            in result.stdout)
+    assert "openroad" not in result.stdout
+
+
+def drivers_of(netlist):
+    """Return each net's driving instances as (cell, name, pins)."""
+    drivers = {}
+    for cell, name, pins in netlist.instances:
+        for port, direction, _ in block_netlist.circuit_of(cell).ports:
+            if direction == "OUTPUT" and pins.get(port):
+                drivers.setdefault(pins[port], []).append((cell, name, pins))
+    return drivers
+
+
+def check_mode_pins_buffered(netlist):
+    """Check that the one mmhead_4m has each mode pin on its own net, driven by its own aobuf_4 from its own port."""
+    found = [pins for cell, _, pins in netlist.instances if cell == "ogee__mmhead_4m"]
+    assert len(found) == 1
+    drivers = drivers_of(netlist)
+    nets = [found[0].get(pin) for pin in MODE_PINS_4M]
+    print(f"mmhead_4m mode nets {nets}, SLEEP on {found[0].get('SLEEP')}")
+    assert None not in nets and len(set(nets)) == 4
+
+    # trace each mode net to one aobuf_4 and its port
+    ports = []
+    for net in nets:
+        sources = drivers.get(net, [])
+        assert [cell for cell, _, _ in sources] == ["ogee__aobuf_4"], f"{net}: {sources}"
+        ports.append(sources[0][2].get("A"))
+    assert len(set(ports)) == 4 and set(ports) <= set(netlist.inputs)
+    assert [cell for cell, _, _ in drivers.get(found[0].get("SLEEP"), [])] == ["ogee__aobuf_4"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  ogee__aobuf_4 mode2b_buf (.A(mode2b_in), .X(mode2b));\n",
+     "  ogee__inv_1 mode2b_inv (.A(mode2b_in), .Y(mode2b));\n"),
+    (".MODE3B(mode3b)", ".MODE3B(mode2b)"),
+    ("  ogee__aobuf_4 mode1b_buf (.A(mode1b_in), .X(mode1b));\n",
+     "  ogee__aobuf_4 mode1b_buf (.A(mode0b_in), .X(mode1b));\n"),
+])
+def test_mode_pins_sharing_or_losing_a_buffer_are_refused(tmp_path, old, new):
+    # refuse a logic-row driver, two pins on one buffer, and two buffers on one port
+    text = (CASES / "mmhead_4m_modes.v").read_text()
+    assert old in text
+    path = tmp_path / "modes.v"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(AssertionError):
+        check_mode_pins_buffered(block_netlist.read_netlist(path))
+
+
+def test_committed_block_buffers_each_mode_pin_of_mmhead_4m():
+    check_mode_pins_buffered(block_netlist.read_netlist(ROOT / "block" / "gated_block.v"))
+
+
+def test_routed_block_buffers_each_mode_pin_of_mmhead_4m(tmp_path):
+    path = BUILT / "gated_block_routed.v"
+    if not path.is_file():
+        pytest.fail(f"{path} is not built; run make block")
+
+    # drop the supply ports' inout lines, which a netlist of the flow's input never has; VPWR must not be one
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not line.strip().startswith("inout ")]
+    assert sorted(line.strip() for line in lines if line not in kept) == ["inout KAPWR;", "inout VGND;"]
+    copy = tmp_path / "routed.v"
+    copy.write_text("\n".join(kept) + "\n")
+    netlist = block_netlist.read_netlist(copy)
+    print(f"routed block: {len(netlist.instances)} instances")
+    check_mode_pins_buffered(netlist)
+    assert block_netlist.check(netlist) == []
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.v", "cannot read"),
     ("cut_short.v", "cut short"),
@@ -286,21 +409,23 @@ def test_switch_row_puts_half_the_headers_each_side_of_the_buffers_and_mode_cell
     need_lef()
     result = planned(block_netlist.read_netlist(ROOT / "block" / "gated_block.v"), "gated_block")
     masters = [cell for cell, _ in instance_order(result)]
-    assert masters == (["ogee__header_x1"] * 4 + ["ogee__header_x4"] * 2 + ["ogee__aobuf_4"] * 4 + ["ogee__mmhead_2m"]
+    assert masters == (["ogee__header_x1"] * 4 + ["ogee__header_x4"] * 2 + ["ogee__aobuf_4"] * 8
+                       + ["ogee__mmhead_2m", "ogee__mmhead_4m"]
                        + ["ogee__fillkapwr_1", "ogee__fillkapwr_2", "ogee__fillkapwr_4"] + ["ogee__header_x4"] * 5
                        + ["ogee__header_x16"])
 
-    # the buffers sort by the pins they drive, not by their names
+    # the buffers sort by the pins they drive, not by their names; equal pins keep the netlist's order
     pins = [dict(pins)["X"] for cell, pins in instance_order(result) if cell == "ogee__aobuf_4"]
-    assert pins == ["mode0b", "mode1b", "sleep_a", "sleep_b"]
+    assert pins == ["mode0b", "mode0b_4m", "mode1b", "mode1b_4m", "mode2b_4m", "mode3b_4m", "sleep_a", "sleep_b"]
+    assert result["row_width"] == pytest.approx(213.44)
 
 
 def test_minimal_block_puts_the_fills_before_the_larger_headers():
     need_lef()
     result = planned(read_case("min_block.v"), "min_block")
     assert [cell for cell, _ in instance_order(result)] == ["ogee__header_x1", "ogee__header_x4", "ogee__aobuf_4",
-                                                            "ogee__mmhead_2m", "ogee__fillkapwr_1", "ogee__fillkapwr_2",
-                                                            "ogee__fillkapwr_4", "ogee__header_x16"]
+                                                            "ogee__mmhead_2m", "ogee__mmhead_4m", "ogee__fillkapwr_1",
+                                                            "ogee__fillkapwr_2", "ogee__fillkapwr_4", "ogee__header_x16"]
 
 
 @pytest.mark.parametrize("name, top, message", [
@@ -430,7 +555,8 @@ def test_two_large_headers_side_by_side_can_be_fed():
 
 @pytest.mark.parametrize("name, rating, carrying, step", [
     ("ogee__header_x1", 0.075, 1.72, 0.86), ("ogee__header_x4", 0.3, 6.88, 0.86), ("ogee__header_x16", 1.2, 27.52, 0.86),
-    ("ogee__mmhead_2m", 0.3, 6.88, 0.86), ("ogee__aobuf_4", 0.0, 0.0, 0.0), ("ogee__fillkapwr_4", 0.0, 0.0, 0.0)])
+    ("ogee__mmhead_2m", 0.3, 6.88, 0.86), ("ogee__mmhead_4m", 0.3, 6.88, 0.86), ("ogee__aobuf_4", 0.0, 0.0, 0.0),
+    ("ogee__fillkapwr_4", 0.0, 0.0, 0.0)])
 def test_switch_load_is_the_rating_over_the_finger_row(name, rating, carrying, step):
     # the finger row is 4 x drive fingers at 0.43 um (one contact, two contact-to-gate spaces and the gate), and
     # every other contact column is a source
@@ -504,7 +630,7 @@ def test_routed_block_carries_its_rated_current():
     # check that the switch-row rail's stacks pass the whole rating to the straps
     grid = vpwr_grid.build(report, vpwr_grid.read_tech(vpwr_grid.tech_lef()))
     print("\n".join(line for line in lines if line.startswith("VPWR grid worst")))
-    assert sum(stack.current for stack in grid.stacks if stack.rail is grid.switch_rail) == pytest.approx(3.9)
+    assert sum(stack.current for stack in grid.stacks if stack.rail is grid.switch_rail) == pytest.approx(4.2)
     assert grid.loads > 0 and len(grid.rails) == 3
 
 

@@ -271,7 +271,7 @@ def test_row_errors_are_reported_as_failures(tmp_path):
 
 def test_command_line(tmp_path, capsys):
     for name, drain in (("header_x1", "VPWR"), ("header_x4", "VPWR"), ("header_x16", "VPWR"), ("mmhead_2m", "VPWR"),
-                        ("aobuf_4", "output")):
+                        ("mmhead_4m", "VPWR"), ("aobuf_4", "output")):
         build(tmp_path, name=name, drain=drain)
     for sites in (1, 2, 4):
         build_fill(tmp_path, sites=sites)

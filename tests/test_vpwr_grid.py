@@ -86,6 +86,22 @@ def test_switch_current_enters_at_the_drain_columns():
     assert all(current == pytest.approx(0.0375) for _, current in points)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_mmhead_4m_feeds_the_rail_at_its_main_switch_alone(order):
+    # mmhead_4m draws header_x4's main switch from the same first column, and its mode devices carry no rated current
+    cells = [("wide", "ogee__mmhead_4m", 51980), ("narrow", "ogee__header_x4", 8280)][::order]
+    placed, x0 = [], 0
+    for name, master, width in cells:
+        placed.append((name, master, x0, x0 + width))
+        x0 += width
+    points = vpwr_grid.sources(block_power.Report(dbu=1000, cells=placed))
+    print(placed, points)
+    assert len(points) == 16 and all(current == pytest.approx(0.0375) for _, current in points)
+    for _, _, start, end in placed:
+        inside = [x - start for x, _ in points if start <= x < end]
+        assert inside == [1130, 1990, 2850, 3710, 4570, 5430, 6290, 7150]
+
+
 def test_logic_current_is_shared_by_area_and_skips_taps_and_fills():
     result = grid(CASES / "power_ok.txt")
     print(f"{result.loads} loads of {result.total:.3f} mA")

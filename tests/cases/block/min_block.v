@@ -1,14 +1,19 @@
 // Test case: the minimal routed block, one instance of each row cell; the order rule puts the switch-row fills before the larger half of the headers, header_x16
-module min_block (sleep_in, mode0b, mode1b, a, y, hi, lo);
+module min_block (sleep_in, mode0b, mode1b, mode0b_4m, mode1b_4m, mode2b_4m, mode3b_4m, a, y, hi, lo);
   input sleep_in;
   input mode0b;
   input mode1b;
+  input mode0b_4m;
+  input mode1b_4m;
+  input mode2b_4m;
+  input mode3b_4m;
   input a;
   output y;
   output hi;
   output lo;
   wire sleep, n;
   ogee__mmhead_2m mmhead (.SLEEP(sleep), .MODE0B(mode0b), .MODE1B(mode1b));
+  ogee__mmhead_4m mmhead_4m (.SLEEP(sleep), .MODE0B(mode0b_4m), .MODE1B(mode1b_4m), .MODE2B(mode2b_4m), .MODE3B(mode3b_4m));
   ogee__aobuf_4 sleep_buf (.A(sleep_in), .X(sleep));
   ogee__header_x1 small_header (.SLEEP(sleep));
   ogee__header_x4 header (.SLEEP(sleep));

@@ -182,7 +182,7 @@ The generator measures each switch cell's greatest distance from p-diffusion to 
 `mmhead_4m` has n-taps at both edges and one between its sleep and dream stacks, 12.820 µm from its farthest p-diffusion, the right end of its nap and slumber strip.
 A switch row must face logic rows across its VGND rail only, because the two kinds of row hold their nwells at different potentials.
 Mode, trim and SLEEP pins must be driven by block ports, either straight or through `aobuf_4` cells, and every `aobuf_4` input must trace back to a port the same way, never to a cell in a logic row.
-Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track). A switch's current meets the rails along its finger row (1.72, 6.88 and 27.52 µm wide in `header_x1`, `header_x4` and `header_x16`, and 6.88 µm in `mmhead_2m`), so count the part of a cell between two straps as its rating times that part's width over the finger row's, and at most its whole rating.
+Place VPWR and KAPWR straps by the summed rated current of all the switches between two straps, so that no rail carries more than 2.8 mA/µm (1.34 mA on a 0.48 µm VPWR rail, 2.24 mA on the 0.8 µm KAPWR track). A switch's current meets the rails along its finger row (1.72, 6.88 and 27.52 µm wide in `header_x1`, `header_x4` and `header_x16`, and 6.88 µm in `mmhead_2m` and `mmhead_4m`), so count the part of a cell between two straps as its rating times that part's width over the finger row's, and at most its whole rating.
 The block flow places its KAPWR straps by this rule, as Floorplan under Routed block describes.
 
 ## Characterisation
@@ -351,12 +351,14 @@ The first is `gated_block`, whose netlist `block/gated_block.v` is written by `b
 
 | Row | Cells |
 |---|---|
-| switch row (top, R0) | four `header_x1`, two `header_x4`, four `aobuf_4`, one `mmhead_2m`, `fillkapwr_1`, `_2` and `_4`, five more `header_x4` and one `header_x16`, 150.42 µm |
-| logic rows (4) | eight chains of 20 `inv_1`, each ending in a `buf_2` that drives its output, one `tiehi` and one `tielo`, one `fill_1`, `fill_2` and `fill_4` from the netlist, six taps in each row, and fills in every remaining gap |
+| switch row (top, R0) | four `header_x1`, two `header_x4`, eight `aobuf_4`, one `mmhead_2m` and one `mmhead_4m`, `fillkapwr_1`, `_2` and `_4`, five more `header_x4` and one `header_x16`, 213.44 µm |
+| logic rows (4) | eight chains of 20 `inv_1`, each ending in a `buf_2` that drives its output, one `tiehi` and one `tielo`, one `fill_1`, `fill_2` and `fill_4` from the netlist, eight taps in each row, and fills in every remaining gap |
 
 | Port | Direction | Meaning |
 |---|---|---|
-| `sleep_in`, `mode0b_in`, `mode1b_in` | input | from the power controller outside the block. `sleep_in` is buffered by two `aobuf_4`, one for the SLEEP pins of `header_x16`, two `header_x1` and `mmhead_2m`, and one for the seven `header_x4` and the other two `header_x1`, and each mode port by one `aobuf_4` |
+| `sleep_in` | input | from the power controller outside the block, buffered by two `aobuf_4`. One drives the SLEEP pins of `header_x16`, two `header_x1`, `mmhead_2m` and `mmhead_4m` (0.217 pF at ss), the other those of the seven `header_x4` and the other two `header_x1` (0.251 pF), both within the 0.378 pF `max_capacitance` of `aobuf_4` at ss |
+| `mode0b_in`, `mode1b_in` | input | from the power controller, each buffered by its own `aobuf_4` to MODE0B and MODE1B of `mmhead_2m` |
+| `mode0b_4m_in` to `mode3b_4m_in` | input | from the power controller, each buffered by its own `aobuf_4` to MODE0B to MODE3B of `mmhead_4m` (dream, sleep, slumber and nap) |
 | `in0` to `in7`, `out0` to `out7` | input, output | ends of the inverter chains |
 | `const_hi`, `const_lo` | output | constant 1 from the `tiehi` and 0 from the `tielo`, valid only in the active mode |
 | `KAPWR` | power | always-on supply, met4 at the top and bottom edges |
@@ -367,9 +369,12 @@ A parent that connects supplies by pin name would otherwise tie it to its own VP
 The outputs `out0` to `out7` come from the switched domain, so they are valid only in the active mode.
 In sleep they fall towards ground, and in dream and snore they are parked at levels between the rails, which draw crowbar current in any receiver.
 Release 1 has no isolation cell, so the parent must clamp them.
-The headers carry 3.6 mA, as the twelve `header_x4` of the mode study's rated domain do, and with the mmhead's 0.3 mA the row is rated 3.9 mA.
+The headers carry 3.6 mA, as the twelve `header_x4` of the mode study's rated domain do.
+Each mmhead cell adds the 0.3 mA of its main switch, so the row is rated 4.2 mA, and the checks of the block hold every rail, strap and via stack at that current.
+The mode devices of each mmhead cell are sized to park the rated domain alone, so assert the mode pins of one mmhead cell at a time and hold the other's high.
+Two mode devices on at once park the rail higher than either alone, and no bench covers that.
 
-The second is `min_block` (`tests/cases/block/min_block.v`), the least block that holds every row cell: one `header_x1`, one `header_x4` and one `header_x16`, one `aobuf_4` that drives SLEEP, one `mmhead_2m` whose mode pins come straight from ports, one of each switch-row fill, and in two logic rows one `inv_1` feeding a `buf_2`, one `tiehi`, one `tielo` and one of each logic-row fill.
+The second is `min_block` (`tests/cases/block/min_block.v`), the least block that holds every row cell: one `header_x1`, one `header_x4` and one `header_x16`, one `aobuf_4` that drives SLEEP, one `mmhead_2m` and one `mmhead_4m` whose mode pins come straight from ports, one of each switch-row fill, and in two logic rows one `inv_1` feeding a `buf_2`, one `tiehi`, one `tielo` and one of each logic-row fill.
 The order rule puts `header_x16`, the larger half of its headers, at the right end of its switch row, after the switch-row fills, so the row ends with a cell whose own right-edge n-tap keeps its p-diffusion within LU.3's reach.
 After the whole run of `gated_block`, `make test` routes it with `make min-block`, which runs `make block NETLIST=tests/cases/block/min_block.v TOP=min_block` and `signoff run signoff/ogee.toml --only routed -D block=min_block`.
 
@@ -381,13 +386,13 @@ After the whole run of `gated_block`, `make test` routes it with `make min-block
 | `ogee.checks.block_power` | the block's supply ports are KAPWR and VGND alone; every met4 supply strap and supply via lies between the core's left and right edges; along the switch row, the KAPWR met2 line and the VPWR met1 rail carry, between each pair of neighbouring straps and from each row end to its nearest strap, the summed share of every cell that reaches into that span, by the plan's rule (a cell under a strap counts on both sides); each met4 strap and its cut stack carry the line between its neighbours. Then `ogee.checks.vpwr_grid` solves the VPWR grid as resistors: every met1 VPWR followpin, broken at each met4 strap, joined to the straps by their via stacks, with the sheet and cut resistances read from the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`). Each switch feeds its rating into the switch row's rail at its finger row's drain columns, and every logic cell with devices draws its share of the same total by area at its own x on its row's VPWR rail. Every rail segment must stay within 2.8 mA/µm, every via stack within its cuts, and every strap piece within 6.8 mA/µm. A report without logic cells, a missing technology LEF or a resistance it cannot read is an error |
 
 The limits are the kit's at 90 °C, from its technology LEF: 2.8 mA/µm on met1 and met2, 6.8 mA/µm on met4, and 0.29, 0.48 and 0.48 mA for each via, via2 and via3 cut.
-In a run of `make block` of `gated_block` at this landing, the plan put two KAPWR straps at 37.71 µm and 118.67 µm from the core's left edge.
-`ogee.checks.block_power` then found the worst KAPWR line span at 1.743 mA of 2.24 mA, the worst KAPWR strap at 3.0 mA against its 3.84 mA of cuts, the worst VPWR rail span at 0.781 mA of 1.344 mA and the worst VPWR strap at 1.64 mA against its 2.9 mA of via cuts.
-Its grid solve put the worst switch-row rail segment at 0.702 mA, the worst logic-rail segment at 0.491 mA and the worst via stack at 0.665 mA of its 2.9 mA.
-In `min_block`, whose four logic cells sit close together, the worst logic-rail segment carried 1.104 mA of 1.344 mA.
+In a run of `make block` of `gated_block` with `mmhead_4m` in its switch row, the plan put two KAPWR straps at 57.95 µm and 159.15 µm from the core's left edge, and pdngen laid 11 VPWR straps.
+`ogee.checks.block_power` then found the worst KAPWR line span at 2.1 mA of 2.24 mA (from the right strap to the row's right end), the worst KAPWR strap at 3.3 mA against its 3.84 mA of cuts, the worst VPWR rail span at 0.781 mA of 1.344 mA and the worst VPWR strap at 1.568 mA against its 2.9 mA of via cuts.
+Its grid solve, of 4.2 mA from 112 switch columns through 33 via stacks, put the worst switch-row rail segment at 0.969 mA, the worst logic-rail segment at 0.749 mA and the worst via stack at 0.592 mA of its 2.9 mA.
+In the run of `make min-block` that followed, `min_block`, whose four logic cells sit close together, had its worst logic-rail segment at 1.252 mA of 1.344 mA.
 A block of two logic rows with its logic in the left half overloads the switch row's rail (1.417 mA in the test case `tests/cases/block/grid_far_logic.txt`), so place the logic of a large domain evenly under its switches.
-In the run of `make test` at this landing, `gated_block` placed 492 instances and `min_block` 111 (signoff's figure `routed_instances`), more than the 76 before this landing because `header_x16` widens `min_block`'s rows and the flow fills their gaps.
-At this landing the block stage takes 8 to 9 s for `gated_block` and 4 to 5 s for `min_block`, and the detailed router reaches 0 violations within its first three iterations in both.
+In the same runs, `signoff run signoff/ogee.toml --only routed` counted 609 instances in `gated_block` and 177 in `min_block` (signoff's figure `routed_instances`), against 492 and 111 before `mmhead_4m` joined them, because it widens both blocks' rows and the flow fills their gaps.
+The block stage took 12 s for `gated_block` and 5 s for `min_block`, and the detailed router reached 0 violations within its first three iterations in both.
 
 The block's timing is not checked, because the flow reads no Liberty.
 Antennas are not checked either, since the cells' LEF gives no gate area for OpenROAD's `check_antennas`, and `signoff` does not judge antennas.
