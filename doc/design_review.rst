@@ -856,6 +856,55 @@ exists in this landing, or which part of release 1 brings it.
        ``test_jumper_with_an_mcon_is_checked_as_a_supply_column``,
        ``test_source_column_without_mcons_is_not_taken_for_a_jumper``
      - Exists
+   * - 69
+     - The ss rails hang on the model library. With the kit's ngspice library
+       in place of the combined one, a stand-in domain leaked 5.05 µA at ss
+       against 60.3 µA, because the off pfet_01v8 leaks 12 times less, and
+       sleep, slumber and nap of ``mmhead_4m`` parked at 0.358, 0.659 and
+       0.853 of VDD, past their ss bands. At tt the two libraries agree.
+     - medium
+     - None. Every deck of the project names the combined library
+       (``ogee/char/corners.py``), and signoff's own benches read the
+       header that signoff writes. A bound on the domain's ss leakage against
+       its tt rating is not added.
+     - the mode bench's check of the domain's leakage at tt
+     - Open
+   * - 70
+     - A stack of 5 or 7 devices cannot be shared among three strips and
+       lies in one strip, 62 µm long for 5 × 0.42/12.1, whose middle is past
+       LU.3's reach of taps at its ends. The kit's KLayout deck has no LU
+       rule.
+     - low
+     - The generator's own LU.3 check runs on every switch cell as it is
+       drawn, and a single-strip stack offers room for n-taps over its gates,
+       so such a stack gets taps over it or the generator stops.
+     - ``test_stack_left_in_one_strip_gets_n_taps_over_it``
+     - Exists
+   * - 71
+     - Once it sizes into saturation, the size command took any target down
+       to the snore rail, and gave 1953 devices in series for 0.01 of VDD,
+       far under the 0.02 of VDD from which equation (2) is fitted.
+     - low
+     - A target under 0.02 of VDD is refused. A target just above it still
+       gives a stack of hundreds of devices, which the command prints as it
+       is.
+     - ``test_size_refuses_a_target_under_the_fit_of_equation_2``
+     - Exists
+   * - 72
+     - The characteriser takes a gate pin's charge until 1 ns past its edge.
+       The dream and sleep stacks of ``mmhead_4m`` go on drawing charge
+       through their long channels for tens of ns (MODE0B falling: 0.077 pF
+       at 1 ns, 0.109 pF at 30 ns, 0.142 pF at 100 ns; the review's run
+       settled at 128 fF after 1 µs), so the Liberty capacitance and gate
+       energy of MODE0B and MODE1B leave part of the charge out. The dream
+       stack of ``mmhead_2m`` reads 0.053 pF at 30 ns.
+     - low
+     - None in this landing. A driver sees the charge within its own edge,
+       which the Liberty figure holds, and a window long enough for the whole
+       charge would run each gate edge for about 1 µs.
+     - ``test_mmhead_4m_pin_capacitance_holds_the_whole_gate_charge``
+       (MODE0B and MODE1B listed as misses)
+     - Open
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its
@@ -927,3 +976,16 @@ the tests of the electromigration check on the GDS, ``signoff sim`` of the
 headers extracted with resistance, ``make study`` and its tests on that
 extraction, and the grid solve on both routed blocks and on a block of two
 logic rows.
+
+Rows 68 and 72 came from this landing's own runs: the electromigration check on
+the built ``mmhead_4m``, and a deck of its own that charged each gate pin of
+the extracted cell for up to 100 ns. Rows 69 to 71 came from the review of
+``mmhead_4m``, which read the brief, the plan and a summary of the cell as
+built, not the code. It ran ngspice on the kit's devices and on a stand-in
+domain of inverter chains at tt and ss, with each of the kit's two model
+libraries. It also found sound the six-device stack against one long device
+(within 0.2 %), the saturated peak of equation (1) from a drop of 1.0 V up,
+the tt and ss rails, gaps, leak ratios and snore overhead on its stand-in
+domain, the model bins of every drawn length, and the load of each mode pin
+on an ``aobuf_4``. It raised the mode states' Liberty leakage with VPWR held at
+KAPWR, which row 18 already records.

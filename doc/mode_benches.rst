@@ -1,11 +1,13 @@
 Mode benches
 ============
 
-The mode bench loads ``ogee__mmhead_2m`` with the rated domain and gives the
-switched rail that each mode parks, the supply current in each mode, and the
-wake-up from each mode to active. ``signoff run`` runs it at tt and ss on the
+The mode bench loads a multi-mode header, ``ogee__mmhead_2m`` or
+``ogee__mmhead_4m``, with the rated domain and gives the switched rail that
+each mode parks, the supply current in each mode, and the wake-up from each
+mode to active. ``signoff run`` runs it for each cell at tt and ss on the
 netlists that ``signoff extract`` writes, and judges its figures against the
-``mmhead_2m`` rows of the specification.
+cell's rows of the specification. This guide describes the bench with
+``mmhead_2m`` and then gives what changes for ``mmhead_4m``.
 
 The rated domain
 ----------------
@@ -144,9 +146,13 @@ milliseconds to settle in a transient at tt as the domain's leakage collapses
 with the falling rail. Every operating point is solved at gmin = 1e-17 and
 again at 1e-16, and a KAPWR current that moves by more than 1 % between the two
 stops the bench with both values (design review, row 3). The transients run at
-the gmin of the specification, 1e-15, with Gear integration. Under trapezoidal
-integration the mirrored charging current rang, and the dream run at ss stopped
-at its first steps.
+gmin = 1e-17 too, with Gear integration. Under trapezoidal integration the
+mirrored charging current rang, and the dream run at ss stopped at its first
+steps. At the specification's gmin of 1e-15 the nap run of ``mmhead_4m`` at tt
+stopped at its first step on the mirror's sense source. At 1e-17 the wake-ups
+of ``mmhead_2m`` from sleep at tt and from dream at ss, and of ``mmhead_4m``
+from slumber at tt, gave the same times and peak current as at 1e-15 to five
+digits.
 
 In each wake-up, SLEEP of all thirteen switches falls at 1 ns over 50 ps and the
 mode pins return to 1. Times count from the middle of that edge. The bench
@@ -315,6 +321,227 @@ mode device holds a band at both corners (the sweep in the architecture's mode
 study), so the ss bands are low, and the wake-up from them is nearly that from
 snore.
 
+The bench of mmhead_4m
+----------------------
+
+``ogee__mmhead_4m`` has the main switch of ``header_x4`` and four mode devices,
+one on each active-low pin. Its rails order snore < dream < sleep < slumber <
+nap < active, and the bench is ``python -m ogee.study bench mmhead_4m``. It
+runs the same decks as that of ``mmhead_2m``, with a ``slumber`` and a ``nap``
+deck more, so seven decks in all after the leak table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - SLEEP
+     - MODE0B
+     - MODE1B
+     - MODE2B
+     - MODE3B
+     - Mode device on
+   * - snore
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - none
+   * - dream
+     - 1
+     - 0
+     - 1
+     - 1
+     - 1
+     - 6 × 0.42/12.1 in series
+   * - sleep
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+     - 3 × 0.42/7.34 in series
+   * - slumber
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0.42/6.2
+   * - nap
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0.42/1.64
+   * - active
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - the main switch
+
+The bench prints the same kinds of figures for every mode, so it gives a
+``slumber_frac``, ``nap_frac``, ``slumber_gap``, ``nap_gap``,
+``slumber_leak_ratio`` and ``nap_leak_ratio`` as well. Each gap and leak ratio
+is taken against the next lower mode, so ``active_gap`` and
+``active_leak_ratio`` are now taken against nap. A wake-up ratio is printed for
+every parked mode, and the specification reads ``wake_dream_ratio`` and
+``wake_nap_ratio``.
+
+These are the figures of ``python -m ogee.study check --workers 4`` on the
+cells of commit 7d4c0dd, the first that draws ``mmhead_4m``, and the same run
+on the cells of commit 214a0d4 gave them again. ``signoff sim
+signoff/ogee.toml mmhead_4m`` at each corner gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit (tt, ss)
+   * - ``snore_frac``
+     - 0.0072
+     - 0.000078
+     - ≤ 0.15, ≤ 0.10
+   * - ``dream_frac``
+     - 0.286
+     - 0.047
+     - 0.15 to 0.40, 0.02 to 0.12
+   * - ``sleep_frac``
+     - 0.502
+     - 0.087
+     - 0.40 to 0.62, 0.05 to 0.18
+   * - ``slumber_frac``
+     - 0.703
+     - 0.126
+     - 0.62 to 0.80, 0.08 to 0.25
+   * - ``nap_frac``
+     - 0.863
+     - 0.233
+     - 0.80 to 0.92, 0.12 to 0.45
+   * - ``active_frac``
+     - 0.99994
+     - 0.99948
+     -
+   * - ``dream_gap``
+     - 0.279
+     - 0.047
+     - ≥ 0.05, ≥ 0.02
+   * - ``sleep_gap``
+     - 0.216
+     - 0.040
+     - ≥ 0.05, ≥ 0.02
+   * - ``slumber_gap``
+     - 0.201
+     - 0.039
+     - ≥ 0.05, ≥ 0.02
+   * - ``nap_gap``
+     - 0.160
+     - 0.107
+     - ≥ 0.05, ≥ 0.02
+   * - ``active_gap``
+     - 0.137
+     - 0.767
+     - ≥ 0.05, ≥ 0.02
+   * - ``dream_leak_ratio``
+     - 1288
+     - 584
+     - ≥ 1.5
+   * - ``sleep_leak_ratio``
+     - 3.21
+     - 3.43
+     - ≥ 1.5
+   * - ``slumber_leak_ratio``
+     - 2.70
+     - 3.67
+     - ≥ 1.5
+   * - ``nap_leak_ratio``
+     - 2.06
+     - 4.21
+     - ≥ 1.5
+   * - ``active_leak_ratio``
+     - 1.77
+     - 7.38
+     - ≥ 1.5
+   * - ``snore_overhead``
+     - 1.011
+     - 1.078
+     - ≤ 1.25
+   * - ``drop_frac``
+     - 0.0224
+     - 0.0340
+     - ≤ 0.05
+   * - ``wake_dream_ratio`` (stretch)
+     - 0.809
+     - 0.982
+     - ≤ 0.63
+   * - ``wake_nap_ratio`` (stretch)
+     - 0.240
+     - 0.838
+     - ≤ 0.38
+   * - ``domain_leak_ua``
+     - 9.999
+     - 63.0
+     - 10 ± 0.5 at tt
+
+.. list-table:: Wake-up of mmhead_4m from each mode
+   :header-rows: 1
+
+   * - Start
+     - tt: 63 % (ns)
+     - tt: 95 % of VDD (ns)
+     - tt: peak KAPWR (mA)
+     - ss: 63 % (ns)
+     - ss: 95 % of VDD (ns)
+     - ss: peak KAPWR (mA)
+   * - snore
+     - 3.34
+     - 7.00
+     - 54.0
+     - 4.56
+     - 9.50
+     - 35.5
+   * - dream
+     - 2.75
+     - 5.66
+     - 48.7
+     - 4.55
+     - 9.33
+     - 34.7
+   * - sleep
+     - 2.30
+     - 4.49
+     - 43.7
+     - 4.54
+     - 9.18
+     - 34.3
+   * - slumber
+     - 1.89
+     - 3.18
+     - 35.8
+     - 4.52
+     - 9.02
+     - 34.3
+   * - nap
+     - 1.66
+     - 1.68
+     - 20.7
+     - 3.85
+     - 7.96
+     - 33.1
+
+Every binding row holds at both corners. Of the two stretch rows, the nap row
+is met at tt and missed at ss, and the dream row is missed at both corners. The dream stack parks the rail at
+0.286 of VDD, so the wake-up from dream saves little over that from snore. At ss
+every rail lies under 0.25 of VDD and each wake-up takes nearly as long as that
+from snore, as for ``mmhead_2m``. In sleep at tt the rail sits at 0.502 of VDD,
+where the receiver draws 16.0 µA, 1.6 times the rated domain's leakage. In the
+other parked modes at tt it draws 0.825 µA or less.
+
 Running the bench
 -----------------
 
@@ -329,11 +556,15 @@ you can run the same bench on ``build/extracted`` with the kit's models from
 
     python -m ogee.study bench mmhead_2m --corner tt --out build/study/tt
 
-Add ``--domain-only`` to stop after the leak table and the check of the
-domain's rating. ``signoff sim`` of the bench took 29 s at tt alone and 31 s at
-both corners on 8 cores, and 94 s at both corners on 2 cores (``taskset -c
-0,1``). About half of each deck's time goes to reading the models and
-expanding the subcircuits.
+For the four-mode header, give ``mmhead_4m`` in place of ``mmhead_2m``. Add
+``--domain-only`` to stop after the leak table and the check of the domain's
+rating. The bench runs at most four ngspice decks at once, because ``signoff``
+runs the tt and ss benches side by side. ``--workers`` sets another count. ``signoff sim`` of the bench of ``mmhead_2m`` took 29 s at tt alone and
+31 s at both corners on 8 cores, and 94 s at both corners on 2 cores
+(``taskset -c 0,1``), when all five of its decks ran at once. About half of each
+deck's time goes to reading the models and expanding the subcircuits. ``signoff
+sim signoff/ogee.toml mmhead_4m`` took 47 s at tt and 52 s at ss, each corner
+alone, on 8 cores that other work shared.
 
 The pytests of ``tests/test_study.py`` hold the bench's parts and compare its
 figures, at tt, with hand calculations and second simulations.
@@ -365,3 +596,12 @@ figures, at tt, with hand calculations and second simulations.
      - equation (7) with the fitted main switch and the same C
        (``doc/mode_study.rst``)
      - within 20 % (1.76 ns against 1.72 ns)
+
+For ``mmhead_4m`` the pytests run no bench of their own. ``tests/test_study.py``
+holds its figures against hand calculations on synthetic runs and RC wake-ups,
+with every figure that its rows of the specification name, and
+``tests/test_mode_study.py`` reads the runs of ``make study`` in
+``build/study/check/mmhead_4m/``. There each of the four mode devices must be
+the one that the size command gives for the centre of its tt band, and must
+park the tt rail inside that band. A missing run, or one older than the
+extracted cell, fails these tests.

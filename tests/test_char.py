@@ -9,7 +9,7 @@ import pytest
 
 from ogee import circuits
 from ogee.char import corners as grid
-from ogee.char import decks, results, run
+from ogee.char import decks, ngspice, results, run
 from ogee.char.readers import ReadError, figures
 from ogee.char.results import FigureError, Leakage, capacitance, leakage_extremes, leakage_figure
 from ogee.views import liberty, libread
@@ -150,12 +150,31 @@ def test_deck_sets_options_and_one_thread():
     assert plan["arcs"][0].positive is False
 
 
-def test_switch_deck_holds_rail_low_only_when_every_device_is_off():
-    _, plan = decks.deck(circuits.circuit("mmhead_2m"), TT, "cell.spice", "models.lib")
+@pytest.mark.parametrize("name, pins", [("mmhead_2m", ["MODE0B", "MODE1B", "SLEEP"]),
+                                       ("mmhead_4m", ["MODE0B", "MODE1B", "MODE2B", "MODE3B", "SLEEP"])])
+def test_switch_deck_holds_rail_low_only_when_every_device_is_off(name, pins):
+    text, plan = decks.deck(circuits.circuit(name), TT, "cell.spice", "models.lib")
     low = [state["key"] for state in plan["states"] if state["volts"]["VPWR"] == 0]
-    print("rail held at 0 V in states", low)
-    assert low == ["111"]
-    assert plan["probes"] == ["KAPWR", "VGND", "VPWR", "in_MODE0B", "in_MODE1B", "in_SLEEP"]
+    print(f"{name}: {len(plan['states'])} states, rail held at 0 V in states {low}")
+    assert len(plan["states"]) == 2 ** len(pins) == len({state["key"] for state in plan["states"]})
+    assert low == ["1" * len(pins)]
+    assert plan["probes"] == ["KAPWR", "VGND", "VPWR"] + [f"in_{pin}" for pin in pins]
+    assert text.count("\nop\n") == 2 * 2 ** len(pins)
+
+
+@pytest.mark.parametrize("name", ["mmhead_2m", "mmhead_4m"])
+def test_switch_gate_edge_holds_every_other_device_off(name):
+    # each gate edge turns its own devices on and off with every other pin high, so that no other
+    # device carries the rail and the pin's charge is its own
+    circuit = circuits.circuit(name)
+    _, plan = decks.deck(circuit, TT, "cell.spice", "models.lib")
+    inputs = decks.pins(circuit, "INPUT")
+    for edge in plan["edges"]:
+        print(f"{name} {edge.input}: others {edge.side}, {len(edge.points)} slews")
+        assert edge.side == {pin: 1 for pin in inputs if pin != edge.input}
+        assert f"alter vs_vpwr dc = {TT.vdd}" in edge.sets
+        assert [point.key for point in edge.points] == [f"gate.{edge.input}.{k}" for k in range(len(grid.SLEWS_NS))]
+    assert [edge.input for edge in plan["edges"]] == inputs
 
 
 def footer():
@@ -403,3 +422,129 @@ def test_cells_without_devices_are_not_simulated(tmp_path, capsys):
     assert not (tmp_path / "char").exists()
     library = libread.read_liberty(tmp_path / "lib" / "ogee_tt.lib")
     assert libread.cell_names(library) == [f"ogee__{name}" for name in names]
+
+
+# switch cells in the written Liberty
+
+SWITCH_CELLS = ["header_x1", "header_x4", "header_x16", "mmhead_2m", "mmhead_4m"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("name", SWITCH_CELLS)
+def test_written_liberty_gives_each_switch_cell_its_switch_attributes(name, corner):
+    library = libread.read_liberty(f"build/lib/ogee_{corner}.lib")
+    circuit = circuits.circuit(name)
+    cell = libread.find_cell(library, circuit.full_name)
+    inputs = decks.pins(circuit, "INPUT")
+    rail = libread.find_pin(cell, "VPWR", "pg_pin")
+    assert cell.attribute("switch_cell_type") == "coarse_grain"
+    assert (rail.attribute("pg_type"), rail.attribute("direction")) == ("internal_power", "output")
+    assert (rail.attribute("switch_function"), rail.attribute("pg_function")) == ("SLEEP", "KAPWR")
+    assert [pin.args[0] for pin in cell.groups("pin")] == inputs
+
+    # every gate pin: a switch pin with its capacitance and an energy for each edge at every slew
+    for pin in cell.groups("pin"):
+        power, = pin.groups("internal_power")
+        rise, fall = (libread.read_table(power, table) for table in ("rise_power", "fall_power"))
+        print(f"{name} at {corner} {pin.args[0]}: {pin.attribute('rise_capacitance')} pF, "
+              f"{pin.attribute('fall_capacitance')} pF; {rise.values[0][2]:.4g} pJ, {fall.values[0][2]:.4g} pJ")
+        assert pin.attribute("switch_pin") == "true"
+        assert float(pin.attribute("rise_capacitance")) > 0 and float(pin.attribute("fall_capacitance")) > 0
+        assert rise.index_1 == fall.index_1 == list(grid.SLEWS_NS)
+        assert len(rise.values[0]) == len(fall.values[0]) == len(grid.SLEWS_NS)
+
+    # a leakage state for every level of the gate pins, the greatest as the cell's
+    read = {group.require("when"): float(group.require("value")) for group in cell.groups("leakage_power")}
+    expected = {decks.when(values) for values in decks.input_states(inputs)}
+    off = "&".join(inputs)
+    print(f"{name} at {corner}: {len(read)} states, all off {read[off]:.4g} nW")
+    assert set(read) == expected and len(read) == 2 ** len(inputs)
+    assert float(cell.attribute("cell_leakage_power")) == max(read.values()) == read[off]
+
+
+# The second simulation of mmhead_4m's gate pins is held within this share. A swapped pin is off by a
+# factor of 2 or more, because neighbouring mode devices differ that much in gate capacitance.
+GATE_SHARE = 0.05
+
+# A stack's inner nodes go on drawing gate charge through its long channels for tens of ns after the edge
+LONG_SETTLE_S = 30e-9
+
+
+def gate_charge_deck(cell, ports, pin, vdd, ramp, settle):
+    """Return a deck that drives one pin of a switch cell up and down, every other pin high and VPWR on KAPWR.
+
+    Each edge's window runs from the edge to settle past its end, as the characteriser's gate edges do.
+    """
+    rise_at = 2e-9
+    fall_at = rise_at + ramp + settle
+    stop = fall_at + ramp + settle
+    lines = [f"* gate charge of {pin} of {cell}", f'.lib "{grid.models()}" tt',
+             f'.include "{Path(f"build/extracted/{cell}.spice").resolve()}"', ".temp 25",
+             f".options gmin={grid.GMIN} abstol={grid.ABSTOL}",
+             f"VKAPWR KAPWR 0 {vdd}", f"VVPWR VPWR 0 {vdd}", "VVGND VGND 0 0"]
+    for other in ports:
+        if other not in ("KAPWR", "VPWR", "VGND"):
+            level = (f"PWL(0 0 {rise_at} 0 {rise_at + ramp} {vdd} {fall_at} {vdd} {fall_at + ramp} 0)" if other == pin
+                     else str(vdd))
+            lines.append(f"VIN_{other} {other} 0 {level}")
+    lines += [f"XDUT {' '.join(ports)} {cell}", ".control", "set num_threads=1", f"tran 2p {stop}",
+              f"meas tran qup integ i(vin_{pin.lower()}) from=1e-9 to={fall_at}",
+              f"meas tran qdown integ i(vin_{pin.lower()}) from={fall_at} to={stop}",
+              'echo "ogee up = $&qup"', 'echo "ogee down = $&qdown"', 'echo "ogee done = 1"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gate_capacitance(folder, pin, settle):
+    """Return the rise and fall capacitance (pF) of a pin of the extracted mmhead_4m at tt from its own deck."""
+    ports = [name for name, _, _ in circuits.circuit("mmhead_4m").ports]
+    ramp = grid.ramp_ns(grid.SLEWS_NS[grid.PIN_CAP_SLEW_INDEX]) * 1e-9
+    deck = folder / "gate.sp"
+    deck.write_text(gate_charge_deck("ogee__mmhead_4m", ports, pin, TT.vdd, ramp, settle))
+    stdout, _ = ngspice.run_batch(deck, folder / "gate.log", 600)
+    values = figures(stdout, str(folder / "gate.log"))
+    return -values["up"] / TT.vdd * 1e12, values["down"] / TT.vdd * 1e12
+
+
+def liberty_capacitance(pin):
+    found = libread.find_pin(libread.find_cell(libread.read_liberty("build/lib/ogee_tt.lib"), "ogee__mmhead_4m"), pin)
+    return float(found.attribute("rise_capacitance")), float(found.attribute("fall_capacitance"))
+
+
+@pytest.mark.parametrize("pin", ["MODE0B", "MODE1B", "MODE2B", "MODE3B", "SLEEP"])
+def test_mmhead_4m_pin_capacitance_matches_a_second_simulation(tmp_path, pin):
+    # a deck of its own, not the characteriser's, charges the pin from 0 to VDD and back on the extracted
+    # cell; each edge's charge over VDD, GATE_SETTLE_NS past the edge, is that edge's capacitance
+    up, down = gate_capacitance(tmp_path, pin, decks.GATE_SETTLE_NS * 1e-9)
+    rise, fall = liberty_capacitance(pin)
+    print(f"{pin}: Liberty rise {rise:.5f} pF, fall {fall:.5f} pF; second simulation {up:.5f} pF, {down:.5f} pF")
+    assert rise == pytest.approx(up, rel=GATE_SHARE)
+    assert fall == pytest.approx(down, rel=GATE_SHARE)
+
+
+STACK_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss, design review row 72: the characteriser takes a gate pin's charge to GATE_SETTLE_NS (1 ns) "
+    "past its edge, while "
+    "the inner nodes of the dream and sleep stacks draw charge for tens of ns, so their Liberty capacitance "
+    "and gate energy understate the whole charge (MODE1B falling: 0.030 pF at 1 ns, 0.049 pF at 30 ns)"))
+
+
+@pytest.mark.parametrize("pin", [pytest.param("MODE0B", marks=STACK_MISS), pytest.param("MODE1B", marks=STACK_MISS),
+                                 "MODE2B", "MODE3B", "SLEEP"])
+def test_mmhead_4m_pin_capacitance_holds_the_whole_gate_charge(tmp_path, pin):
+    up, down = gate_capacitance(tmp_path, pin, LONG_SETTLE_S)
+    rise, fall = liberty_capacitance(pin)
+    print(f"{pin}: Liberty rise {rise:.5f} pF, fall {fall:.5f} pF; charge over {LONG_SETTLE_S * 1e9:g} ns "
+          f"{up:.5f} pF, {down:.5f} pF")
+    assert rise == pytest.approx(up, rel=GATE_SHARE)
+    assert fall == pytest.approx(down, rel=GATE_SHARE)
+
+
+def test_mmhead_4m_gate_pins_order_by_gate_area():
+    # gate area (um2): dream 6 x 0.42 x 12.1 = 30.5, sleep 3 x 0.42 x 7.34 = 9.25, slumber 0.42 x 6.2 = 2.60,
+    # nap 0.42 x 1.64 = 0.69; each is three times the next or more, and a swapped pin breaks the order
+    cell = libread.find_cell(libread.read_liberty("build/lib/ogee_tt.lib"), "ogee__mmhead_4m")
+    found = {pin: float(libread.find_pin(cell, pin).attribute("capacitance"))
+             for pin in ("MODE0B", "MODE1B", "MODE2B", "MODE3B")}
+    print(found)
+    values = list(found.values())
+    assert all(high > 2 * low for high, low in zip(values, values[1:]))

@@ -48,14 +48,38 @@ def switch_figures():
     return figures
 
 
+# mmhead_4m's gate pins; pin k gets capacitances and energies of its own tens digit
+PINS_4M = ["MODE0B", "MODE1B", "MODE2B", "MODE3B", "SLEEP"]
+
+
+def pin_capacitance_4m(k):
+    return 0.01 * (k + 1) + 0.001, 0.01 * (k + 1) + 0.002
+
+
+def pin_energy_4m(k):
+    return [(10.0 * (k + 1) + slew, -(10.0 * (k + 1) + slew + 0.5)) for slew in range(SIZE[0])]
+
+
+def mmhead_4m_figures():
+    """Return figures of mmhead_4m in which every state, pin and edge has a value of its own."""
+    figures = CellFigures("ogee__mmhead_4m", TT.name)
+    figures.leakage = [Leakage(decks.when(values), 0.001 * (k + 1))
+                       for k, values in enumerate(decks.input_states(PINS_4M))]
+    for k, pin in enumerate(PINS_4M):
+        figures.capacitance[pin] = pin_capacitance_4m(k)
+        figures.gate_energy[pin] = pin_energy_4m(k)
+    return figures
+
+
 def hand_built():
-    """Return the library text of three hand-built cells whose every pair of figures differs."""
+    """Return the library text of four hand-built cells whose every pair of figures differs."""
     measured = {
         ("inv_1", "tt"): logic_figures("inv_1", 0.0023, 0.0019, [("A", 0.0031), ("!A", 0.0074)]),
         ("aobuf_4", "tt"): logic_figures("aobuf_4", 0.0026, 0.0021, [("!A", 0.0105), ("A", 0.0035)]),
         ("header_x4", "tt"): switch_figures(),
+        ("mmhead_4m", "tt"): mmhead_4m_figures(),
     }
-    return liberty.library_text(["inv_1", "aobuf_4", "header_x4"], TT, measured, LEF)
+    return liberty.library_text(["inv_1", "aobuf_4", "header_x4", "mmhead_4m"], TT, measured, LEF)
 
 
 @pytest.fixture(scope="module")
@@ -125,6 +149,52 @@ def test_leakage_gives_every_state_and_the_greatest(library, name, worst, states
     print(f"{name}: cell_leakage_power {cell.attribute('cell_leakage_power')}, states {read}")
     assert read == states
     assert float(cell.attribute("cell_leakage_power")) == worst
+
+
+def test_mmhead_4m_is_a_switch_cell_on_five_gate_pins(library):
+    cell = cell_of(library, "mmhead_4m")
+    rail = libread.find_pin(cell, "VPWR", "pg_pin")
+    print(f"mmhead_4m: {cell.attribute('switch_cell_type')}, VPWR {rail.attribute('pg_type')} "
+          f"switched by {rail.attribute('switch_function')} from {rail.attribute('pg_function')}")
+    assert cell.attribute("switch_cell_type") == "coarse_grain"
+    assert (rail.attribute("pg_type"), rail.attribute("direction")) == ("internal_power", "output")
+    assert (rail.attribute("switch_function"), rail.attribute("pg_function")) == ("SLEEP", "KAPWR")
+    assert [pin.args[0] for pin in cell.groups("pin")] == PINS_4M
+    assert float(cell.attribute("area")) == pytest.approx(liberty.area("ogee__mmhead_4m", LEF))
+
+
+@pytest.mark.parametrize("k, pin", list(enumerate(PINS_4M)))
+def test_mmhead_4m_pins_keep_their_own_capacitance_and_energy(library, k, pin):
+    # every pin's figures carry its own tens digit, so a pin written with another's figures shows
+    found = libread.find_pin(cell_of(library, "mmhead_4m"), pin)
+    rise, fall = pin_capacitance_4m(k)
+    power, = found.groups("internal_power")
+    energies = pin_energy_4m(k)
+    print(f"{pin}: capacitance {found.attribute('rise_capacitance')}, {found.attribute('fall_capacitance')}; "
+          f"rise energy {libread.read_table(power, 'rise_power').values[0][:2]}")
+    assert found.attribute("switch_pin") == "true"
+    assert (found.attribute("related_power_pin"), found.attribute("related_ground_pin")) == ("KAPWR", "VGND")
+    assert (float(found.attribute("rise_capacitance")), float(found.attribute("fall_capacitance"))) == pytest.approx(
+        (rise, fall), rel=1e-6)
+    assert libread.read_table(power, "rise_power").values[0] == pytest.approx([rise for rise, _ in energies], rel=1e-6)
+    assert libread.read_table(power, "fall_power").values[0] == pytest.approx([fall for _, fall in energies], rel=1e-6)
+
+
+def test_mmhead_4m_gives_all_32_leakage_states(library):
+    cell = cell_of(library, "mmhead_4m")
+    read = {group.require("when"): float(group.require("value")) for group in cell.groups("leakage_power")}
+    expected = {decks.when(values): 0.001 * (k + 1) for k, values in enumerate(decks.input_states(PINS_4M))}
+    print(f"mmhead_4m: {len(read)} states, cell_leakage_power {cell.attribute('cell_leakage_power')}")
+    assert read == pytest.approx(expected, rel=1e-6) and len(read) == 32
+    assert read["MODE0B&MODE1B&MODE2B&MODE3B&SLEEP"] == pytest.approx(0.032)
+    assert float(cell.attribute("cell_leakage_power")) == pytest.approx(0.032)
+
+
+def test_mmhead_4m_without_a_pin_figure_writes_nothing():
+    figures = mmhead_4m_figures()
+    del figures.gate_energy["MODE2B"]
+    with pytest.raises(KeyError, match="MODE2B"):
+        liberty.library_text(["mmhead_4m"], TT, {("mmhead_4m", "tt"): figures}, LEF)
 
 
 def always_on_faults(library):

@@ -38,7 +38,7 @@ def test_library_header():
     assert libread.cell_names(library) == [f"ogee__{name}" for name in
                                            ("inv_1", "tap", "buf_2", "tiehi", "tielo", "fill_1", "fill_2",
                                             "fill_4", "header_x1", "header_x4", "header_x16", "mmhead_2m",
-                                            "aobuf_4", "fillkapwr_1", "fillkapwr_2", "fillkapwr_4")]
+                                            "mmhead_4m", "aobuf_4", "fillkapwr_1", "fillkapwr_2", "fillkapwr_4")]
 
 
 def test_logic_cell():
@@ -59,7 +59,8 @@ def test_logic_cell():
         "cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
 
-@pytest.mark.parametrize("name, modes", [("header_x4", []), ("mmhead_2m", ["MODE0B", "MODE1B"])])
+@pytest.mark.parametrize("name, modes", [("header_x4", []), ("mmhead_2m", ["MODE0B", "MODE1B"]),
+                                         ("mmhead_4m", ["MODE0B", "MODE1B", "MODE2B", "MODE3B"])])
 def test_switch_cell(name, modes):
     cell = libread.find_cell(libread.read_liberty(GOOD), f"ogee__{name}")
     print(f"{cell.label}: switch_cell_type {cell.attribute('switch_cell_type')}")

@@ -1,9 +1,12 @@
 """Tests of the fits, the size command and the check of equations (5) and (7)."""
 
 import math
+import os
 import re
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -11,7 +14,7 @@ import pytest
 
 from ogee import circuits
 from ogee.char import corners as grid
-from ogee.study import check, equations, fit, size, sweep, wake
+from ogee.study import bench, check, equations, fit, size, sweep, wake
 
 CASES = Path("tests/cases/study")
 FLAT = CASES / "fit_flat.toml"
@@ -230,7 +233,7 @@ def test_check_flags_a_start_near_the_pole(tmp_path, drop, near):
     path = tmp_path / "wake_snore.txt"
     path.write_text(f"time rail supply\n0 {1.8 - drop} 1e-6\n1e-9 1.0 5e-3\n2e-9 1.79 1e-6\n")
     figures = {"snore_frac": 1 - drop / 1.8, "wake_snore_t63_ns": 1.0, "wake_snore_t95_ns": 2.0}
-    row = check.wake_row(corner, figures, tmp_path, "bench", "snore")
+    row = check.wake_row("mmhead_2m", corner, figures, tmp_path, "bench", "snore")
     print(drop, row.predicted_ns, row.flags())
     assert row.near_pole == near and row.saturated
 
@@ -428,11 +431,236 @@ def test_library_mode_devices_are_near_those_of_the_size_command():
     fits = fit.load()
     domain = size.Domain.rated(fits, 10e-6)
     drawn = size.drawn_modes(circuits.mmhead_2m())
-    for mode, pin in check.MODE_PINS.items():
+    for mode, pin in check.mode_pins(bench.SWITCHES["mmhead_2m"]).items():
         _, device = size.size(fits["tt"], domain, tt_band_centres()[mode])
         print(mode, tt_band_centres()[mode], device, drawn[pin])
         assert drawn[pin].series == device.series and drawn[pin].w == device.w
         assert drawn[pin].ratio == pytest.approx(device.ratio, rel=0.02)
+
+
+# mmhead_4m's stacks are folded into three strips (ogee/circuits.py), and its bench runs in make study
+STRIPS_4M = 3
+CHECK_RUNS = Path("build/study/check")
+
+
+def band(name):
+    limits = tomllib.loads(Path("signoff/ogee.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == name)
+    return row["min"], row["max"]
+
+
+def sized_by_the_command(capsys, tmp_path, rails, strips):
+    """Run the size command with the committed fits and return its written devices as ModeDevice."""
+    out = tmp_path / "sizes.toml"
+    words = ["--domain-ua", "10", "--strips", str(strips)]
+    words += [f"--rail={mode}={rail:.6g}" for mode, rail in rails.items()]
+    code = size.main(words + ["--out", str(out)])
+    printed = capsys.readouterr()
+    print(" ".join(words))
+    print(printed.out, printed.err)
+    assert code == 0, printed.err
+    written = tomllib.loads(out.read_text())
+    return {mode: size.ModeDevice(entry["w"], entry["l"], entry["series"]) for mode, entry in written.items()}
+
+
+def settled_run(cell, corner):
+    """Return the figures of the check's bench run of a cell, no older than the cell's extracted netlist."""
+    return check.read_run(CHECK_RUNS / cell / corner, Path(f"build/extracted/ogee__{cell}.spice"))
+
+
+@pytest.mark.parametrize("mode", ["dream", "sleep", "slumber", "nap"])
+def test_size_command_gives_each_mmhead_4m_device_whose_tt_rail_lies_in_its_band(capsys, tmp_path, mode):
+    # the size command at the tt band's centre must give the drawn device or stack (within 2 % of W/L, as
+    # for mmhead_2m), and the mode bench on the extracted cell must park the tt rail inside the band
+    low, high = band(f"mmhead_4m_{mode}_tt")
+    centre = (low + high) / 2
+    devices = sized_by_the_command(capsys, tmp_path, {mode: centre}, STRIPS_4M)
+    pin = check.mode_pins(bench.SWITCHES["mmhead_4m"])[mode]
+    drawn = size.drawn_modes(circuits.mmhead_4m())[pin]
+    print(f"{mode}: size command {devices[mode].describe()}, drawn on {pin} {drawn.describe()}")
+    assert devices[mode].series == drawn.series and devices[mode].w == drawn.w
+    assert devices[mode].ratio == pytest.approx(drawn.ratio, rel=0.02)
+
+    rail = check.need(settled_run("mmhead_4m", "tt"), f"{mode}_frac", "mode bench of mmhead_4m at tt")
+    print(f"{mode}: the bench parks the tt rail at {rail:.4f} of VDD, band {low} to {high}")
+    assert low <= rail <= high
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_mmhead_4m_bench_prints_every_figure_of_its_rows_with_the_rails_in_order(corner):
+    figures = settled_run("mmhead_4m", corner)
+    limits = tomllib.loads(Path("signoff/ogee.limits.toml").read_text())
+    names = {row["figure"].split(".", 1)[1] for row in limits["spec"] if row["figure"].startswith("mmhead_4m.")}
+    missing = sorted(name for name in names if name not in figures)
+    rails = [figures[f"{mode}_frac"] for mode in bench.SWITCHES["mmhead_4m"].names]
+    print(f"{corner}: rails {[round(rail, 4) for rail in rails]}, domain {figures['domain_leak_ua']:.4f} uA")
+    assert missing == []
+    assert rails == sorted(rails) and len(set(rails)) == len(rails)
+
+
+def test_size_command_gives_the_mmhead_4m_devices_together():
+    # the four targets sized in one command, as the comment on MODES_4M gives it
+    fits = fit.load()
+    domain = size.Domain.rated(fits, 10e-6)
+    rails = {mode: sum(band(f"mmhead_4m_{mode}_tt")) / 2 for mode in ("dream", "sleep", "slumber", "nap")}
+    _, sizes = size.table(fits, domain, rails, STRIPS_4M)
+    drawn = size.drawn_modes(circuits.mmhead_4m())
+    for mode, pin in check.mode_pins(bench.SWITCHES["mmhead_4m"]).items():
+        print(mode, rails[mode], sizes[mode], drawn[pin])
+        assert sizes[mode] == drawn[pin]
+
+
+def test_bench_run_that_is_missing_fails(tmp_path):
+    with pytest.raises(check.CheckError, match="no figures of a mode bench run"):
+        check.read_run(tmp_path / "mmhead_4m" / "tt")
+
+
+@pytest.mark.parametrize("text, words", [("", "printed no figures"), ("dream_frac = 0.3\nsleep_frac", "cannot read"),
+                                         ("dream_frac = 0,3\n", "no number")])
+def test_bench_run_that_is_empty_or_garbled_fails(tmp_path, text, words):
+    (tmp_path / check.BENCH_FIGURES).write_text(text)
+    with pytest.raises(check.CheckError, match=words):
+        check.read_run(tmp_path)
+
+
+def aged(path, seconds):
+    os.utime(path, (seconds, seconds))
+    return path
+
+
+def test_bench_run_reads_back(tmp_path):
+    (tmp_path / "cell.spice").write_text("* cell\n")
+    (tmp_path / check.BENCH_FIGURES).write_text("dream_frac = 0.275\nnap_frac = 0.86\n")
+    assert check.read_run(tmp_path) == {"dream_frac": 0.275, "nap_frac": 0.86}
+    assert check.read_run(tmp_path, tmp_path / "cell.spice") == {"dream_frac": 0.275, "nap_frac": 0.86}
+
+
+@pytest.mark.parametrize("run_at, netlist_at, fails", [(1000.0, 1000.5, True), (1000.5, 1000.0, False),
+                                                       (1000.0, 1000.0, False)])
+def test_bench_run_older_than_its_netlist_fails(tmp_path, run_at, netlist_at, fails):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n")
+    (tmp_path / check.BENCH_FIGURES).write_text("dream_frac = 0.275\n")
+    aged(tmp_path / check.BENCH_FIGURES, run_at)
+    aged(netlist, netlist_at)
+    if fails:
+        with pytest.raises(check.CheckError, match="the run is older than"):
+            check.read_run(tmp_path, netlist)
+    else:
+        assert check.read_run(tmp_path, netlist) == {"dream_frac": 0.275}
+
+
+def test_bench_run_without_its_netlist_fails(tmp_path):
+    (tmp_path / check.BENCH_FIGURES).write_text("dream_frac = 0.275\n")
+    with pytest.raises(check.CheckError, match="no extracted netlist"):
+        check.read_run(tmp_path, tmp_path / "none.spice")
+
+
+# the modes of each cell's bench
+
+def test_check_takes_each_parked_mode_and_its_pin_from_the_bench():
+    found = {cell: check.mode_pins(bench.SWITCHES[cell]) for cell in check.CELLS}
+    print(found)
+    assert found == {"mmhead_2m": {"dream": "MODE0B", "sleep": "MODE1B"},
+                     "mmhead_4m": {"dream": "MODE0B", "sleep": "MODE1B", "slumber": "MODE2B", "nap": "MODE3B"}}
+    assert check.starts(bench.SWITCHES["mmhead_4m"]) == ("snore", "dream", "sleep", "slumber", "nap")
+    for cell in check.CELLS:
+        drawn = size.drawn_modes(circuits.circuit(cell))
+        assert sorted(drawn) == sorted(found[cell].values())
+
+
+LEVELS = {"SLEEP": 1, "MODE0B": 1, "MODE1B": 1}
+
+
+@pytest.mark.parametrize("levels, words", [
+    ({"SLEEP": 1, "MODE0B": 0, "MODE1B": 0}, "dream asserts MODE0B, MODE1B"),
+    ({"SLEEP": 0, "MODE0B": 1, "MODE1B": 1}, "dream asserts SLEEP"),
+    (LEVELS, "dream asserts no pin"),
+])
+def test_check_refuses_a_mode_that_asserts_other_than_one_mode_pin(levels, words):
+    switch = bench.Switch("case", (("snore", LEVELS), ("dream", levels), ("active", dict(LEVELS, SLEEP=0))))
+    with pytest.raises(check.CheckError, match=words):
+        check.mode_pins(switch)
+
+
+@pytest.mark.parametrize("modes, words", [
+    ((("snore", LEVELS), ("active", LEVELS)), "at least three"),
+    ((("snore", LEVELS), ("dream", LEVELS), ("nap", LEVELS)), "end in 'active'"),
+    ((("snore", LEVELS), ("snore", LEVELS), ("active", LEVELS)), "distinct"),
+    ((("snore", LEVELS), ("dream", {"SLEEP": 1, "MODE0B": 0}), ("active", LEVELS)), "dream sets the pins"),
+    ((("snore", LEVELS), ("dream", dict(LEVELS, MODE0B=0.5)), ("active", LEVELS)), "other than 0 or 1"),
+    ((("snore", LEVELS), ("dream", dict(LEVELS, MODE0B=False)), ("active", LEVELS)), "other than 0 or 1"),
+])
+def test_bench_refuses_garbled_mode_levels(modes, words):
+    with pytest.raises(bench.BenchError, match=words):
+        bench.Switch("case", modes)
+
+
+def test_check_report_keeps_mmhead_2m_as_before_and_widens_for_slumber():
+    rails = [check.RailRow("mmhead_2m", "tt", "dream", size.ModeDevice(0.42, 11.43, 2), 0.5, 0.494, ()),
+             check.RailRow("mmhead_4m", "tt", "slumber", size.ModeDevice(0.42, 6.2), 0.71, 0.702, ())]
+    wakes = [check.WakeRow("mmhead_2m", "tt", "sleep", 0.383, 150e-12, 1.72, 1.76, 2.49, False),
+             check.WakeRow("mmhead_4m", "tt", "slumber", 0.522, 151e-12, 1.9, 2.0, 3.1, False)]
+    lines = check.report(rails, wakes).splitlines()
+    print("\n".join(lines))
+    assert lines[:10] == [
+        "ogee__mmhead_2m", "===============", "",
+        "Equation (5) against the mode bench: rail as a share of VDD",
+        "corner mode   device                                    eq. (5)    bench    error  flags",
+        "tt     dream  2 x pfet_01v8_lvt 0.42/11.43 in series      0.500    0.494   +0.006  -",
+        "",
+        "Equation (7) against the wake-up transient of the mode bench",
+        "corner start    drop V    C pF  eq. (7) ns   t63 ns   ratio   t95 ns  flags",
+        "tt     sleep     0.383   150.0       1.720    1.760   0.977    2.490  -",
+    ]
+    assert "tt     slumber pfet_01v8_lvt 0.42/6.2                      0.710    0.702   +0.008  -" in lines
+    assert lines.index("ogee__mmhead_4m") > lines.index("ogee__mmhead_2m")
+
+
+class Recorder:
+    """Stand in for run_bench: record each bench's share of ngspice runs and the most benches at once."""
+
+    def __init__(self):
+        self.shares, self.running, self.most = [], 0, 0
+        self.lock = threading.Lock()
+
+    def __call__(self, cell, corner, folder, extracted, workers):
+        with self.lock:
+            self.shares.append(workers)
+            self.running += 1
+            self.most = max(self.most, self.running)
+        time.sleep(0.05)
+        with self.lock:
+            self.running -= 1
+        return {"cell": cell, "corner": corner}
+
+
+@pytest.mark.parametrize("workers, share", [(8, 4), (4, 2), (3, 1), (1, 1)])
+def test_check_shares_its_ngspice_runs_between_two_benches(monkeypatch, tmp_path, workers, share):
+    recorder = Recorder()
+    monkeypatch.setattr(check, "run_bench", recorder)
+    jobs = [(cell, corner, tmp_path / cell / corner) for cell in check.CELLS for corner in check.CORNERS]
+    figures = check.run_benches(jobs, "build/extracted", workers)
+    print(f"{workers} workers: shares {recorder.shares}, at most {recorder.most} benches at once")
+    assert recorder.shares == [share] * 4 and recorder.most == 2
+    assert figures[("mmhead_4m", "ss")] == {"cell": "mmhead_4m", "corner": "ss"}
+
+
+@pytest.mark.parametrize("words, message", [(["mmhead_9m"], "no mode bench for mmhead_9m"),
+                                            (["--workers", "0"], "at least one ngspice run")])
+def test_check_refuses_an_unknown_cell_or_no_workers(capsys, tmp_path, words, message):
+    code = check.main(words + ["--out", str(tmp_path)])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert code == 1 and message in printed.err
+    assert not (tmp_path / "study" / "check" / "check.txt").exists()
+
+
+def test_bench_refuses_no_workers(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "ogee.study", "bench", "mmhead_4m", "--corner", "tt", "--workers",
+                             "0", "--out", str(tmp_path)], capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1 and "--workers 0" in result.stderr
 
 
 # the check's parts
@@ -451,7 +679,7 @@ def test_check_fails_without_a_wake_up_waveform(tmp_path):
     fits = fit.load(FLAT)
     figures = {"snore_frac": 0.01, "wake_snore_t63_ns": 3.0, "wake_snore_t95_ns": 7.0}
     with pytest.raises(wake.WakeError, match="no such waveform"):
-        check.wake_rows(fits["tt"], figures, tmp_path, "bench")
+        check.wake_rows("mmhead_2m", fits["tt"], figures, tmp_path, "bench")
 
 
 def test_rail_capacitance_of_an_rc_rise_is_its_capacitor():
@@ -476,12 +704,24 @@ def test_rail_capacitance_refuses_a_falling_rail():
 def test_check_fails_on_a_bench_that_runs_too_long(tmp_path, monkeypatch):
     monkeypatch.setattr(check, "BENCH_TIMEOUT_S", 0.01)
     with pytest.raises(check.CheckError, match="ran past 0.01 s"):
-        check.run_bench("tt", tmp_path / "tt", "build/extracted")
+        check.run_bench("mmhead_2m", "tt", tmp_path / "tt", "build/extracted")
 
 
 def test_check_fails_on_a_bench_that_exits_non_zero(tmp_path):
-    with pytest.raises(check.CheckError, match="the mode bench at nokit exited"):
-        check.run_bench("nokit", tmp_path / "nokit", "build/extracted")
+    with pytest.raises(check.CheckError, match="the mode bench of mmhead_2m at nokit exited"):
+        check.run_bench("mmhead_2m", "nokit", tmp_path / "nokit", "build/extracted")
+
+
+def test_failed_bench_leaves_no_figures_of_an_earlier_run(tmp_path):
+    # a stale bench.out would pass as this run's figures to the tests that read the check's runs
+    folder = tmp_path / "mmhead_4m" / "nokit"
+    folder.mkdir(parents=True)
+    (folder / check.BENCH_FIGURES).write_text("dream_frac = 0.275\n")
+    with pytest.raises(check.CheckError, match="the mode bench of mmhead_4m at nokit exited"):
+        check.run_bench("mmhead_4m", "nokit", folder, "build/extracted")
+    print((folder / check.BENCH_PROGRESS).read_text())
+    assert not (folder / check.BENCH_FIGURES).exists()
+    assert "no corner named 'nokit'" in (folder / check.BENCH_PROGRESS).read_text()
 
 
 def test_prediction_without_a_balance_fails_as_a_size_error():

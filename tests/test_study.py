@@ -448,13 +448,25 @@ GATE_A = 0.2
 WAVE_STEP = 4e-12
 TAUS = {"snore": 4e-9, "dream": 2e-9, "sleep": 1e-9}
 
+# The same for mmhead_4m, every ratio of neighbours unequal
+FRACS_4M = {"snore": 0.01, "dream": 0.27, "sleep": 0.5, "slumber": 0.7, "nap": 0.86, "active": 0.99, "ref": 0.008}
+KAPWR_4M = {"snore": 2e-9, "dream": 4e-9, "sleep": 1.1e-8, "slumber": 3.5e-8, "nap": 1.2e-7, "active": 1e-5,
+            "ref": 1.9e-9}
+RECEIVERS_4M = {"snore": 1e-11, "dream": 1e-9, "sleep": 4e-7, "slumber": 6e-6, "nap": 1.2e-5, "active": 3e-11}
+PEAKS_4M = {"snore": 60e-3, "dream": 45e-3, "sleep": 35e-3, "slumber": 25e-3, "nap": 15e-3}
+TAUS_4M = {"snore": 4e-9, "dream": 3e-9, "sleep": 2e-9, "slumber": 1.5e-9, "nap": 1e-9}
 
-def synthetic_runs(vdd):
+# Settled rails, KAPWR currents, receiver currents and peaks of each cell's synthetic bench
+SYNTHETIC = {"mmhead_2m": (FRACS, KAPWR, RECEIVERS, PEAKS), "mmhead_4m": (FRACS_4M, KAPWR_4M, RECEIVERS_4M, PEAKS_4M)}
+
+
+def synthetic_runs(vdd, cell="mmhead_2m"):
+    fracs, kapwr, receivers, _ = SYNTHETIC[cell]
     runs = {}
-    for label, frac in FRACS.items():
-        values = {"rail": frac * vdd, "kapwr": KAPWR[label], "guard.kapwr": 1.005 * KAPWR[label]}
+    for label, frac in fracs.items():
+        values = {"rail": frac * vdd, "kapwr": kapwr[label], "guard.kapwr": 1.005 * kapwr[label]}
         if label != bench.REFERENCE:
-            values["receiver"] = RECEIVERS[label]
+            values["receiver"] = receivers[label]
         runs[label] = (values, f"{label}.log")
     runs[bench.ACTIVE][0].update({"drop.rail": (1 - DROP_FRAC) * vdd, "hold": HOLD_A})
     return runs
@@ -480,14 +492,15 @@ def write_wave(path, mode, times, volts, currents):
     path.write_text("\n".join(lines) + "\n")
 
 
-def synthetic_bench(folder, vdd, taus=TAUS, offsets=None):
+def synthetic_bench(folder, vdd, taus=TAUS, offsets=None, cell="mmhead_2m"):
     """Return runs that pass every guard and wake-up files that rise as RCs from each settled rail."""
-    runs = synthetic_runs(vdd)
+    runs = synthetic_runs(vdd, cell)
+    peaks = SYNTHETIC[cell][3]
     times = [index * WAVE_STEP for index in range(round(bench.STOP_S / WAVE_STEP) + 1)]
     waves = {}
-    for mode in WAKING:
+    for mode in peaks:
         start = runs[mode][0]["rail"] + (offsets or {}).get(mode, 0.0)
-        volts, currents = rc_rise(times, start, runs[bench.ACTIVE][0]["rail"], taus[mode], PEAKS[mode])
+        volts, currents = rc_rise(times, start, runs[bench.ACTIVE][0]["rail"], taus[mode], peaks[mode])
         waves[mode] = Path(folder) / bench.wake_file(mode)
         write_wave(waves[mode], mode, times, volts, currents)
     return runs, waves
@@ -542,6 +555,94 @@ def test_bench_wake_figures_match_rc_rises(tmp_path, order):
         print(f"wake_{mode}_ratio {got[f'wake_{mode}_ratio']:.5f} against {ratio:.5f}")
         assert abs(math.log(ratio)) > math.log(1.5)
         assert got[f"wake_{mode}_ratio"] == pytest.approx(ratio, rel=1e-4)
+
+
+def limit_figures(cell):
+    """Return the names of the figures that the locked limits read from a cell's bench."""
+    limits = tomllib.loads(Path("signoff/ogee.limits.toml").read_text())
+    return sorted({row["figure"].split(".", 1)[1] for row in limits["spec"] if row["figure"].startswith(f"{cell}.")})
+
+
+def test_mmhead_4m_limits_name_the_figures_of_its_modes():
+    names = limit_figures("mmhead_4m")
+    print(names)
+    modes = ("dream", "sleep", "slumber", "nap")
+    expected = {"snore_frac", "drop_frac", "snore_overhead", "wake_dream_ratio", "wake_nap_ratio"}
+    expected |= {f"{mode}_frac" for mode in modes} | {f"{mode}_gap" for mode in modes + ("active",)}
+    expected |= {f"{mode}_leak_ratio" for mode in modes + ("active",)}
+    assert set(names) == expected
+
+
+def test_mmhead_4m_bench_figures_match_hand_calculation(tmp_path):
+    vdd = TT.vdd
+    switch = bench.SWITCHES["mmhead_4m"]
+    runs, waves = synthetic_bench(tmp_path, vdd, TAUS_4M, cell="mmhead_4m")
+    got = bench.results(switch, vdd, runs, waves)
+    missing = [name for name in limit_figures("mmhead_4m") if name not in got]
+    assert missing == [], f"the bench prints no {', '.join(missing)}"
+
+    # Derive every settled figure by hand, neighbour by neighbour up the rails
+    order = ["snore", "dream", "sleep", "slumber", "nap", "active"]
+    assert switch.names == order
+    expected = {f"{mode}_frac": FRACS_4M[mode] for mode in order}
+    for below, mode in zip(order, order[1:]):
+        expected[f"{mode}_gap"] = FRACS_4M[mode] - FRACS_4M[below]
+        expected[f"{mode}_leak_ratio"] = KAPWR_4M[mode] / KAPWR_4M[below]
+    expected["snore_overhead"] = KAPWR_4M["snore"] / KAPWR_4M["ref"]
+    expected["drop_frac"] = DROP_FRAC
+    expected.update({f"receiver_{mode}_ua": RECEIVERS_4M[mode] * 1e6 for mode in order})
+    for name, value in expected.items():
+        print(f"{name}: {got[name]:.6g} against {value:.6g}")
+        assert got[name] == pytest.approx(value, rel=1e-9), name
+
+
+@pytest.mark.parametrize("order", ["snore slowest", "snore fastest"])
+def test_mmhead_4m_wake_ratios_match_rc_rises(tmp_path, order):
+    vdd = TT.vdd
+    waking = ["snore", "dream", "sleep", "slumber", "nap"]
+    values = [4e-9, 3e-9, 2e-9, 1.5e-9, 1e-9]
+    taus = dict(zip(waking, values if order == "snore slowest" else values[::-1]))
+    runs, waves = synthetic_bench(tmp_path, vdd, taus, cell="mmhead_4m")
+    got = bench.results(bench.SWITCHES["mmhead_4m"], vdd, runs, waves)
+    final = runs[bench.ACTIVE][0]["rail"]
+    t95 = {mode: rc_times(vdd, runs[mode][0]["rail"], final, tau)[1] for mode, tau in taus.items()}
+    for mode in waking[1:]:
+        ratio = t95[mode] / t95["snore"]
+        print(f"wake_{mode}_ratio {got[f'wake_{mode}_ratio']:.5f} against {ratio:.5f}")
+        assert got[f"wake_{mode}_ratio"] == pytest.approx(ratio, rel=1e-4)
+    assert "wake_snore_ratio" not in got and "wake_active_ratio" not in got
+
+
+@pytest.mark.parametrize("mode", ["slumber", "nap"])
+def test_mmhead_4m_bench_fails_without_a_wake_up_waveform(tmp_path, mode):
+    runs, waves = synthetic_bench(tmp_path, TT.vdd, TAUS_4M, cell="mmhead_4m")
+    waves[mode].unlink()
+    with pytest.raises(wake.WakeError, match="no such waveform"):
+        bench.results(bench.SWITCHES["mmhead_4m"], TT.vdd, runs, waves)
+
+
+def test_mmhead_4m_bench_fails_without_a_settled_run(tmp_path):
+    runs, waves = synthetic_bench(tmp_path, TT.vdd, TAUS_4M, cell="mmhead_4m")
+    del runs["slumber"]
+    with pytest.raises(KeyError, match="slumber"):
+        bench.results(bench.SWITCHES["mmhead_4m"], TT.vdd, runs, waves)
+
+
+def test_mmhead_4m_decks_set_one_mode_pin_low_each(monkeypatch):
+    switch = bench.SWITCHES["mmhead_4m"]
+    monkeypatch.setattr(bench, "PORTS", {
+        switch.full_name: ["KAPWR", "MODE0B", "MODE1B", "MODE2B", "MODE3B", "SLEEP", "VGND", "VPWR"],
+        bench.HEADER_CELL: ["KAPWR", "SLEEP", "VGND", "VPWR"],
+        bench.RECEIVER_CELL: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]})
+    low = {}
+    for mode in switch.names:
+        text = bench.mode_deck(switch, mode, 1.8, "* models", 10, (1, 1, 1))
+        sources = re.findall(rf"^V(\w+)_{mode} \w+ 0 PWL\(0 ([\d.]+) ", text, re.MULTILINE)
+        low[mode] = sorted(pin for pin, volts in sources if float(volts) == 0)
+        assert len(sources) == 5, text
+    print(low)
+    assert low == {"snore": [], "dream": ["MODE0B"], "sleep": ["MODE1B"], "slumber": ["MODE2B"], "nap": ["MODE3B"],
+                   "active": ["SLEEP"]}
 
 
 @pytest.mark.parametrize("label", ["snore", "dream", "sleep", "active", "ref"])
@@ -631,7 +732,7 @@ def test_drawn_mode_devices_land_near_the_tt_band_centres(tt_run):
 
 def test_equation_7_matches_the_wake_up_from_sleep(tt_run):
     folder, printed = tt_run
-    row = next(row for row in check.wake_rows(fit.load()["tt"], printed, folder, "bench at tt") if row.start == "sleep")
+    row = next(row for row in check.wake_rows("mmhead_2m", fit.load()["tt"], printed, folder, "bench at tt") if row.start == "sleep")
     print(f"drop {row.drop:.3f} V, C {row.capacitance * 1e12:.1f} pF, equation (7) {row.predicted_ns:.3f} ns, "
           f"t63 {row.t63_ns:.3f} ns")
     assert not row.saturated

@@ -19,6 +19,8 @@ PORTS = {
     "tap": (["VGND", "VPWR"], []),
     **{f"header_x{drive}": (["KAPWR", "SLEEP", "VGND", "VPWR"], ["SLEEP"]) for drive in (1, 4, 16)},
     "mmhead_2m": (["KAPWR", "MODE0B", "MODE1B", "SLEEP", "VGND", "VPWR"], ["MODE0B", "MODE1B", "SLEEP"]),
+    "mmhead_4m": (["KAPWR", "MODE0B", "MODE1B", "MODE2B", "MODE3B", "SLEEP", "VGND", "VPWR"],
+                  ["MODE0B", "MODE1B", "MODE2B", "MODE3B", "SLEEP"]),
     "aobuf_4": (["A", "KAPWR", "VGND", "VPWR", "X"], ["A", "X"]),
     "buf_2": (["A", "VGND", "VNB", "VPB", "VPWR", "X"], ["A", "X"]),
     "tiehi": (["HI", "VGND", "VNB", "VPB", "VPWR"], ["HI"]),
@@ -32,6 +34,7 @@ GATES = {"inv_1": "not (Y, A);", "aobuf_4": "buf (X, A);", "buf_2": "buf (X, A);
 SUPPLIES = {
     **{f"header_x{drive}": "assign VPWR = SLEEP ? 1'bz : KAPWR;" for drive in (1, 4, 16)},
     "mmhead_2m": "assign VPWR = SLEEP ? ((MODE0B & MODE1B) ? 1'bz : 1'bx) : KAPWR;",
+    "mmhead_4m": "assign VPWR = SLEEP ? ((MODE0B & MODE1B & MODE2B & MODE3B) ? 1'bz : 1'bx) : KAPWR;",
 }
 
 
@@ -218,15 +221,18 @@ def test_header_x4_simulation(models, tmp_path):
         assert state["VPWR"] == expected, state
 
 
-def test_mmhead_2m_simulation(models, tmp_path):
-    output = simulate(models / "ogee__mmhead_2m.v", CASES / "tb_mmhead_2m.v", ["-DUSE_POWER_PINS"], tmp_path)
+@pytest.mark.parametrize("name, modes", [("mmhead_2m", ["MODE0B", "MODE1B"]),
+                                         ("mmhead_4m", ["MODE0B", "MODE1B", "MODE2B", "MODE3B"])])
+def test_mmhead_simulation(models, tmp_path, name, modes):
+    output = simulate(models / f"ogee__{name}.v", CASES / f"tb_{name}.v", ["-DUSE_POWER_PINS"], tmp_path)
     print(output)
     seen = states(output)
-    assert len(seen) == 16
+    assert len(seen) == 2 ** (len(modes) + 2)
+    assert len({tuple(sorted(state.items())) for state in seen}) == len(seen)
     for state in seen:
         if state["SLEEP"] == "0":
             expected = state["KAPWR"]
-        elif state["MODE0B"] == "1" and state["MODE1B"] == "1":
+        elif all(state[pin] == "1" for pin in modes):
             expected = "z"
         else:
             expected = "x"

@@ -28,11 +28,34 @@ STOP_S = 60e-9
 # The transient's first point must sit on the settled rail, within this share of VDD
 START_MATCH = 1e-3
 
+# ngspice runs of one bench at once. signoff runs the tt and ss benches side by side, so two
+# benches fill 8 cores; mmhead_4m's 7 decks take two rounds.
+WORKERS = 4
+
+ACTIVE = "active"
+REFERENCE = "ref"
+
+
+class BenchError(RuntimeError):
+    """The mode bench cannot give its figures."""
+
 
 @dataclass(frozen=True)
 class Switch:
     cell: str
     modes: tuple
+
+    def __post_init__(self):
+        names = [mode for mode, _ in self.modes]
+        if len(names) < 3 or len(set(names)) != len(names) or names[-1] != ACTIVE or REFERENCE in names:
+            raise BenchError(f"{self.cell}: the modes {names} must be distinct, at least three, without "
+                             f"{REFERENCE!r}, and end in {ACTIVE!r}")
+        pins = set(self.modes[0][1])
+        for mode, levels in self.modes:
+            if set(levels) != pins:
+                raise BenchError(f"{self.cell}: {mode} sets the pins {sorted(levels)}, not {sorted(pins)}")
+            if any(level not in (0, 1) or isinstance(level, bool) for level in levels.values()):
+                raise BenchError(f"{self.cell}: {mode} gives a pin a level other than 0 or 1")
 
     @property
     def full_name(self):
@@ -58,14 +81,15 @@ SWITCHES = {
         ("sleep", {"SLEEP": 1, "MODE0B": 1, "MODE1B": 0}),
         ("active", {"SLEEP": 0, "MODE0B": 1, "MODE1B": 1}),
     )),
+    "mmhead_4m": Switch("mmhead_4m", (
+        ("snore", {"SLEEP": 1, "MODE0B": 1, "MODE1B": 1, "MODE2B": 1, "MODE3B": 1}),
+        ("dream", {"SLEEP": 1, "MODE0B": 0, "MODE1B": 1, "MODE2B": 1, "MODE3B": 1}),
+        ("sleep", {"SLEEP": 1, "MODE0B": 1, "MODE1B": 0, "MODE2B": 1, "MODE3B": 1}),
+        ("slumber", {"SLEEP": 1, "MODE0B": 1, "MODE1B": 1, "MODE2B": 0, "MODE3B": 1}),
+        ("nap", {"SLEEP": 1, "MODE0B": 1, "MODE1B": 1, "MODE2B": 1, "MODE3B": 0}),
+        ("active", {"SLEEP": 0, "MODE0B": 1, "MODE1B": 1, "MODE2B": 1, "MODE3B": 1}),
+    )),
 }
-
-ACTIVE = "active"
-REFERENCE = "ref"
-
-
-class BenchError(RuntimeError):
-    """The mode bench cannot give its figures."""
 
 
 def subckt_ports(text, cell, source="netlist"):
@@ -164,8 +188,10 @@ def mode_deck(switch, mode, vdd, includes, units, vector):
     lines += ["", ".control", "set num_threads=1"] + settle_lines(mode)
     if mode != ACTIVE:
         # Gear, because under trapezoidal integration the mirrored charging current rang and the
-        # ss dream run stopped at its first steps with 'timestep too small'
-        lines += [f"option gmin={grid.GMIN} method=gear", f"tran {STEP_S} {STOP_S}",
+        # ss dream run stopped at its first steps with 'timestep too small'. The leakage gmin, because
+        # at 1e-15 mmhead_4m's nap run at tt stopped at its first step on the mirror's sense source,
+        # while at 1e-17 three other wake-ups gave the same times and peak to five digits.
+        lines += [f"option gmin={grid.LEAK_GMIN} method=gear", f"tran {STEP_S} {STOP_S}",
                   f"let supply = -i(vk_{mode})",
                   "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {wake_file(mode)} v(p_{mode}) supply"]
@@ -264,7 +290,7 @@ def measure(switch, corner, includes, units, folder, worst, workers=None):
     decks = {mode: mode_deck(switch, mode, corner.vdd, includes, units, worst) for mode in switch.names}
     decks[REFERENCE] = reference_deck(corner.vdd, includes, units, worst)
     runs = {}
-    with ThreadPoolExecutor(max_workers=workers or len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(decks), workers or WORKERS)) as pool:
         futures = {label: pool.submit(spice.run, deck, folder, label) for label, deck in decks.items()}
         for label, future in futures.items():
             runs[label] = (future.result(), str(folder / f"{label}.log"))
@@ -302,6 +328,7 @@ def main(argv=None):
     parser.add_argument("--units-file", default=str(domain.UNITS_FILE))
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--domain-only", action="store_true", help="stop after the leak table and the domain check")
+    parser.add_argument("--workers", type=int, default=WORKERS, help=f"ngspice runs at once (default {WORKERS})")
     args = parser.parse_args(argv)
 
     switch = SWITCHES[args.cell]
@@ -310,6 +337,8 @@ def main(argv=None):
         folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or "")
         if not str(folder) or str(folder) == ".":
             raise BenchError("no run folder: give --out or run under signoff")
+        if args.workers < 1:
+            raise BenchError(f"--workers {args.workers}: at least one ngspice run must go at a time")
         includes = spice.signoff_header() or standalone_includes(corner, args.extracted, switch.full_name)
         units = domain.read_units(args.units_file)
 
@@ -324,7 +353,7 @@ def main(argv=None):
         got = {"unit_leak_worst_na": table[worst] * 1e9, "unit_leak_least_na": table[least] * 1e9,
                "units": units}
         if not args.domain_only:
-            got.update(measure(switch, corner, includes, units, folder, worst))
+            got.update(measure(switch, corner, includes, units, folder, worst, args.workers))
             if corner.name == domain.RATED_CORNER:
                 domain.check_rating(got["domain_leak_ua"] * 1e-6)
     except (BenchError, domain.DomainError, grid.CornerError, spice.SpiceError, vectors.LeakTableError,

@@ -166,7 +166,7 @@ def predict(corner, domain, device):
 
 
 def drawn_modes(circuit=None):
-    """Return each mode of the drawn mmhead_2m as a ModeDevice, keyed by its gate pin."""
+    """Return each mode of a drawn multi-mode header (mmhead_2m by default) as a ModeDevice, keyed by its gate pin."""
     circuit = circuit or circuits.mmhead_2m()
     modes = {}
     for device in circuit.devices:

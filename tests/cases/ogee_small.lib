@@ -511,6 +511,66 @@ library ("ogee_small") {
         }
     }
 
+    cell ("ogee__mmhead_4m") {
+        area : 212.0784000000;
+        switch_cell_type : coarse_grain;
+        cell_leakage_power : 0.0460000000;
+        leakage_power () {
+            value : 0.0380000000;
+            when : "SLEEP & MODE0B & MODE1B & MODE2B & MODE3B";
+        }
+        pg_pin ("KAPWR") {
+            pg_type : "primary_power";
+            voltage_name : "KAPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : internal_power;
+            direction : output;
+            switch_function : "SLEEP";
+            pg_function : "KAPWR";
+            voltage_name : "VPWR";
+        }
+        pin ("MODE0B") {
+            capacitance : 0.0180000000;
+            direction : "input";
+            switch_pin : true;
+            related_ground_pin : "VGND";
+            related_power_pin : "KAPWR";
+        }
+        pin ("MODE1B") {
+            capacitance : 0.0062000000;
+            direction : "input";
+            switch_pin : true;
+            related_ground_pin : "VGND";
+            related_power_pin : "KAPWR";
+        }
+        pin ("MODE2B") {
+            capacitance : 0.0017000000;
+            direction : "input";
+            switch_pin : true;
+            related_ground_pin : "VGND";
+            related_power_pin : "KAPWR";
+        }
+        pin ("MODE3B") {
+            capacitance : 0.0005000000;
+            direction : "input";
+            switch_pin : true;
+            related_ground_pin : "VGND";
+            related_power_pin : "KAPWR";
+        }
+        pin ("SLEEP") {
+            capacitance : 0.0241000000;
+            direction : "input";
+            switch_pin : true;
+            related_ground_pin : "VGND";
+            related_power_pin : "KAPWR";
+        }
+    }
+
     cell ("ogee__aobuf_4") {
         area : 7.5072000000;
         cell_leakage_power : 0.0064000000;

@@ -247,10 +247,14 @@ signoff replaces their logic and arcs checks with their benches (the decks `benc
 | `header_x1`, `header_x4`, `header_x16` rated over off current | 1.48e7 | 1.53e7 | ≥ 1e5 |
 | `mmhead_2m` main switch drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
 | `mmhead_2m` rail in snore, dream, sleep | 0.0072, 0.494, 0.787 of VDD | 0.00007, 0.085, 0.148 of VDD | ≤ 0.15, 0.35–0.65, 0.70–0.88 at tt; ≤ 0.10, 0.04–0.25, 0.12–0.55 at ss |
+| `mmhead_4m` main switch drop at 0.3 mA | 0.0224 of VDD | 0.0340 of VDD | ≤ 0.05 |
+| `mmhead_4m` rail in snore, dream, sleep, slumber, nap | 0.0072, 0.286, 0.502, 0.703, 0.863 of VDD | 0.00008, 0.047, 0.087, 0.126, 0.233 of VDD | ≤ 0.15, 0.15–0.40, 0.40–0.62, 0.62–0.80, 0.80–0.92 at tt; ≤ 0.10, 0.02–0.12, 0.05–0.18, 0.08–0.25, 0.12–0.45 at ss |
+| `mmhead_4m` least gap, least leak ratio, snore overhead | 0.137, 1.77, 1.011 | 0.039, 3.43, 1.078 | ≥ 0.05, ≥ 1.5, ≤ 1.25 at tt; ≥ 0.02, ≥ 1.5, ≤ 1.25 at ss |
+| `mmhead_4m` wake-up time from dream, from nap, over that from snore | 0.809, 0.240 | 0.982, 0.838 | stretch rows: ≤ 0.63, ≤ 0.38 |
 
 ## Mode bench
 
-The mode bench of `mmhead_2m` switches the rated domain, which leaks 10 µA at tt with its rail at VDD, with the cell and twelve `header_x4`.
+The mode bench of `mmhead_2m` or `mmhead_4m` switches the rated domain, which leaks 10 µA at tt with its rail at VDD, with the cell and twelve `header_x4`.
 It prints each mode's settled rail, the gaps between them, the KAPWR current ratios, the snore overhead, the main switch's drop, and the wake-up from each mode.
 `doc/mode_benches.rst` describes the domain and the bench, and gives every figure at tt and ss.
 
@@ -261,6 +265,8 @@ signoff sim signoff/ogee.toml mmhead_2m --corner tt
 ```
 
 which prints its figures and leaves its decks, logs and waveforms under `build/signoff/ogee-gated_block.sim.mmhead_2m/`.
+Give `mmhead_4m` in place of `mmhead_2m` for the four-mode header.
+The bench runs at most four ngspice decks at once, each on one thread.
 `make study` writes `build/study/rated_domain.sp`, the number of unit blocks in the domain, from the unit block's leak table at tt, and `signoff run` holds the committed `benches/rated_domain.sp` equal to it.
 
 ## Mode study
