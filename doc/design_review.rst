@@ -864,9 +864,10 @@ exists in this landing, or which part of release 1 brings it.
        0.853 of VDD, past their ss bands. At tt the two libraries agree.
      - medium
      - None. Every deck of the project names the combined library
-       (``ogee/char/corners.py``), and signoff's own benches read the
-       header that signoff writes. A bound on the domain's ss leakage against
-       its tt rating is not added.
+       (``ogee/char/corners.py``), and so does the model header that
+       ``signoff run`` writes for the mode benches (read in its run folder).
+       A bound on the domain's ss leakage against its tt rating is not
+       added.
      - the mode bench's check of the domain's leakage at tt
      - Open
    * - 70
