@@ -392,7 +392,7 @@ every parked mode, and the specification reads ``wake_dream_ratio`` and
 ``wake_nap_ratio``.
 
 These are the figures of ``python -m ogee.study check --workers 4`` on the
-cells of commit 7d4c0dd, the first that draws ``mmhead_4m``, and the same run
+cells of commit 7d4c0dd, and the same run
 on the cells of commit 214a0d4 gave them again. ``signoff sim
 signoff/ogee.toml mmhead_4m`` at each corner gave the same figures.
 
