@@ -984,8 +984,9 @@ the extracted cell for up to 100 ns. Rows 69 to 71 came from the review of
 ``mmhead_4m``, which read the brief, the plan and a summary of the cell as
 built, not the code. It ran ngspice on the kit's devices and on a stand-in
 domain of inverter chains at tt and ss, with each of the kit's two model
-libraries. It also found sound the six-device stack against one long device
-(within 0.2 %), the saturated peak of equation (1) from a drop of 1.0 V up,
+libraries. It also found sound the six-device stack against a four-device
+stack of the same total length (within 0.2 %) and against one 72.6 µm device
+(within 1.4 %, on the other library), the saturated peak of equation (1) from a drop of 1.0 V up,
 the tt and ss rails, gaps, leak ratios and snore overhead on its stand-in
 domain, the model bins of every drawn length, and the load of each mode pin
 on an ``aobuf_4``. It raised the mode states' Liberty leakage with VPWR held at

@@ -28,8 +28,8 @@ STOP_S = 60e-9
 # The transient's first point must sit on the settled rail, within this share of VDD
 START_MATCH = 1e-3
 
-# ngspice runs of one bench at once. signoff runs the tt and ss benches side by side, so two
-# benches fill 8 cores; mmhead_4m's 7 decks take two rounds.
+# ngspice runs of one bench at once, so that the study check's two benches side by side fill 8 cores;
+# mmhead_4m's 7 decks take two rounds.
 WORKERS = 4
 
 ACTIVE = "active"

@@ -128,7 +128,7 @@ The generator draws a stack with `series_stack` in `ogee/cells/stack.py`.
 The n devices lie in up to three strips of diffusion of their width, one above another in the p-diffusion window, each strip carrying the same number of them, and li1 jumpers join the strips end to end.
 The current enters at the bottom strip's KAPWR source, runs through every strip and leaves at the top strip's VPWR drain.
 Gates that lie one above another are one poly plate, because they share the mode pin.
-Where an even number of strips brings the drain back to the source's side, the top strip runs 0.39 µm further, so that its VPWR strap clears the KAPWR strap.
+Where an even number of strips brings the drain back to the source's side, the top strip runs 0.385 µm further, so that its VPWR strap clears the KAPWR strap.
 A stack of 5 or 7 devices cannot be shared equally among three strips and stays in one.
 Nap and slumber are single devices that share one strip and its KAPWR source, as the modes of `mmhead_2m` do.
 
