@@ -11,6 +11,7 @@ from ogee import circuits
 from ogee.views import libread, verilog
 
 CASES = Path(__file__).parent / "cases"
+COMMITTED = Path(__file__).parent.parent / "verilog"
 GOOD = CASES / "ogee_small.lib"
 ONE_PS = 0.001
 
@@ -31,6 +32,9 @@ PORTS = {
 ARCS = {"inv_1": [("A", "Y")], "aobuf_4": [("A", "X")], "buf_2": [("A", "X")]}
 GATES = {"inv_1": "not (Y, A);", "aobuf_4": "buf (X, A);", "buf_2": "buf (X, A);",
          "tiehi": "assign HI = 1'b1;", "tielo": "assign LO = 1'b0;"}
+# primary supply and function of each cell with a logic output, as tb_supply.v wires them
+POWERED = {"inv_1": ("VPWR", "!A"), "buf_2": ("VPWR", "A"), "aobuf_4": ("KAPWR", "A"),
+           "tiehi": ("VPWR", "1"), "tielo": ("VPWR", "0")}
 SUPPLIES = {
     **{f"header_x{drive}": "assign VPWR = SLEEP ? 1'bz : KAPWR;" for drive in (1, 4, 16)},
     "mmhead_2m": "assign VPWR = SLEEP ? ((MODE0B & MODE1B) ? 1'bz : 1'bx) : KAPWR;",
@@ -72,10 +76,12 @@ def iverilog():
     return compiler, runner
 
 
-def simulate(model, bench, options, folder):
+def simulate(sources, bench, options, folder):
+    """Compile one model, or a list of them, with a testbench and return what it printed."""
     compiler, runner = iverilog()
     image = folder / f"{bench.stem}.vvp"
-    compiled = subprocess.run([compiler, "-g2012", *options, "-o", str(image), str(model), str(bench)],
+    sources = sources if isinstance(sources, list) else [sources]
+    compiled = subprocess.run([compiler, "-g2012", *options, "-o", str(image), *map(str, sources), str(bench)],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     ran = subprocess.run([runner, "-n", str(image)], capture_output=True, text=True)
@@ -246,3 +252,55 @@ def test_tie_simulation(models, tmp_path, power):
     output = simulate(both, CASES / "tb_tie.v", ["-DUSE_POWER_PINS"] if power else [], tmp_path)
     print(output)
     assert states(output) == [{"HI": "1", "LO": "0"}]
+
+
+def function_level(function, a):
+    """Return the level a one-input function gives for input level a."""
+    return {"A": a, "!A": {"0": "1", "1": "0"}[a], "0": "0", "1": "1"}[function]
+
+
+@pytest.fixture(params=["committed", "written"])
+def model_folder(request, models):
+    """Return the committed models, then those just written from the small Liberty."""
+    return COMMITTED if request.param == "committed" else models
+
+
+def test_powered_cells_listed():
+    found = sorted(name for name in circuits.CELLS
+                   if circuits.circuit(name).function and not circuits.circuit(name).switched_output)
+    print(f"cells with a logic output: {found}")
+    assert found == sorted(POWERED)
+
+
+def test_outputs_follow_supply(model_folder, tmp_path):
+    sources = [model_folder / f"ogee__{name}.v" for name in POWERED]
+    output = simulate(sources, CASES / "tb_supply.v", ["-DUSE_POWER_PINS"], tmp_path)
+    seen = states(output)
+    inputs = {tuple(state[pin] for pin in ("A", "KAPWR", "VPWR", "VPB", "VGND", "VNB")) for state in seen}
+    assert len(seen) == len(inputs) == 2 * 4 ** 5
+
+    # Expect x unless the primary supply is 1 and VGND is 0
+    wrong = []
+    for state in seen:
+        for name, (supply, function) in POWERED.items():
+            powered = state[supply] == "1" and state["VGND"] == "0"
+            expected = function_level(function, state["A"]) if powered else "x"
+            if state[name] != expected:
+                wrong.append(f"{name}={state[name]}, not {expected}, at " +
+                             " ".join(f"{pin}={state[pin]}" for pin in ("A", "KAPWR", "VPWR", "VPB", "VGND", "VNB")))
+    print(f"{model_folder.name}: {len(seen)} states, {len(wrong)} wrong outputs")
+    print("\n".join(wrong[:10]))
+    assert not wrong
+
+
+def test_header_gates_its_domain(model_folder, tmp_path):
+    sources = [model_folder / f"ogee__{name}.v" for name in ("header_x4", "inv_1", "buf_2", "tiehi")]
+    output = simulate(sources, CASES / "tb_gated.v", ["-DUSE_POWER_PINS"], tmp_path)
+    print(output)
+    seen = states(output)
+    assert [(state["SLEEP"], state["A"]) for state in seen] == [("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")]
+    for state in seen:
+        for name in ("inv_1", "buf_2", "tiehi"):
+            awake = state["SLEEP"] == "0"
+            expected = function_level(POWERED[name][1], state["A"]) if awake else "x"
+            assert state[name] == expected, f"{name} at {state}"
