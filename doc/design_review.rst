@@ -906,6 +906,14 @@ exists in this landing, or which part of release 1 brings it.
      - ``test_mmhead_4m_pin_capacitance_holds_the_whole_gate_charge``
        (MODE0B and MODE1B listed as misses)
      - Open
+   * - 73
+     - Under ``USE_POWER_PINS`` the logic, tie and always-on models ignored
+       their supplies, so a gated domain at z still drove levels.
+     - low
+     - Each output reads x unless its ``power_down_function``'s pins are at
+       their levels.
+     - ``test_outputs_follow_supply``, ``test_header_gates_its_domain``
+     - Exists
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its

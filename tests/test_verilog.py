@@ -173,6 +173,12 @@ def test_specify_delays(models, name):
     ("tie_level.lib", ["tiehi"], r"has function '0', but ogee__tiehi drives 1"),
     ("tie_no_function.lib", ["tiehi"], r"pin \(HI\) has no attribute function"),
     ("no_cell.lib", ["tap", "tielo"], "library has no cell ogee__tielo"),
+    ("no_power_down.lib", ["inv_1"], r"pin \(Y\) has no attribute power_down_function"),
+    ("tie_no_power_down.lib", ["tiehi"], r"pin \(HI\) has no attribute power_down_function"),
+    ("power_down_pin.lib", ["inv_1"], r"'\(!VDD \+ VGND\)' of Y .* names VDD, which is not a supply pin"),
+    ("power_down_signal.lib", ["inv_1"], r"names A, which is not a supply pin of ogee__inv_1"),
+    ("power_down_form.lib", ["inv_1"], r"'\(!VPWR & VGND\)' of Y .* is not a sum of supply pins"),
+    ("power_down_twice.lib", ["inv_1"], r"names VPWR twice"),
     ("absent.lib", ["inv_1"], "no such Liberty file"),
     ("ogee_small.lib", ["inv_1", "inv_2"], "unknown cell 'inv_2'"),
 ])

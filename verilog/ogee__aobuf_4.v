@@ -13,9 +13,14 @@ module ogee__aobuf_4 (A, X);
     input KAPWR;
     input VGND;
     input VPWR;
-`endif
 
+    // Drive x while the supply is off (power_down_function "(!KAPWR + VGND)")
+    wire X_function;
+    buf (X_function, A);
+    assign X = (KAPWR === 1'b1 && VGND === 1'b0) ? X_function : 1'bx;
+`else
     buf (X, A);
+`endif
 
     specify
         // cell_rise, cell_fall at slew index 2 (0.0531329 ns) and load index 2 (0.0142613 pf)

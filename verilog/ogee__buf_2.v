@@ -14,9 +14,14 @@ module ogee__buf_2 (A, X);
     input VNB;
     input VPB;
     input VPWR;
-`endif
 
+    // Drive x while the supply is off (power_down_function "(!VPWR + VGND)")
+    wire X_function;
+    buf (X_function, A);
+    assign X = (VPWR === 1'b1 && VGND === 1'b0) ? X_function : 1'bx;
+`else
     buf (X, A);
+`endif
 
     specify
         // cell_rise, cell_fall at slew index 2 (0.0531329 ns) and load index 2 (0.00713066 pf)

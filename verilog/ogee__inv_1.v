@@ -14,9 +14,14 @@ module ogee__inv_1 (A, Y);
     input VNB;
     input VPB;
     input VPWR;
-`endif
 
+    // Drive x while the supply is off (power_down_function "(!VPWR + VGND)")
+    wire Y_function;
+    not (Y_function, A);
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? Y_function : 1'bx;
+`else
     not (Y, A);
+`endif
 
     specify
         // cell_rise, cell_fall at slew index 2 (0.0531329 ns) and load index 2 (0.00356533 pf)

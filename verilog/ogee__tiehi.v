@@ -13,8 +13,11 @@ module ogee__tiehi (HI);
     input VNB;
     input VPB;
     input VPWR;
-`endif
 
+    // Drive x while the supply is off (power_down_function "(!VPWR + VGND)")
+    assign HI = (VPWR === 1'b1 && VGND === 1'b0) ? 1'b1 : 1'bx;
+`else
     assign HI = 1'b1;
+`endif
 endmodule
 `endcelldefine

@@ -13,8 +13,11 @@ module ogee__tielo (LO);
     input VNB;
     input VPB;
     input VPWR;
-`endif
 
+    // Drive x while the supply is off (power_down_function "(!VPWR + VGND)")
+    assign LO = (VPWR === 1'b1 && VGND === 1'b0) ? 1'b0 : 1'bx;
+`else
     assign LO = 1'b0;
+`endif
 endmodule
 `endcelldefine

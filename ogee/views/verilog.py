@@ -110,19 +110,62 @@ def arc_lines(circuit, cell, library):
     return lines
 
 
-def logic_lines(circuit):
-    """Return the gate of a one-input logic cell."""
+def power_condition(circuit, cell, output):
+    """Return the Verilog test that an output is powered, read from its power_down_function.
+
+    The function must be a sum of supply pins, each plain or negated, as in (!VPWR + VGND). The output is
+    powered only while every term is false with its pin at a logic level, so a z or x supply reads as off.
+    """
+    pin = libread.find_pin(cell, output)
+    function = pin.require("power_down_function")
+    compact = function.replace(" ", "")
+    if compact.startswith("(") and compact.endswith(")"):
+        compact = compact[1:-1]
+    supplies = [name for name, _, kind in circuit.ports if kind in ("POWER", "GROUND")]
+
+    # Read each term as a supply pin that must be 1 (negated) or 0 (plain)
+    tests, named = [], set()
+    for term in compact.split("+"):
+        match = re.fullmatch(r"(!?)(\w+)", term)
+        if not match:
+            raise LibertyError(f"{pin.where()}: power_down_function {function!r} of {output} of {cell.label} "
+                               f"is not a sum of supply pins such as (!VPWR + VGND)")
+        name = match.group(2)
+        if name not in supplies:
+            raise LibertyError(f"{pin.where()}: power_down_function {function!r} of {output} of {cell.label} "
+                               f"names {name}, which is not a supply pin of {circuit.full_name}")
+        if name in named:
+            raise LibertyError(f"{pin.where()}: power_down_function {function!r} of {output} of {cell.label} "
+                               f"names {name} twice")
+        named.add(name)
+        tests.append(f"{name} === 1'b{1 if match.group(1) else 0}")
+    comment = f'    // Drive x while the supply is off (power_down_function "{function}")'
+    return " && ".join(tests), comment
+
+
+def logic_lines(circuit, cell):
+    """Return the gate of a one-input logic cell, without and with its supply pins."""
     match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", circuit.function)
     inputs = [name for name, way, kind in circuit.ports if kind == "SIGNAL" and way == "INPUT"]
     outputs = [name for name, way, kind in circuit.ports if kind == "SIGNAL" and way == "OUTPUT"]
     if not match or match.group(2) not in inputs or len(outputs) != 1:
         raise RuleError(f"{circuit.full_name}: no Verilog model for function {circuit.function!r} "
                         f"with outputs {', '.join(outputs) or 'none'}")
-    return [f"    {PRIMITIVES[match.group(1)]} ({outputs[0]}, {match.group(2)});"]
+    gate, source, output = PRIMITIVES[match.group(1)], match.group(2), outputs[0]
+    condition, comment = power_condition(circuit, cell, output)
+    plain = [f"    {gate} ({output}, {source});"]
+    powered = [
+        comment,
+        f"    wire {output}_function;",
+        f"    {gate} ({output}_function, {source});",
+        f"    assign {output} = ({condition}) ? {output}_function : 1'bx;",
+    ]
+    return plain, powered
 
 
 def tie_lines(circuit, cell):
-    """Return the constant driver of a cell with no input, from its Liberty function."""
+    """Return the constant driver of a cell with no input, from its Liberty function, without and with its
+    supply pins."""
     outputs = [name for name, way, kind in circuit.ports if kind == "SIGNAL" and way == "OUTPUT"]
     if len(outputs) != 1:
         raise RuleError(f"{circuit.full_name}: a tie cell needs exactly one output, not {len(outputs)}")
@@ -135,7 +178,10 @@ def tie_lines(circuit, cell):
     if level != circuit.function.strip("()"):
         raise LibertyError(f"{pin.where()}: {pin.label} of {cell.label} has function {function!r}, "
                            f"but {circuit.full_name} drives {circuit.function}")
-    return [f"    assign {outputs[0]} = {CONSTANTS[level]};"]
+    condition, comment = power_condition(circuit, cell, outputs[0])
+    plain = [f"    assign {outputs[0]} = {CONSTANTS[level]};"]
+    powered = [comment, f"    assign {outputs[0]} = ({condition}) ? {CONSTANTS[level]} : 1'bx;"]
+    return plain, powered
 
 
 def switch_lines(circuit):
@@ -161,15 +207,16 @@ def verilog_text(circuit, library, liberty_name):
     signals = [port for port in circuit.ports if not is_power(port)]
     powers = [port for port in circuit.ports if is_power(port)]
     inputs = [name for name, way, kind in circuit.ports if kind == "SIGNAL" and way == "INPUT"]
-    if circuit.switched_output:
-        body = switch_lines(circuit)
-    elif circuit.function and not inputs:
-        body = tie_lines(circuit, cell)
-    elif circuit.function:
-        body = logic_lines(circuit)
-    else:
-        body = []
     arcs = arc_lines(circuit, cell, library)
+
+    # Supply models live under USE_POWER_PINS; logic and tie cells also have a body without it
+    plain, powered = [], []
+    if circuit.switched_output:
+        powered = switch_lines(circuit)
+    elif circuit.function and not inputs:
+        plain, powered = tie_lines(circuit, cell)
+    elif circuit.function:
+        plain, powered = logic_lines(circuit, cell)
 
     # Write the port lists
     lines = header(liberty_name)
@@ -183,16 +230,16 @@ def verilog_text(circuit, library, liberty_name):
         "`endif",
     ]
 
-    # Declare the ports
+    # Declare the ports and write the bodies
     lines += [f"    {direction(circuit, port)} {port[0]};" for port in signals]
     if powers:
         lines.append("`ifdef USE_POWER_PINS")
         lines += [f"    {direction(circuit, port)} {port[0]};" for port in powers]
-        if circuit.switched_output:
-            lines += [""] + body
+        if powered:
+            lines += [""] + powered
+        if plain:
+            lines += ["`else"] + plain
         lines.append("`endif")
-    if body and not circuit.switched_output:
-        lines += [""] + body
 
     # Write the path delays
     if arcs:

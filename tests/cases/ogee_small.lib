@@ -67,6 +67,7 @@ library ("ogee_small") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.1812840000;
+            power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -176,6 +177,7 @@ library ("ogee_small") {
             direction : "output";
             function : "(A)";
             max_capacitance : 0.3625680000;
+            power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
@@ -604,6 +606,7 @@ library ("ogee_small") {
             direction : "output";
             function : "A";
             max_capacitance : 0.7251360000;
+            power_down_function : "(!KAPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "KAPWR";
             timing () {

@@ -233,6 +233,7 @@ Without them the leakage at ss read about 4 % below `signoff`'s (design review, 
 
 `make verilog` writes `build/verilog/ogee__CELL.v` from the tt Liberty.
 Each specify delay is the table's value at the third slew and the third load (index 2 of 0 to 6), and power pins sit under `USE_POWER_PINS`.
+Under `USE_POWER_PINS` an output reads x while its cell's supply is off, that is unless VPWR (KAPWR in `aobuf_4`) is 1 and VGND is 0, as the output's `power_down_function` says.
 A switch cell drives VPWR from KAPWR while SLEEP is low and leaves it at z in snore.
 In `mmhead_2m` a mode state drives VPWR to x, because the rail is parked between the rails.
 A tie cell's model drives its Liberty function as a constant (`assign HI = 1'b1;`) with no specify block, and a fill's model, like the tap's, declares only its power pins, under `USE_POWER_PINS`.
