@@ -205,12 +205,14 @@ The figures are defined as follows.
 | Delay | input at 50 % to output at 50 %, with a straight input ramp whose 20 to 80 % time is the table's slew |
 | Slew | output from 20 % to 80 % |
 | Index grid | the kit's seven input slews (0.01 ns to 1.5 ns), and the kit's seven `inv_1` loads (0.0005 pF to 0.181 pF) times the cell's drive |
-| Pin capacitance | charge from the input's source over one edge and its settling, over VDD, at the third slew (0.0531 ns) and the least load |
+| Pin capacitance | charge from the input's source over the edge and the window after it, over VDD, at the third slew (0.0531 ns); the pin rises from a settled low level and falls once the window has passed, which is 1 ns in a switch cell and 0.53 ns in a logic cell, whose output then drives the least load |
 | Internal energy | energy from the supply pins over the edge's window, less leakage, and less the load's C·VDD² on the edge that charges it |
 | Leakage | power from the supply pins at DC, for every input state; `cell_leakage_power` is the greatest state |
 | Max capacitance | the greatest load at which every output transition, at every input slew, stays within the 1.5 ns max transition, found on a straight line between the two loads either side of the crossing; the greatest load of the grid where no transition crosses |
 | Switch leakage | as leakage, with the switched rail held at the far rail (VPWR at 0 V) when every device of the cell is off, and at the level of the supply it switches (KAPWR's) in every other state |
-| Switch pin energy | energy from the supply pins over a gate edge, the switched rail held at the level of the supply it switches; the driver's own charge is left to the pin capacitance |
+| Switch pin energy | energy from the supply pins over a gate edge and the 1 ns after it, the switched rail held at the level of the supply it switches; the driver's own charge is left to the pin capacitance |
+
+A mode pin that drives a series stack (MODE0B of `mmhead_2m`, MODE0B and MODE1B of `mmhead_4m`) draws charge for hundreds of nanoseconds after that 1 ns window while the stack's inner nodes settle, so its settled charge and energy per edge are larger in size than its Liberty figures.
 
 Leakage operating points run at `gmin=1e-17` and again at ten times that, and a move of more than 1 % stops the characteriser, which then writes no Liberty.
 A state whose supply current stays under a floor in both runs is given in Liberty as that bound times VDD, not as a reading.
@@ -240,7 +242,9 @@ A tie cell's model drives its Liberty function as a constant (`assign HI = 1'b1;
 
 `aobuf_4` is `always_on`, with KAPWR as its `backup_power` pg_pin and VPWR as `primary_power`, as in the kit's lpflow cells, and both its pins are related to KAPWR.
 The switch cells carry `switch_cell_type : coarse_grain`, VPWR as an `internal_power` pg_pin with `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, and `switch_pin : true` on SLEEP and the mode pins.
-signoff replaces their logic and arcs checks with their benches (the decks `benches/header_x1.sp`, `header_x4.sp` and `header_x16.sp`, which `python -m ogee.char.switch_bench` writes from the circuits' rated currents, and the mode bench, `python -m ogee.study bench mmhead_2m`), so their Liberty figures are compared in pytest instead (`tests/test_compare.py`).
+signoff replaces their logic and arcs checks with their benches (the decks `benches/header_x1.sp`, `header_x4.sp` and `header_x16.sp`, which `python -m ogee.char.switch_bench` writes from the circuits' rated currents, and the mode bench, `python -m ogee.study bench mmhead_2m`), so some of their Liberty figures are compared in pytest instead.
+`tests/test_compare.py` holds the SLEEP capacitance of the three headers and the SLEEP edge energy of `header_x4` against hand calculations, and the leakage of `header_x4` at tt and ss against a second simulation.
+It compares no mode pin's figures.
 
 | Bench figure (`signoff sim signoff/ogee.toml BENCH --corner CORNER`) | tt | ss | Limit |
 |---|---|---|---|
