@@ -916,11 +916,11 @@ exists in this landing, or which part of release 1 brings it.
      - Exists
    * - 74
      - The README took pin capacitance and gate energy over a whole edge, but
-       the deck stops 1 ns after it, before a stack's inner nodes settle.
+       the deck stops 1 ns after it.
      - low
      - Definitions give the 1 ns window and name the stack pins.
-     - ``test_mmhead_4m_pin_capacitance_holds_the_whole_gate_charge``
-     - Exists
+     - None; a document change
+     - Fixed
 
 Nothing was simulated for rows 11 to 13. Each case follows from the architecture
 of ogee-switch as it was written, and each fix applies to the part named in its

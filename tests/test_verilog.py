@@ -211,8 +211,10 @@ def test_compiles(models, tmp_path, name, power):
     assert "warning" not in result.stderr.lower()
 
 
-def test_inv_1_simulation(models, tmp_path):
-    output = simulate(models / "ogee__inv_1.v", CASES / "tb_inv_1.v", ["-gspecify"], tmp_path)
+@pytest.mark.parametrize("power", [False, True], ids=["plain", "power pins"])
+def test_inv_1_simulation(models, tmp_path, power):
+    options = ["-gspecify", "-DUSE_POWER_PINS"] if power else ["-gspecify"]
+    output = simulate(models / "ogee__inv_1.v", CASES / "tb_inv_1.v", options, tmp_path)
     print(output)
     assert [(state["A"], state["Y"]) for state in states(output)] == [("0", "1"), ("1", "0"), ("0", "1")]
 

@@ -121,7 +121,7 @@ def power_condition(circuit, cell, output):
     compact = function.replace(" ", "")
     if compact.startswith("(") and compact.endswith(")"):
         compact = compact[1:-1]
-    supplies = [name for name, _, kind in circuit.ports if kind in ("POWER", "GROUND")]
+    supplies = [port[0] for port in circuit.ports if is_power(port)]
 
     # Read each term as a supply pin that must be 1 (negated) or 0 (plain)
     tests, named = [], set()

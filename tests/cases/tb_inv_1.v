@@ -6,7 +6,14 @@ module tb_inv_1;
     wire Y;
     realtime edge_time;
 
+`ifdef USE_POWER_PINS
+    wire VPWR = 1'b1;
+    wire VGND = 1'b0;
+
+    ogee__inv_1 dut (.A(A), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(Y));
+`else
     ogee__inv_1 dut (.A(A), .Y(Y));
+`endif
 
     initial begin
         // Settle with A low
